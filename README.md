@@ -14,6 +14,9 @@ On a fresh machine two commands set everything up and test it:
 the guard-ring check on every cell and `signoff run` on each sign-off configuration under
 `signoff/`, and fails when any of them fails.
 
+`python3 -m pip install .` installs the library with the Python packages that it imports
+(KLayout's Python module and NumPy); `.ci/run` installs it that way before it runs `make test`.
+
 The project needs these tools on the PATH: Magic, ngspice, netgen, KLayout with its Python
 module, xschem, and `signoff`, the sign-off command installed on the machine. The process kit
 is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Only a run whose last line is
