@@ -1,9 +1,12 @@
+import cmath
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,6 +15,8 @@ from blocks.tia import sizing, tia
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "blocks" / "tia" / "sizes.json"
+C1_DELETED = ROOT / "tests" / "faults" / "c1_deleted.patch"
+CORNERS = list(sizing.corners())
 
 
 @pytest.fixture(scope="module")
@@ -27,6 +32,19 @@ def netlist(sized):
     path = folder / "tia.spice"
     path.write_text(tia.schematic(sizes))
     return path
+
+
+@pytest.fixture(scope="module")
+def bench_figures(netlist, tmp_path_factory):
+    found = {}
+
+    def figures_of(bench, corner):
+        if (bench, corner) not in found:
+            folder = tmp_path_factory.mktemp(f"{bench}_{corner}")
+            found[bench, corner] = run_bench(ROOT / "benches" / f"{bench}.sp", netlist,
+                                             sizing.corners()[corner], folder)
+        return found[bench, corner]
+    return figures_of
 
 
 def spice_init(folder):
@@ -45,21 +63,51 @@ def run_bench(bench, netlist_path, corner, folder):
     return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
 
 
-# sizing against its committed result
+def run_loop(netlist_path, sizes_path, name, folder):
+    corner = sizing.corners()[name]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text(sizing.header(corner))
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(spice_init(folder / "init")),
+               SIGNOFF_NETLIST=str(netlist_path), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder),
+               SIGNOFF_VTIA=str(corner["vtia"]), SIGNOFF_CORNER=name)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "tia_loop.py"),
+                             "--sizes", str(sizes_path)], env=env, cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def assert_same(fresh, committed, where="sizes"):
+    if isinstance(committed, dict):
+        assert isinstance(fresh, dict) and set(fresh) == set(committed), where
+        for key, value in committed.items():
+            assert_same(fresh[key], value, f"{where}.{key}")
+    elif isinstance(committed, float):
+        assert fresh == pytest.approx(committed, rel=1e-9), where
+    else:
+        assert fresh == committed and type(fresh) is type(committed), where
+
+
+# the committed sizes file
 
 def test_sizing_reproduces_committed_sizes(sized):
-    sizes, _, _ = sized
+    sizes, _, folder = sized
     committed = json.loads(COMMITTED.read_text())
-    for name, part in committed["parts"].items():
-        fresh = sizes["parts"][name]
-        for key, value in part.items():
-            if isinstance(value, float) and key in ("ohm", "farad"):
-                assert fresh[key] == pytest.approx(value, rel=0.01), (name, key)
-            else:
-                assert fresh[key] == value, (name, key)
-    for corner, figures in committed["predicted"].items():
-        for key, value in figures["with_c1"].items():
-            assert sizes["predicted"][corner]["with_c1"][key] == pytest.approx(value, rel=0.01)
+    assert_same(json.loads((folder / "sizes.json").read_text()), committed)
+
+
+def test_committed_sizes_say_they_are_generated():
+    generated = json.loads(COMMITTED.read_text())["generated"]
+    assert generated == sizing.GENERATED
+    assert "make sizing" in generated and "python3 -m blocks.tia.sizing" in generated
+
+
+def test_sizing_writes_the_committed_file_by_default(monkeypatch):
+    calls = []
+    monkeypatch.setattr(sizing, "run", lambda run_dir, out: calls.append(Path(out)))
+    assert sizing.main([]) == 0
+    assert calls == [COMMITTED]
 
 
 def test_sizing_closes_every_corner(sized):
@@ -69,9 +117,9 @@ def test_sizing_closes_every_corner(sized):
         assert with_c1["pm_deg"] >= sizing.TARGET_PM, corner
         assert with_c1["bw_ghz"] * 1e9 >= sizing.TARGET_BW, corner
         assert with_c1["rin_1khz_ohm"] >= sizing.TARGET_RIN, corner
-    cold = sizes["predicted"]["ss_cold"]["headroom"]
-    assert cold["m6_margin_v"] >= sizing.HEADROOM
-    assert cold["r2_drop_v"] >= sizing.R2_DROP
+        assert figures["headroom"]["m6_margin_v"] >= sizing.HEADROOM, corner
+        assert figures["headroom"]["r2_drop_v"] >= sizing.R2_DROP, corner
+    assert set(sizes["predicted"]) == set(CORNERS)
 
 
 def test_c1_trades_margin_for_bandwidth(sized):
@@ -81,25 +129,92 @@ def test_c1_trades_margin_for_bandwidth(sized):
         assert figures["without_c1"]["bw_ghz"] > figures["with_c1"]["bw_ghz"]
 
 
-# predictions against a second simulation
+# targets against the model error
 
-def test_predicted_loop_against_tia_loop(sized, netlist, tmp_path):
+def spec_row(name):
+    spec = tomllib.loads(sizing.LIMITS.read_text())
+    return next(row for row in spec["spec"] if row["name"] == name)
+
+
+def test_targets_clear_the_specification_with_the_worst_error():
+    assert sizing.TARGET_PM + sizing.MARGIN_ERROR[0] >= spec_row("tia_loop_pm")["min"]
+    assert spec_row("tia_bw")["unit"] == "GHz"
+    least = sizing.TARGET_BW / (1 + sizing.BANDWIDTH_ERROR[1]) / 1e9
+    assert round(least, 9) >= spec_row("tia_bw")["min"]
+
+
+def test_limit_of_a_missing_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "tia_bw"\nmin = 1.0\n')
+    with pytest.raises(sizing.SizingError):
+        sizing.limit("tia_loop_pm", "min", path)
+    with pytest.raises(sizing.SizingError):
+        sizing.limit("tia_bw", "max", path)
+
+
+def test_limit_given_twice_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "tia_bw"\nmin = 1.0\n[[spec]]\nname = "tia_bw"\nmin = 1.1\n')
+    with pytest.raises(sizing.SizingError):
+        sizing.limit("tia_bw", "min", path)
+
+
+@pytest.mark.parametrize("text", [None, '[[spec]]\nname = "tia_bw"\nmin = \n'])
+def test_limits_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError):
+        sizing.limit("tia_bw", "min", path)
+
+
+# model error at every corner, against the schematic benches
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_margin_error_inside_band(sized, netlist, tmp_path, corner):
     sizes, _, folder = sized
-    corner = sizing.corners()["tt"]
-    header = tmp_path / "header.sp"
-    header.write_text(sizing.header(corner))
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(spice_init(tmp_path / "init")),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
-               SIGNOFF_VTIA=str(corner["vtia"]), SIGNOFF_CORNER="tt")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "tia_loop.py"),
-                             "--sizes", str(folder / "sizes.json")], env=env, cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    measured = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    predicted = sizes["predicted"]["tt"]["with_c1"]
+    measured = run_loop(netlist, folder / "sizes.json", corner, tmp_path)
+    predicted = sizes["predicted"][corner]["with_c1"]
+    error = measured["pm_deg"] - predicted["pm_deg"]
+    low, high = sizing.MARGIN_ERROR
+    assert low <= error <= high, (measured["pm_deg"], predicted["pm_deg"])
     assert predicted["fc_ghz"] == pytest.approx(measured["fc_ghz"], rel=0.2)
-    assert abs(predicted["pm_deg"] - measured["pm_deg"]) <= 10
 
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bandwidth_error_inside_band(sized, bench_figures, corner):
+    sizes, _, _ = sized
+    measured = bench_figures("tia_ac", corner)
+    predicted = sizes["predicted"][corner]["with_c1"]
+    error = predicted["bw_ghz"] / measured["bw_ghz"] - 1
+    low, high = sizing.BANDWIDTH_ERROR
+    assert low <= error <= high, (measured["bw_ghz"], predicted["bw_ghz"])
+
+
+PASSIVES_AT_TT = pytest.mark.xfail(
+    strict=True, reason="the model takes every resistor and capacitor at its tt value at 27 C, "
+    "so its transimpedance follows RL at tt and reads 8 % to 9 % off tia_ac at the other corners")
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(name, marks=PASSIVES_AT_TT) if name != "tt" else name for name in CORNERS])
+def test_predicted_transimpedance_against_tia_ac(sized, bench_figures, corner):
+    sizes, _, _ = sized
+    measured = bench_figures("tia_ac", corner)
+    predicted = sizes["predicted"][corner]["with_c1"]
+    assert predicted["zt_ohm"] == pytest.approx(measured["zt_ohm"], rel=0.05)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_predicted_zin_against_tia_zin(sized, bench_figures, corner):
+    sizes, _, _ = sized
+    measured = bench_figures("tia_zin", corner)
+    predicted = sizes["predicted"][corner]["with_c1"]
+    for key in ("zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm"):
+        assert predicted[key] == pytest.approx(measured[key], rel=0.2), key
+
+
+# predictions against a second simulation
 
 def test_predicted_rin_against_operating_point(sized):
     sizes, ops, _ = sized
@@ -138,9 +253,28 @@ def test_netlist_ports_and_primitives():
     assert "XM2 g p in in sg13_lv_pmos" in text
 
 
-def test_netlist_without_c1():
-    text = tia.schematic(tia.load(), without=("C1",))
-    assert "XC1 " not in text and ".subckt tia_c1 " not in text
+def generated_netlist(folder, patch=None):
+    for part in ("blocks", "checkercell"):
+        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True,
+                       capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "blocks.tia.tia", "--out", "build"], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return (folder / "build" / "spice" / "tia.spice").read_text()
+
+
+def test_c1_deleted_patch_removes_only_c1(tmp_path):
+    assert C1_DELETED.read_text().startswith("Deliberate test bug:")
+    clean = generated_netlist(tmp_path / "clean")
+    patched = generated_netlist(tmp_path / "patched", C1_DELETED)
+
+    assert "XC1 in in g tia_c1" in clean and ".subckt tia_c1 " in clean
+    assert "tia_c1" not in patched
+    start = clean.index(".subckt tia_c1 ")
+    end = clean.index(".ends tia_c1\n", start) + len(".ends tia_c1\n")
+    assert patched == (clean[:start] + clean[end:]).replace("XC1 in in g tia_c1\n", "")
 
 
 def test_sizes_missing_part_fails(tmp_path):
@@ -177,45 +311,123 @@ def test_checks_just_past_each_target(change):
     assert len(sizing.checks({}, {"tt": figures(**change)})) == 1
 
 
-def test_checks_at_each_target():
-    at = figures(pm_deg=sizing.TARGET_PM, bw_ghz=sizing.TARGET_BW / 1e9,
-                 zin_max_ohm=sizing.TARGET_ZIN, rin_1khz_ohm=sizing.TARGET_RIN)
-    assert sizing.checks({}, {"tt": at}) == []
+def test_checks_just_inside_each_target():
+    inside = figures(pm_deg=sizing.TARGET_PM + 0.01, bw_ghz=sizing.TARGET_BW / 1e9 + 0.001,
+                     zin_max_ohm=sizing.TARGET_ZIN - 0.1, zin_tia_max_ohm=sizing.TARGET_ZIN - 0.1,
+                     rin_1khz_ohm=sizing.TARGET_RIN + 0.01)
+    assert sizing.checks({}, {"tt": inside}) == []
 
 
-@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
-def test_margins_take_the_least_crossing(order):
-    # two crossings, one with 80 degrees and one with 40, in either order along the sweep
-    phases = {1: -100, 2: -140}
+def phasor(magnitude, degrees):
+    return cmath.rect(magnitude, math.radians(degrees))
+
+
+@pytest.mark.parametrize("order", [(-100, -140), (-140, -100)])
+def test_margins_at_every_crossing(order):
     first, second = order
-    values = []
-    for magnitude, phase in ((2, phases[first]), (0.5, phases[first]), (2, phases[second]),
-                             (0.5, phases[second])):
-        values.append(magnitude * complex(*[f(phase / 57.29577951308232) for f in (
-            __import__("math").cos, __import__("math").sin)]))
+    values = [phasor(2, first), phasor(0.5, first), phasor(2, second), phasor(0.5, second)]
     found = sizing.margins(values, [1, 2, 3, 4])
-    assert min(found)[0] == pytest.approx(40)
+    # the rising crossing lies a third of the way from 0.5 to 2, where the phase is blended
+    expected = [180 + first, 180 + first + (second - first) / 3, 180 + second]
+    assert [margin for margin, _ in found] == pytest.approx(expected)
+    assert [f for _, f in found] == pytest.approx([1 + 2 / 3, 2 + 1 / 3, 3 + 2 / 3])
 
 
-def test_loop_that_never_crosses_fails():
+def test_loop_that_never_crosses_has_no_margin():
     assert sizing.margins([0.5, 0.4, 0.3], [1, 2, 3]) == []
 
 
-def test_headroom_just_past_the_limit():
-    op = {"v": {"in": 0.9, "s3": 0.99}, "M6": {"vdss": 0.19}}
-    room = sizing.headroom(op, 1.14)
-    assert room["m6_margin_v"] == pytest.approx(0.05)
-    assert room["r2_drop_v"] == pytest.approx(0.15)
+# predict, with the small-signal model stubbed
+
+class TwoCrossings:
+    """Loop gain above unity from 2 MHz to 500 MHz only, with its phase set by band."""
+
+    phases = (-100.0, -140.0)
+    crossings = (2e6, 500e6)
+
+    def __init__(self, op, sizes, c1=True):
+        pass
+
+    def loop(self, f):
+        low, high = self.crossings
+        magnitude = 2.0 if low < f < high else 0.5
+        return phasor(magnitude, self.phases[0] if f < math.sqrt(low * high) else self.phases[1])
+
+    def zt(self, f):
+        return 40.0 / (1 + 1j * f / 1.2e9)
+
+    def zin(self, f, cin=None):
+        return 100.0 + 1j * f / 1e8
 
 
-def test_predicted_bandwidth_and_zin_against_benches(sized, netlist, tmp_path):
-    sizes, _, _ = sized
-    corner = sizing.corners()["tt"]
-    predicted = sizes["predicted"]["tt"]["with_c1"]
-    ac = run_bench(ROOT / "benches" / "tia_ac.sp", netlist, corner, tmp_path / "ac")
-    zin = run_bench(ROOT / "benches" / "tia_zin.sp", netlist, corner, tmp_path / "zin")
-    assert predicted["bw_ghz"] == pytest.approx(ac["bw_ghz"], rel=0.2)
-    assert predicted["zt_ohm"] == pytest.approx(ac["zt_ohm"], rel=0.05)
-    assert predicted["zin_max_ohm"] == pytest.approx(zin["zin_max_ohm"], rel=0.2)
-    assert predicted["zin_tia_max_ohm"] == pytest.approx(zin["zin_tia_max_ohm"], rel=0.2)
-    assert predicted["rin_1khz_ohm"] == pytest.approx(zin["rin_1khz_ohm"], rel=0.2)
+@pytest.mark.parametrize("phases", [(-100.0, -140.0), (-140.0, -100.0)])
+def test_predict_takes_the_least_margin(monkeypatch, phases):
+    model = type("Model", (TwoCrossings,), {"phases": phases})
+    monkeypatch.setattr(sizing, "Model", model)
+    predicted = sizing.predict({}, {})
+    assert predicted["pm_deg"] == pytest.approx(40.0)
+    at = TwoCrossings.crossings[phases.index(-140.0)]
+    assert predicted["fc_ghz"] * 1e9 == pytest.approx(at, rel=0.025)
+    assert predicted["bw_ghz"] == pytest.approx(1.2, rel=0.025)
+
+
+def test_predict_without_crossing_fails(monkeypatch):
+    model = type("Model", (TwoCrossings,), {"loop": lambda self, f: phasor(0.5, -100.0)})
+    monkeypatch.setattr(sizing, "Model", model)
+    with pytest.raises(sizing.SizingError):
+        sizing.predict({}, {})
+
+
+# run, with operating points, passives and predictions stubbed
+
+VDSS = 0.2
+
+
+def stub_run(monkeypatch, margins, drops):
+    """Stub every simulation of run so that each corner has the M6 margin and R2 drop given."""
+    vtia = {name: corner["vtia"] for name, corner in sizing.corners().items()}
+
+    def resistor(name, target, w, units, typical, run_dir):
+        return {"w": w, "l": 1.0, "units": units, "ohm": target, "target_ohm": target}
+
+    def capacitor(name, target, units, typical, run_dir):
+        return {"w": 5.0, "l": 5.0, "units": units, "farad": target, "target_farad": target}
+
+    def operating_point(sizes, corner, run_dir, name):
+        return {"M6": {"vdss": VDSS},
+                "v": {"in": vtia[name] - VDSS - margins.get(name, 0.2), "g": 0.4, "p": 0.3,
+                      "s3": vtia[name] - drops.get(name, 0.3)},
+                "i": {"vdd": 400e-6}, "rin": {"op": 20.0}}
+
+    def predict(op, sizes, c1=True):
+        return figures(pm_deg=60.0, bw_ghz=1.2, fc_ghz=0.9, zt_ohm=40.0)
+
+    monkeypatch.setattr(sizing, "realize_resistor", resistor)
+    monkeypatch.setattr(sizing, "realize_capacitor", capacitor)
+    monkeypatch.setattr(sizing, "operating_point", operating_point)
+    monkeypatch.setattr(sizing, "predict", predict)
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "tt"])
+@pytest.mark.parametrize("margins, drops, fault", [
+    ({"HERE": sizing.HEADROOM - 1e-4}, {}, "M6"),
+    ({}, {"HERE": sizing.R2_DROP - 1e-4}, "R2"),
+])
+def test_run_just_past_each_headroom_limit_fails(monkeypatch, tmp_path, corner, margins, drops, fault):
+    margins = {corner: value for value in margins.values()}
+    drops = {corner: value for value in drops.values()}
+    stub_run(monkeypatch, margins, drops)
+    out = tmp_path / "sizes.json"
+    with pytest.raises(sizing.SizingError, match=rf"{corner}: {fault}"):
+        sizing.run(tmp_path / "run", out, quiet=True)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "tt"])
+def test_run_just_inside_each_headroom_limit_passes(monkeypatch, tmp_path, corner):
+    stub_run(monkeypatch, {corner: sizing.HEADROOM + 1e-4}, {corner: sizing.R2_DROP + 1e-4})
+    out = tmp_path / "sizes.json"
+    sizes, _ = sizing.run(tmp_path / "run", out, quiet=True)
+    room = json.loads(out.read_text())["predicted"][corner]["headroom"]
+    assert room["m6_margin_v"] == pytest.approx(sizing.HEADROOM + 1e-4)
+    assert room["r2_drop_v"] == pytest.approx(sizing.R2_DROP + 1e-4)

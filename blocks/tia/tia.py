@@ -58,8 +58,8 @@ def capacitor_params(name, part):
     return cmim.CmimParams(name=f"tia_{name.lower()}", w=part["w"], l=part["l"], units=part["units"])
 
 
-def schematic(sizes, without=()):
-    """The TIA and the primitive arrays it instantiates; parts named in without are left out."""
+def schematic(sizes):
+    """The TIA and the primitive arrays it instantiates."""
     parts = sizes["parts"]
     blocks, lines = [], []
     for name, (drain, gate, source, body) in WIRING.items():
@@ -67,8 +67,6 @@ def schematic(sizes, without=()):
         lines.append(netlist.mos(name, drain, gate, source, body, part["device"],
                                  part["w"], part["l"], part["ng"]))
     for name, (a, b) in PASSIVES.items():
-        if name in without:
-            continue
         if name.startswith("R"):
             params = resistor_params(name, parts[name])
             blocks.append(rppd.schematic(params))
