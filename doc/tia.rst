@@ -46,8 +46,11 @@ built. The layout is not, so every row stands open until it is drawn.
 Sizes
 -----
 
-``python3 -m blocks.tia.sizing`` writes ``blocks/tia/sizes.json``, which the
-netlist writer reads. The table is from that file at commit 78e182c.
+``make sizing`` runs ``python3 -m blocks.tia.sizing``, which writes
+``blocks/tia/sizes.json``. The file says that it is generated and by which
+command. The netlist writer, the Makefile and the ``tia_loop`` command bench
+of the sign-off read that one file, and a test runs the sizing again and
+requires the same file. The table is from that file at commit 1085f70.
 
 .. list-table::
    :header-rows: 1
@@ -87,58 +90,120 @@ netlist writer reads. The table is from that file at commit 78e182c.
      - 4.20 kohm (2 x 2 units of 1 um x 3.81 um)
    * - R2
      - rppd
-     - 40.0 kohm
+     - 40.0 kohm (2 x 4 units of 0.5 um x 9.57 um)
    * - RL
      - rppd
-     - 362 ohm
+     - 362 ohm (2 x 1 unit of 2 um x 1.13 um)
    * - R3
      - rppd
-     - 30 ohm
+     - 30.1 ohm (2 x 1 unit of 24 um x 1.12 um)
    * - C1
      - cap_cmim
-     - 208 fF (2 x 2 units)
+     - 189 fF (2 x 2 units of 5.56 um x 5.56 um)
    * - C2
      - cap_cmim
-     - 1.25 pF (2 x 4 units)
+     - 1.25 pF (2 x 4 units of 10.15 um x 10.15 um)
    * - C3
      - cap_cmim
-     - 30 fF (2 x 2 units)
+     - 29.9 fF (2 x 2 units of 2.18 um x 2.18 um)
 
-The current budget is set by M6 (320 uA), the output stage and the small
-positive-loop branch. M9 carries about 5 uA, and the input resistance at
-1 kHz depends on it. Without M9 it fell to 1.3 ohm at ss_cold in the design
-review's schematic run, below the 5 ohm limit, because the positive loop then nears unity. Its current follows
+Every resistance and capacitance in the table is the kit model's value at tt
+and 27 C, as the sizing realizes it. The current budget is set by M6
+(320 uA), the output stage and the small positive-loop branch. M9 carries
+about 5 uA, and the input resistance at 1 kHz depends on it. Without M9 it
+fell to 1.3 ohm at ss_cold in the design review's schematic run, below the
+5 ohm limit, because the positive loop then nears unity. Its current follows
 the bias reference, so the bias generator of the next release must hold it.
-RL was made low (362 ohm) and the mirror M7/M8 fast to
-keep the output poles well above 1 GHz with the 50 fF load, which leaves a low
-transimpedance of 36 ohm to 45 ohm at rest.
+RL was made low (362 ohm) and the mirror M7/M8 fast to keep the output poles
+well above 1 GHz with the 50 fF load, which leaves a low transimpedance of
+36 ohm to 45 ohm at rest (``zt_ohm`` of ``tia_ac`` in the sign-off run of
+commit 1085f70).
 
 Sizing
 ------
 
-The sizing realizes every resistor and capacitor from the kit's models, runs an
-operating point of the whole TIA at each corner of the specification and reads
-gm, gds and the capacitances of every device. A small-signal model then gives
-the loop gain broken at the gate of M1, the input impedance with and without
-the 0.5 pF and the transimpedance to ``out``. The model is equation (5) of the
-paper, extended with the ``in`` and ``g`` node poles, the C1 zero, the output
-conductance of M1 and M6, the positive loop through M3 with its degeneration
-and the output stage. C1 is then stepped until the model meets its targets at
-all four corners. C1 holds up the phase margin and costs bandwidth, as the
-design review found, so it is the knob. The sizing asserts at ss_cold that M6
-keeps at least 50 mV above its saturation voltage and that R2 drops at least
-0.15 V.
+The sizing realizes every resistor and capacitor from the kit's models at tt,
+runs an operating point of the whole TIA at each corner of the specification
+and reads gm, gds and the capacitances of every device. A small-signal model
+then gives the loop gain broken at the gate of M1, the input impedance with and
+without the 0.5 pF and the transimpedance to ``out``. The model is equation (5)
+of the paper, extended with the ``in`` and ``g`` node poles, the C1 zero, the
+output conductance of M1 and M6, the positive loop through M3 with its
+degeneration and the output stage. C1 starts at 189 fF and is stepped by 10 %
+until the model meets its targets at all four corners. C1 holds up the phase
+margin and costs bandwidth, as the design review found, so it is the knob. At
+commit 1085f70 the first value meets every target. The sizing also requires,
+at every corner, that M6 keeps at least 50 mV above its saturation voltage and
+that R2 drops at least 0.15 V. ss_cold is the tightest corner for both.
 
-The model's margin reads 4 to 10 degrees below the loop bench, because it
-leaves out the dynamics of the positive loop around its C2 pole, and its
-bandwidth reads up to 8 % high. The targets on the model are set against
-those errors, 54 degrees of margin and 1.1 GHz of bandwidth, and the benches
-hold the specification's 60 degrees and 1 GHz. The tests hold the
-predicted crossover within 20 % and the margin within 10 degrees of
-``tia_loop`` at tt, and the predicted input resistance at 1 kHz within 20 %
-of the one from two operating points.
+The model's margin reads below ``tia_loop``, because it leaves out the dynamics
+of the positive loop around its C2 pole, and its bandwidth reads above
+``tia_ac``. The bandwidth is also taken at the first point of a sweep with 100
+points a decade, which adds up to 2.3 %. The errors below are the bench margin
+less the model margin and the model bandwidth over the bench bandwidth less
+one. The model figures are from ``make sizing`` and the bench figures from
+``signoff run signoff/frontend.toml -j 2``, both at commit 1085f70.
 
-Predicted by the model (``python3 -m blocks.tia.sizing`` at commit 78e182c):
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model margin (deg)
+     - ``tia_loop`` margin (deg)
+     - margin error (deg)
+     - model bandwidth (GHz)
+     - ``tia_ac`` bandwidth (GHz)
+     - bandwidth error
+   * - tt
+     - 56.20
+     - 65.69
+     - 9.49
+     - 1.259
+     - 1.205
+     - 4.5 %
+   * - ss_hot
+     - 57.61
+     - 67.72
+     - 10.11
+     - 1.148
+     - 1.080
+     - 6.3 %
+   * - ff_cold
+     - 54.33
+     - 63.15
+     - 8.82
+     - 1.413
+     - 1.383
+     - 2.2 %
+   * - ss_cold
+     - 53.49
+     - 62.38
+     - 8.89
+     - 1.380
+     - 1.283
+     - 7.6 %
+
+The margin error spans 8.8 to 10.1 degrees and the bandwidth error 2.2 % to
+7.6 %. With the previous sizing (C1 = 208 fF, commit c5ad025, ``signoff sim
+signoff/frontend.toml BENCH --schematic --corner CORNER`` for ``tia_loop`` and
+``tia_ac`` at each corner) they spanned 8.8 to 10.2 degrees and 1.9 % to 8.6 %.
+The tests hold every corner inside a band of 8.5 to 10.5 degrees and 1.5 % to
+9 %, and the targets on the model take the worst edge of each band. The margin
+target is the specification's 60 degrees less 8.5, or 51.5 degrees, and the
+bandwidth target is its 1 GHz times 1.09, or 1.09 GHz. A bench therefore clears
+the specification even where the model is off by the worst error in the band.
+
+The tests also hold the predicted crossover within 20 % of ``tia_loop``, the
+predicted ``zin_max_ohm``, ``zin_tia_max_ohm`` and ``rin_1khz_ohm`` within
+20 % of ``tia_zin`` at every corner, and the predicted input resistance at
+1 kHz within 20 % of the one from two operating points at tt. The predicted
+transimpedance is within 5 % of ``tia_ac`` at tt only. At the other corners it
+reads 8 % to 9 % off ``zt_ohm`` in the runs above, because the model takes
+every resistor and capacitor at its tt value at 27 C, while the transimpedance
+follows RL, whose value moves with the resistor corner and the temperature.
+Those three cases stand in the tests as expected failures.
+
+Predicted by the model (``make sizing`` at commit 1085f70):
 
 .. list-table::
    :header-rows: 1
@@ -150,32 +215,35 @@ Predicted by the model (``python3 -m blocks.tia.sizing`` at commit 78e182c):
      - margin without C1
      - bandwidth without C1
    * - tt
-     - 57.3
-     - 0.95
-     - 1.23
+     - 56.2
+     - 0.96
+     - 1.26
      - 40.8
      - 1.78
    * - ss_hot
-     - 58.8
-     - 0.88
+     - 57.6
+     - 0.89
      - 1.15
      - 40.9
      - 1.62
    * - ff_cold
-     - 55.4
-     - 1.05
-     - 1.38
+     - 54.3
+     - 1.07
+     - 1.41
      - 40.9
      - 1.95
    * - ss_cold
-     - 54.4
-     - 1.06
-     - 1.35
+     - 53.5
+     - 1.08
+     - 1.38
      - 42.3
      - 1.91
 
 Operating points
 ----------------
+
+The operating points are from the report of ``make sizing`` at commit 1085f70.
+They do not depend on C1.
 
 .. list-table::
    :header-rows: 1
@@ -224,8 +292,8 @@ Operating points
 Schematic figures
 -----------------
 
-The figures below are from ``signoff sim signoff/frontend.toml BENCH
---schematic`` for each TIA bench at commit 78e182c. Mismatch rows are 16
+The figures below are from ``signoff run signoff/frontend.toml -j 2`` at commit
+1085f70, which runs every TIA row on the schematic. Mismatch rows are 16
 samples at tt. Every TIA bench places 0.5 pF at ``in`` (``tia_zin`` also
 without it) and 50 fF at ``out``.
 
@@ -241,31 +309,31 @@ without it) and 50 fF at ``out``.
      - mismatch
    * - ``bw_ghz``
      - at least 1
-     - 1.181
-     - 1.058
-     - 1.355
-     - 1.255
-     - 1.159 to 1.213
+     - 1.205
+     - 1.080
+     - 1.383
+     - 1.283
+     - 1.182 to 1.238
    * - ``pm_deg``
      - at least 60
-     - 66.9
-     - 69.0
-     - 64.2
-     - 63.4
-     - 66.8 to 67.2
+     - 65.7
+     - 67.7
+     - 63.2
+     - 62.4
+     - 65.6 to 65.9
    * - ``zin_max_ohm``
      - at most 300
      - 198
-     - 211
+     - 212
      - 180
-     - 185
-     - 194 to 201
+     - 184
+     - 195 to 202
    * - ``zin_tia_max_ohm``
      - at most 300
-     - 195
-     - 218
-     - 164
-     - 170
+     - 193
+     - 217
+     - 162
+     - 166
      -
    * - ``rin_1khz_ohm``
      - at least 5
@@ -284,21 +352,21 @@ without it) and 50 fF at ``out``.
    * - ``jitter_ps`` (stretch)
      - at most 1
      - 0.49
-     - 0.55
-     - 0.45
+     - 0.54
+     - 0.44
      - 0.46
      -
 
-The bandwidth at ss_hot is 5.8 % above its limit on the schematic. The
-layout's wiring capacitance and the wells of M2 and M3 will take part of that,
-so the layout issue must measure it again and may need a smaller C1, where the
-margin has room.
+The bandwidth at ss_hot is 8.0 % above its limit and the margin at ss_cold
+2.4 degrees above its limit on the schematic. The layout's wiring capacitance
+and the wells of M2 and M3 will take part of the bandwidth, so the layout issue
+must measure both again.
 
-Without C1 (the fault patch ``c1_deleted``, the same benches on the patched
-copy at commit a8d2294, whose only other difference is C1), the margin falls to 49.1 to 49.9 degrees, the
-bandwidth rises to 1.54 GHz to 1.88 GHz and ``zin_max_ohm`` falls to 127 ohm to
-206 ohm. Only ``tia_loop_pm`` catches the fault, so ``c1_deleted_bw`` and
-``c1_deleted_zin`` stand in the pending list as misses.
+Without C1 (the fault patch ``c1_deleted``, run by the same sign-off run on a
+patched copy whose only difference is C1), the margin falls to 49.1 to 49.9
+degrees, the bandwidth rises to 1.54 GHz to 1.88 GHz and ``zin_max_ohm`` falls
+to 127 ohm to 206 ohm. Only ``tia_loop_pm`` catches the fault, so
+``c1_deleted_bw`` and ``c1_deleted_zin`` stand in the pending list as misses.
 
 Loop probe
 ----------
@@ -337,4 +405,4 @@ draws), which puts the filter pole near 5 GHz within the 500 uA budget.
 The load is the worst case for the bandwidth and the best case for the jitter
 figure, because it lowers the output noise more than the slope. The jitter
 bench therefore prints its figure with the load and also without it (0.49 ps
-and 0.55 ps at tt).
+and 0.54 ps at tt in the sign-off run of commit 1085f70).

@@ -92,7 +92,7 @@ def assert_same(fresh, committed, where="sizes"):
 # the committed sizes file
 
 def test_sizing_reproduces_committed_sizes(sized):
-    sizes, _, folder = sized
+    _, _, folder = sized
     committed = json.loads(COMMITTED.read_text())
     assert_same(json.loads((folder / "sizes.json").read_text()), committed)
 
@@ -409,14 +409,12 @@ def stub_run(monkeypatch, margins, drops):
 
 
 @pytest.mark.parametrize("corner", ["ss_cold", "tt"])
-@pytest.mark.parametrize("margins, drops, fault", [
-    ({"HERE": sizing.HEADROOM - 1e-4}, {}, "M6"),
-    ({}, {"HERE": sizing.R2_DROP - 1e-4}, "R2"),
-])
-def test_run_just_past_each_headroom_limit_fails(monkeypatch, tmp_path, corner, margins, drops, fault):
-    margins = {corner: value for value in margins.values()}
-    drops = {corner: value for value in drops.values()}
-    stub_run(monkeypatch, margins, drops)
+@pytest.mark.parametrize("fault", ["M6", "R2"])
+def test_run_just_past_each_headroom_limit_fails(monkeypatch, tmp_path, corner, fault):
+    if fault == "M6":
+        stub_run(monkeypatch, {corner: sizing.HEADROOM - 1e-4}, {})
+    else:
+        stub_run(monkeypatch, {}, {corner: sizing.R2_DROP - 1e-4})
     out = tmp_path / "sizes.json"
     with pytest.raises(sizing.SizingError, match=rf"{corner}: {fault}"):
         sizing.run(tmp_path / "run", out, quiet=True)
@@ -427,7 +425,7 @@ def test_run_just_past_each_headroom_limit_fails(monkeypatch, tmp_path, corner, 
 def test_run_just_inside_each_headroom_limit_passes(monkeypatch, tmp_path, corner):
     stub_run(monkeypatch, {corner: sizing.HEADROOM + 1e-4}, {corner: sizing.R2_DROP + 1e-4})
     out = tmp_path / "sizes.json"
-    sizes, _ = sizing.run(tmp_path / "run", out, quiet=True)
+    sizing.run(tmp_path / "run", out, quiet=True)
     room = json.loads(out.read_text())["predicted"][corner]["headroom"]
     assert room["m6_margin_v"] == pytest.approx(sizing.HEADROOM + 1e-4)
     assert room["r2_drop_v"] == pytest.approx(sizing.R2_DROP + 1e-4)

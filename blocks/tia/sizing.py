@@ -40,11 +40,13 @@ def limit(row, bound, path=LIMITS):
 
 # model error against the schematic benches
 # The model leaves out the dynamics of the positive loop around its C2 pole, so its margin
-# reads below tia_loop and its bandwidth above tia_ac. Bench margin less model margin (deg)
-# and model bandwidth over bench bandwidth less one were 8.8 to 10.2 deg and 1.9 % to 8.6 %
-# over the four corners at commit c5ad025 (C1 = 208 fF). The tests hold every corner inside
-# these bands, and the targets take the worst edge of each, so the benches clear the
-# specification's margin and bandwidth even with the worst error.
+# reads below tia_loop and its bandwidth above tia_ac. Over the four corners, bench margin
+# less model margin was 8.8 to 10.1 deg and model bandwidth over bench bandwidth less one
+# 2.2 % to 7.6 % (make sizing and signoff run signoff/frontend.toml -j 2 at commit 1085f70,
+# C1 = 189 fF), and 8.8 to 10.2 deg and 1.9 % to 8.6 % with C1 = 208 fF (signoff sim of
+# each bench at each corner, commit c5ad025).
+# The tests hold every corner inside the bands below, and the targets take the worst edge
+# of each, so the benches clear the specification even with the worst error.
 MARGIN_ERROR = (8.5, 10.5)
 BANDWIDTH_ERROR = (0.015, 0.09)
 
@@ -231,7 +233,8 @@ def operating_point(sizes, corner, run_dir, name):
 @dataclass
 class Model:
     """Equations (1) and (5) of the TIA paper, with the in and g node poles, the C1 zero,
-    the output conductance of M1 and M6, and the output stage, from kit operating points."""
+    the output conductance of M1 and M6, and the output stage, from kit operating points.
+    Resistors and capacitors keep their tt values at every corner."""
 
     op: dict
     sizes: dict
