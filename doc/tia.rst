@@ -111,8 +111,10 @@ Every resistance and capacitance in the table is the kit model's value at tt
 and 27 C, as the sizing realizes it. The current budget is set by M6
 (320 uA), the output stage and the small positive-loop branch. M9 carries
 about 5 uA, and the input resistance at 1 kHz depends on it. Without M9 it
-fell to 1.3 ohm at ss_cold in the design review's schematic run, below the
-5 ohm limit, because the positive loop then nears unity. Its current follows
+fell to 1.3 ohm at ss_cold, below the 5 ohm limit, because the positive loop
+then nears unity. That figure is from the ngspice runs of finding D2 in
+"Design review findings" (Review of four departures from the plan), which
+record no commit. Its current follows
 the bias reference, so the bias generator of the next release must hold it.
 RL was made low (362 ohm) and the mirror M7/M8 fast to keep the output poles
 well above 1 GHz with the 50 fF load, which leaves a low transimpedance of
