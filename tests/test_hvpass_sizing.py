@@ -1,9 +1,8 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
+from checkercell import spice
 from checkercell.cells import hvpass
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -26,13 +25,9 @@ echo "id_ua = $&id"
 .endc
 .end
 """
-    (tmp_path / "size.sp").write_text(deck)
-    shutil.copy(MODELS / ".spiceinit", tmp_path / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", "size.sp"], cwd=tmp_path, env=env,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    found = re.search(r"^id_ua = (\S+)", result.stdout, re.M)
-    assert found, result.stdout + result.stderr
+    output = spice.run(deck, tmp_path, "size").check().output
+    found = re.search(r"^id_ua = (\S+)", output, re.M)
+    assert found, output
     return float(found.group(1))
 
 

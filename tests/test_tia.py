@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from blocks.tia import sizing, tia
+from checkercell import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "blocks" / "tia" / "sizes.json"
@@ -30,9 +30,7 @@ def netlist(sized):
 
 
 def spice_init(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(sizing.MODELS / ".spiceinit", folder / ".spiceinit")
-    return folder
+    return spice.write_init(folder)
 
 
 def run_bench(bench, netlist_path, corner, folder):
@@ -41,7 +39,7 @@ def run_bench(bench, netlist_path, corner, folder):
     body = Path(bench).read_text().split("\n", 1)[1]
     deck = (f"* {Path(bench).stem} at {corner['process']}\n{sizing.header(corner)}"
             f".param vdd=3.3\n.param vtia={corner['vtia']}\n.include {netlist_path}\n{body}")
-    output = sizing.ngspice(deck, folder, "bench")
+    output = spice.run(deck, folder, "bench").check().output
     return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
 
 

@@ -4,12 +4,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from checkercell import spice
 
 from . import tia
 
@@ -84,22 +84,10 @@ def header(corner):
 
 
 def ngspice(deck, run_dir, name):
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / f"{name}.sp").write_text(deck)
-    shutil.copy(MODELS / ".spiceinit", run_dir / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env,
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                                timeout=300)
-    except FileNotFoundError as exc:
-        raise SizingError("ngspice is not on PATH") from exc
-    output = result.stdout + result.stderr
-    (run_dir / f"{name}.log").write_text(output)
-    if result.returncode != 0 or "Error" in output:
-        raise SizingError(f"ngspice failed on {run_dir / name}.sp")
-    return output
+        return spice.run(deck, run_dir, name, timeout=300).check().output
+    except spice.SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def values(output, tag):
