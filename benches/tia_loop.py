@@ -4,12 +4,15 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+# sign-off starts this file as a script, so the checkout it lies in goes ahead of any installed copy
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from checkercell import spice  # noqa: E402
 
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 PORTS = ["in", "out", "vdd", "vss", "ibias"]
@@ -24,10 +27,11 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
 
-SIMULATOR_ERROR = re.compile(
-    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open|no convergence|"
-    r"^\s*too (few|many) parameters for subcircuit|unknown subckt|could not find", re.I)
+POINTS = round(math.log10(STOP_HZ / START_HZ) * PER_DECADE) + 1
+SWEEP = np.geomspace(START_HZ, STOP_HZ, POINTS)
+FREQUENCY_TOLERANCE = 1e-6
+VOLTAGE_COLUMNS = ["frequency", "v(g)", "v(g)", f"v({LOOP_NODE})", f"v({LOOP_NODE})"]
+CURRENT_COLUMNS = ["frequency", "i(vprobe)", "i(vprobe)"]
 
 
 class ProbeError(Exception):
@@ -226,16 +230,35 @@ wrdata current.txt i(vprobe)
 """
 
 
-def read_columns(path, count):
+def read_columns(path, names):
+    """The rows of a wrdata file whose heading is names, one for each point of the sweep."""
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
         raise ProbeError(f"no ac result in {path.name}: {error}") from None
-    least = round(math.log10(STOP_HZ / START_HZ) * PER_DECADE)
-    if data.shape[1] != count or data.shape[0] < least:
-        raise ProbeError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns, not {least} of {count}")
+    if not lines:
+        raise ProbeError(f"{path.name} is empty")
+    if lines[0].split() != names:
+        raise ProbeError(f"{path.name} has the columns {lines[0].strip()!r}, not {' '.join(names)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ProbeError(f"line {number} of {path.name} is not a row of numbers: {line.strip()!r}") from None
+        if len(row) != len(names):
+            raise ProbeError(f"line {number} of {path.name} holds {len(row)} values, not {len(names)}")
+        rows.append(row)
+    if len(rows) != POINTS:
+        raise ProbeError(f"{path.name} holds {len(rows)} rows, not the {POINTS} points of the sweep")
+    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ProbeError(f"{path.name} holds values that are not finite")
+    off = np.flatnonzero(~np.isclose(data[:, 0], SWEEP, rtol=FREQUENCY_TOLERANCE, atol=0))
+    if len(off):
+        raise ProbeError(f"{path.name} has {data[off[0], 0]:g} Hz on line {off[0] + 2}, "
+                         f"where the sweep has {SWEEP[off[0]]:g} Hz")
     return data
 
 
@@ -247,7 +270,7 @@ def loop_gain(voltage, current):
     which is zero when the gates draw no current.
     """
     frequency = voltage[:, 0]
-    if not np.allclose(frequency, current[:, 0], rtol=1e-9):
+    if len(frequency) != len(current) or not np.allclose(frequency, current[:, 0], rtol=1e-9, atol=0):
         raise ProbeError("the two ac runs have different frequencies")
     g = voltage[:, 1] + 1j * voltage[:, 2]
     loop = voltage[:, 3] + 1j * voltage[:, 4]
@@ -255,7 +278,10 @@ def loop_gain(voltage, current):
     denominator = loop + into_gates * (loop - g)
     if np.any(denominator == 0):
         raise ProbeError("the loop gain is undefined at some frequency")
-    return frequency, -(g * (1 - into_gates) + into_gates * loop) / denominator
+    gain = -(g * (1 - into_gates) + into_gates * loop) / denominator
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise ProbeError("the loop gain is zero or not finite at some frequency")
+    return frequency, gain
 
 
 def crossings(frequency, values, level):
@@ -304,26 +330,20 @@ def measure(cells, header, folder, vtia=None):
         raise ProbeError(f"no header at {header}")
     cells_path = folder / "loop_cells.spice"
     cells_path.write_text(cells)
-    deck = folder / "tia_loop.sp"
-    deck.write_text(testbench(header, cells_path, vtia))
     for stale in ("voltage.txt", "current.txt"):
         (folder / stale).unlink(missing_ok=True)
 
-    log = folder / "tia_loop.log"
     try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                  stdout=stream, stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except OSError as error:
-        raise ProbeError(f"ngspice did not start: {error}") from None
-    text = log.read_text(errors="replace")
-    complaints = [line.strip() for line in text.splitlines() if SIMULATOR_ERROR.search(line)]
-    if complaints or done.returncode != 0:
-        raise ProbeError(f"the simulation failed (exit code {done.returncode}): "
-                         f"{'; '.join(complaints[:3]) or 'no message'}; see {log}")
+        spice.run(testbench(header, cells_path, vtia), folder, "tia_loop").check()
+    except spice.SpiceError as error:
+        raise ProbeError(f"the simulation failed: {error}") from None
+    return read_margins(folder)
 
-    frequency, gain = loop_gain(read_columns(folder / "voltage.txt", 5), read_columns(folder / "current.txt", 3))
-    return margins(frequency, gain)
+
+def read_margins(folder):
+    voltage = read_columns(folder / "voltage.txt", VOLTAGE_COLUMNS)
+    current = read_columns(folder / "current.txt", CURRENT_COLUMNS)
+    return margins(*loop_gain(voltage, current))
 
 
 def m1_width(options):

@@ -2,6 +2,7 @@ import importlib.util
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -215,6 +216,231 @@ def test_positive_feedback_fails():
         tia_loop.margins(FREQUENCY, gain)
 
 
+@pytest.mark.parametrize("start, passes", [(89.9, True), (90.1, False), (-89.9, True), (-90.1, False)],
+                         ids=["lead_inside", "lead_past", "lag_inside", "lag_past"])
+def test_start_phase_limit(start, passes):
+    # |T| crosses unity at 100 kHz, where the phase has fallen 20 degrees from its start
+    magnitude = 20 - 10 * (DECADES - 3)
+    phase = start - 10 * (DECADES - 3)
+    if passes:
+        figures = tia_loop.margins(FREQUENCY, synthetic(magnitude, phase))
+        assert figures["pm_deg"] == pytest.approx(160 + start, abs=0.01)
+        assert figures["fc_ghz"] == pytest.approx(1e-4, rel=1e-3)
+    else:
+        with pytest.raises(tia_loop.ProbeError, match="not a negative feedback"):
+            tia_loop.margins(FREQUENCY, synthetic(magnitude, phase))
+
+
+@pytest.mark.parametrize("peak_db, passes", [(0.01, True), (-0.01, False)], ids=["above", "below"])
+def test_unity_limit(peak_db, passes):
+    magnitude = peak_db - 10 * (DECADES - 7) ** 2
+    phase = -30 - 5 * (DECADES - 3)
+    if passes:
+        figures = tia_loop.margins(FREQUENCY, synthetic(magnitude, phase))
+        # the upper of the two crossings, where the phase lies lower
+        assert figures["fc_ghz"] == pytest.approx(10 ** (7 + math.sqrt(0.001)) / 1e9, rel=1e-3)
+    else:
+        with pytest.raises(tia_loop.ProbeError, match="never crosses unity"):
+            tia_loop.margins(FREQUENCY, synthetic(magnitude, phase))
+
+
+@pytest.mark.parametrize("least_deg, gm_db", [(-180.1, 30.0), (-179.9, None)], ids=["past", "inside"])
+def test_gain_margin_limit(least_deg, gm_db):
+    # the phase dips to its least at 100 MHz, where |T| is -30 dB
+    magnitude = 20 - 10 * (DECADES - 3)
+    phase = -10 + (least_deg + 10) * np.exp(-((DECADES - 8) / 0.5) ** 2)
+    figures = tia_loop.margins(FREQUENCY, synthetic(magnitude, phase))
+    if gm_db is None:
+        assert figures["gm_db"] is None
+    else:
+        assert figures["gm_db"] == pytest.approx(gm_db, abs=0.2)
+
+
+# loop gain from the two runs
+
+# a two-pole loop with its crossover near 95 MHz, and 1 mA into the moved gates for each ampere injected
+POLES = (1e5, 3e8)
+INTO_GATES = 1e-3
+SWEEP = tia_loop.SWEEP
+MIDDLE = 400
+
+
+def two_poles(frequency):
+    return 1e3 / ((1 + 1j * frequency / POLES[0]) * (1 + 1j * frequency / POLES[1]))
+
+
+def two_poles_by_hand():
+    a, b, c = 1 / (POLES[0] * POLES[1]) ** 2, 1 / POLES[0] ** 2 + 1 / POLES[1] ** 2, 1 - 1e6
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(crossover / POLES[0]) + math.atan(crossover / POLES[1])), crossover / 1e9
+
+
+def probe_runs(frequency=SWEEP):
+    """Columns of the voltage and current runs that give two_poles, with v(g_loop) held at 1."""
+    gain = two_poles(frequency)
+    g = -(gain * (1 + INTO_GATES) + INTO_GATES) / (1 - INTO_GATES * (1 + gain))
+    ones, zeros = np.ones(len(frequency)), np.zeros(len(frequency))
+    voltage = np.column_stack([frequency, g.real, g.imag, ones, zeros])
+    current = np.column_stack([frequency, -INTO_GATES * ones, zeros])
+    return voltage, current
+
+
+def test_loop_gain_of_two_runs():
+    frequency, gain = tia_loop.loop_gain(*probe_runs())
+    assert np.allclose(gain, two_poles(SWEEP), rtol=1e-9)
+
+
+@pytest.mark.parametrize("short", ["voltage", "current"])
+def test_runs_of_different_length_fail(short):
+    voltage, current = probe_runs()
+    if short == "voltage":
+        voltage = voltage[:-1]
+    else:
+        current = current[:-1]
+    with pytest.raises(tia_loop.ProbeError, match="different frequencies"):
+        tia_loop.loop_gain(voltage, current)
+
+
+@pytest.mark.parametrize("shift, passes", [(2e-9, False), (-2e-9, False), (0.5e-9, True)],
+                         ids=["up_past", "down_past", "inside"])
+def test_runs_differing_in_one_frequency(shift, passes):
+    voltage, current = probe_runs()
+    current[MIDDLE, 0] *= 1 + shift
+    if passes:
+        tia_loop.loop_gain(voltage, current)
+    else:
+        with pytest.raises(tia_loop.ProbeError, match="different frequencies"):
+            tia_loop.loop_gain(voltage, current)
+
+
+def test_undefined_loop_gain_fails():
+    # no voltage at g_loop and no current into the gates leave the ratio undefined
+    voltage, current = probe_runs()
+    voltage[MIDDLE, 3] = 0
+    current[MIDDLE, 1] = 0
+    with pytest.raises(tia_loop.ProbeError, match="undefined"):
+        tia_loop.loop_gain(voltage, current)
+
+
+def test_zero_loop_gain_fails():
+    voltage, current = probe_runs()
+    voltage[MIDDLE, 1:3] = 0
+    current[MIDDLE, 1] = 0
+    with pytest.raises(tia_loop.ProbeError, match="zero or not finite"):
+        tia_loop.loop_gain(voltage, current)
+
+
+# data files
+
+def write_runs(folder, voltage, current):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, columns, data in [("voltage.txt", tia_loop.VOLTAGE_COLUMNS, voltage),
+                                ("current.txt", tia_loop.CURRENT_COLUMNS, current)]:
+        lines = [" " + " ".join(f"{column:<17}" for column in columns)]
+        lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in data]
+        (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def edit_lines(path, edit):
+    path.write_text("".join(line + "\n" for line in edit(path.read_text().splitlines())))
+
+
+def at_middle(change):
+    return lambda lines: lines[:MIDDLE] + [change(lines[MIDDLE])] + lines[MIDDLE + 1:]
+
+
+def with_field(index, text):
+    def change(line):
+        fields = line.split()
+        fields[index] = text
+        return " " + " ".join(fields)
+    return at_middle(change)
+
+
+def shifted(shift):
+    return at_middle(lambda line: f" {float(line.split()[0]) * (1 + shift):.10e} {' '.join(line.split()[1:])}")
+
+
+def last_field_dropped(line):
+    return " ".join(line.split()[:-1])
+
+
+# the file each fault edits, the edit, which takes the lines of the file and returns them changed,
+# and what the probe must say
+DATA_FAULTS = {
+    "voltage_missing": ("voltage.txt", None, "no ac result"),
+    "current_missing": ("current.txt", None, "no ac result"),
+    "voltage_empty": ("voltage.txt", lambda lines: [], "is empty"),
+    "current_heading_only": ("current.txt", lambda lines: lines[:1], "holds 0 rows"),
+    "last_row_short": ("voltage.txt", lambda lines: lines[:-1], "holds 800 rows"),
+    "last_row_short_in_both": ("both", lambda lines: lines[:-1], "holds 800 rows"),
+    "first_row_short": ("current.txt", lambda lines: lines[:1] + lines[2:], "holds 800 rows"),
+    "row_extra": ("voltage.txt", lambda lines: lines + lines[-1:], "holds 802 rows"),
+    "column_short": ("voltage.txt", lambda lines: [last_field_dropped(line) for line in lines], "has the columns"),
+    "column_short_under_heading": ("current.txt", lambda lines: lines[:1] + [last_field_dropped(line)
+                                                                         for line in lines[1:]],
+                                   "holds 2 values"),
+    "row_ragged": ("voltage.txt", at_middle(last_field_dropped), "holds 4 values"),
+    "nan": ("voltage.txt", with_field(2, "nan"), "not finite"),
+    "minus_nan": ("current.txt", with_field(1, "-nan"), "not finite"),
+    "inf": ("voltage.txt", with_field(3, "inf"), "not finite"),
+    "minus_inf": ("current.txt", with_field(2, "-inf"), "not finite"),
+    "garbled_number": ("voltage.txt", with_field(1, "-9.41e-0l"), "not a row of numbers"),
+    "garbled_line": ("current.txt", at_middle(lambda line: "Error: no such vector"), "not a row of numbers"),
+    "blank_line": ("current.txt", at_middle(lambda line: ""), "holds 0 values"),
+    "heading_swapped": ("voltage.txt", lambda lines: [" frequency v(g_loop) v(g_loop) v(g) v(g)"] + lines[1:],
+                        "has the columns"),
+    "frequency_one_value": ("current.txt", shifted(1e-7), "different frequencies"),
+    "frequency_off_sweep_in_both": ("both", shifted(2e-6), "where the sweep has"),
+}
+
+
+def faulty_runs(folder, fault):
+    write_runs(folder, *probe_runs())
+    name, edit, _ = DATA_FAULTS[fault]
+    for path in [folder / "voltage.txt", folder / "current.txt"] if name == "both" else [folder / name]:
+        if edit is None:
+            path.unlink()
+        else:
+            edit_lines(path, edit)
+
+
+def test_data_files_read_back(tmp_path):
+    write_runs(tmp_path, *probe_runs())
+    figures = tia_loop.read_margins(tmp_path)
+    margin, crossover_ghz = two_poles_by_hand()
+
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["fc_ghz"] == pytest.approx(crossover_ghz, rel=1e-3)
+    assert figures["gm_db"] is None
+
+
+@pytest.mark.parametrize("fault", sorted(DATA_FAULTS))
+def test_faulty_data_file_fails(tmp_path, fault):
+    faulty_runs(tmp_path, fault)
+    with pytest.raises(tia_loop.ProbeError, match=re.escape(DATA_FAULTS[fault][2])):
+        tia_loop.read_margins(tmp_path)
+
+
+def test_files_differing_in_one_frequency_fail(tmp_path):
+    faulty_runs(tmp_path, "frequency_one_value")
+    with pytest.raises(tia_loop.ProbeError, match="different frequencies"):
+        tia_loop.read_margins(tmp_path)
+
+
+@pytest.mark.parametrize("shift, passes", [(2e-6, False), (-2e-6, False), (0.5e-6, True)],
+                         ids=["up_past", "down_past", "inside"])
+def test_sweep_frequency_limit(tmp_path, shift, passes):
+    write_runs(tmp_path, *probe_runs())
+    for name in ["voltage.txt", "current.txt"]:
+        edit_lines(tmp_path / name, shifted(shift))
+    if passes:
+        tia_loop.read_margins(tmp_path)
+    else:
+        with pytest.raises(tia_loop.ProbeError, match="where the sweep has"):
+            tia_loop.read_margins(tmp_path)
+
+
 # probe on a linear stand-in
 
 STANDIN = {"loop_gm1": 20e-3, "loop_rin": 1e3, "loop_gm2": 1e-3, "loop_r1": 1.5e3, "loop_cg": 100e-15, "loop_cgate": 50e-15}
@@ -263,7 +489,7 @@ def test_failed_simulation_fails(tmp_path):
 
 # the command as sign-off runs it
 
-def run_command(tmp_path, netlist, *arguments, vtia="1.14"):
+def run_command(tmp_path, netlist, *arguments, vtia="1.14", tools=None, path=None):
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {MODELS}/osdi/psp103.osdi\n")
@@ -274,6 +500,10 @@ def run_command(tmp_path, netlist, *arguments, vtia="1.14"):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder), SIGNOFF_VTIA=vtia,
                        SIGNOFF_CORNER="tt", SIGNOFF_SEED="")
+    if tools is not None:
+        environment["PATH"] = f"{tools}{os.pathsep}{environment['PATH']}"
+    if path is not None:
+        environment["PATH"] = str(path)
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=REPO, env=environment,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
 
@@ -316,3 +546,74 @@ def test_sizes_without_width_fail(tmp_path, content):
 
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# the command on given data files, with a stand-in for ngspice that copies them into the run folder
+
+def standin_ngspice(tmp_path, data, last="exit 0"):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncp {data}/*.txt . 2>/dev/null\n{last}\n")
+    script.chmod(0o755)
+    return tools
+
+
+def test_command_on_given_data_prints_margin(tmp_path):
+    write_runs(tmp_path / "data", *probe_runs())
+    done = run_command(tmp_path, CASES / "schematic.spice", "--m1-width", "40",
+                       tools=standin_ngspice(tmp_path, tmp_path / "data"))
+
+    assert done.returncode == 0, done.stderr
+    margin, crossover_ghz = two_poles_by_hand()
+    assert printed(done.stdout)["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert printed(done.stdout)["fc_ghz"] == pytest.approx(crossover_ghz, rel=1e-3)
+
+
+@pytest.mark.parametrize("fault", sorted(DATA_FAULTS))
+def test_command_on_faulty_data_prints_nothing(tmp_path, fault):
+    faulty_runs(tmp_path / "data", fault)
+    done = run_command(tmp_path, CASES / "schematic.spice", "--m1-width", "40",
+                       tools=standin_ngspice(tmp_path, tmp_path / "data"))
+
+    assert done.returncode != 0, done.stdout
+    assert done.stdout == ""
+    assert done.stderr.startswith("tia_loop: "), done.stderr
+    assert DATA_FAULTS[fault][2] in done.stderr
+
+
+@pytest.mark.parametrize("last, reason", [("exit 1", "exit code 1"), ("echo 'Error: no such vector'", "no such vector")],
+                         ids=["exit_code", "error_line"])
+def test_command_on_failed_run_prints_nothing(tmp_path, last, reason):
+    # the data files are sound, so only the run itself can fail the probe
+    write_runs(tmp_path / "data", *probe_runs())
+    done = run_command(tmp_path, CASES / "schematic.spice", "--m1-width", "40",
+                       tools=standin_ngspice(tmp_path, tmp_path / "data", last))
+
+    assert done.returncode != 0, done.stdout
+    assert done.stdout == ""
+    assert "the simulation failed" in done.stderr
+    assert reason in done.stderr
+
+
+def test_command_without_ngspice_prints_nothing(tmp_path):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    done = run_command(tmp_path, CASES / "schematic.spice", "--m1-width", "40", path=tools)
+
+    assert done.returncode != 0, done.stdout
+    assert done.stdout == ""
+    assert "ngspice is not on PATH" in done.stderr
+
+
+def test_script_takes_the_package_from_its_checkout(tmp_path):
+    # an installed copy that cannot be imported stands earlier on the path, and the folder is not the root
+    installed = tmp_path / "site" / "checkercell"
+    installed.mkdir(parents=True)
+    (installed / "__init__.py").write_text('raise ImportError("the installed copy was imported")\n')
+    environment = dict(os.environ, PYTHONPATH=str(tmp_path / "site"))
+    done = subprocess.run([sys.executable, str(SCRIPT), "--help"], cwd=tmp_path, env=environment,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+
+    assert done.returncode == 0, done.stderr
+    assert "Phase margin of the TIA main loop" in done.stdout
