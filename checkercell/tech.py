@@ -46,12 +46,27 @@ GDS = {
     "Metal2": (10, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
     "EXTBlock": (111, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
+
+# datatypes of pins and port labels on any layer
+GDS_PIN = 2
+# Magic writes port labels on the kit's text datatype, not on its label datatype (1)
+GDS_LABEL = 25
 
 
 class KitError(RuntimeError):

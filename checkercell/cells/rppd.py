@@ -26,8 +26,8 @@ PORT_PAD = 0.76
 VIA_PAIR = 0.66
 LANDING = VIA_PAIR + 2 * magic.VIA_ENCLOSURE
 
-GDS_POLYRES = (128, 0)
-GDS_SALBLOCK = (28, 0)
+GDS_POLYRES = tech.GDS["PolyRes"]
+GDS_SALBLOCK = tech.GDS["SalBlock"]
 
 
 @dataclass(frozen=True)
