@@ -56,6 +56,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
+    parser.add_argument("--devices", action="store_true",
+                        help="print each cell's GDS with its MOS device count, as the ring check takes them, and stop")
     args = parser.parse_args(argv)
     if args.list:
         print(" ".join(CELLS))
@@ -64,6 +66,13 @@ def main(argv=None):
     unknown = [n for n in names if n not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
+    if args.devices:
+        stated = []
+        for name in names:
+            module, params = CELLS[name]
+            stated.append(f"{Path(args.out) / 'gds' / name}.gds:{module.mos_count(params)}")
+        print(" ".join(stated))
+        return 0
     for name in names:
         module, params = CELLS[name]
         try:

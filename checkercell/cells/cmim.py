@@ -253,3 +253,7 @@ def draw(rng, name):
     return CmimParams(name=name, w=round(rng.uniform(SIZE_MIN, SIZE_MAX), 2),
                       l=round(rng.uniform(SIZE_MIN, SIZE_MAX), 2),
                       units=rng.choice(range(2, UNITS_MAX + 1, 2)), dummies=rng.random() < 0.8)
+
+
+def mos_count(p):
+    return 0

@@ -99,3 +99,10 @@ def draw(rng, name):
     return DiffpairParams(
         name=name, device=device, style=style, units=units, nf=rng.choice((2, 4)),
         w=tech.size(rng.uniform(1.0, 8.0)), l=tech.size(rng.uniform(lmin, 4.0)))
+
+
+def mos_count(p):
+    # gates as the guard-ring check counts them, a dummy unit at each end of every row
+    if p.style == "abba":
+        return (2 * p.units + 2) * p.nf
+    return 2 * (p.units + 2) * p.nf

@@ -162,3 +162,8 @@ def layout(p, run_dir):
     script.label("well", Rect(outer.cx - 0.5, outer.y0, outer.cx + 0.5, outer.y0 + tech.TAP_WIDTH),
                  "metal1")
     return script
+
+
+def mos_count(p):
+    # gates as the guard-ring check counts them
+    return p.rows * p.nf

@@ -84,3 +84,8 @@ def draw(rng, name):
         w=tech.size(rng.uniform(1.0, 8.0)), l=tech.size(rng.uniform(lmin, 4.0)),
         nf=rng.choice((2, 4)), units=rng.randint(1, 3), out_units=rng.randint(1, 3),
         w_cas=tech.size(rng.uniform(1.0, 16.0)), l_cas=tech.size(rng.uniform(lmin, 4.0)))
+
+
+def mos_count(p):
+    # gates as the guard-ring check counts them, two rows with a dummy unit at each end
+    return 2 * (p.units + p.out_units + 2) * p.nf

@@ -99,3 +99,7 @@ def layout(p, run_dir):
     outer = draw(script, Rect(0, 0, p.width, p.height), p.kind, p.hv, p.tap)
     script.label("tie", Rect(outer.x0, outer.y0, outer.x1, outer.y0 + p.tap), "metal1")
     return script
+
+
+def mos_count(p):
+    return 0

@@ -287,3 +287,7 @@ def draw(rng, name):
         name=name, w=tech.size(rng.uniform(WMIN, 2.0)), l=tech.size(rng.uniform(LMIN, 10.0)),
         units=rng.randint(1, 6), units_b=rng.randint(1, 6), join=rng.choice(JOINS),
         dummies=rng.random() < 0.8)
+
+
+def mos_count(p):
+    return 0
