@@ -26,7 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 rings: $(GDS)
-	$(PYTHON) -m checkercell.checks.rings $(GDS)
+	stated=$$($(PYTHON) -m checkercell.build --devices) && $(PYTHON) -m checkercell.checks.rings $$stated
 
 signoff: all
 	@for config in signoff/primitives.toml signoff/frontend.toml; do \

@@ -7,28 +7,27 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import numpy
 
+from ..tech import GDS, GDS_LABEL
+
 # farthest a point of a ring's centre line may be from a contact on the ring (um)
 CONTACT_REACH = 1.0
 
-# the centre line is sampled in steps no longer than this (um), so a distance
-# can read low by at most half a step
+# the centre line is sampled in steps no longer than this (um), and again in steps of
+# FINE_STEP database units wherever it comes near the reach, so that the middle of a
+# gap between two contacts on one line is hit exactly
 SAMPLE_STEP = 0.01
+FINE_STEP = 0.5
 
 # samples taken at once along one edge
 CHUNK = 4096
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-POLYRES = (128, 0)
+LAYERS = {"activ": "Activ", "gatpoly": "GatPoly", "cont": "Cont", "psd": "pSD",
+          "nwell": "NWell", "thickgateox": "ThickGateOx", "polyres": "PolyRes"}
 
 # via k joins METALS[k] to METALS[k + 1]
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
-LABEL_DATATYPE = 25
+METALS = [GDS[name] for name in
+          ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")]
+VIAS = [GDS[name] for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")]
 
 PTAP = "p+"
 NTAP = "n+"
@@ -72,6 +71,8 @@ class Ring:
 @dataclass
 class Report:
     cell: str = ""
+    stated_devices: int = None
+    stated_rings: int = None
     devices: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     faults: list = field(default_factory=list)
@@ -114,7 +115,7 @@ def flat_region(layout, cell, layer):
 
 
 def port_labels(layout, cell, metal):
-    index = layout.find_layer(metal[0], LABEL_DATATYPE)
+    index = layout.find_layer(metal[0], GDS_LABEL)
     if index is None:
         return db.Texts()
 
@@ -135,23 +136,32 @@ def um_box(box, dbu):
     return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
 
+def straddles(region, layer):
+    """Whether region lies inside layer, and whether it lies partly inside it."""
+    inside = not region.inside(layer).is_empty()
+    outside = not region.outside(layer).is_empty()
+    return inside, not inside and not outside
+
+
 def find_devices(layers, dbu):
     gates = ((layers["gatpoly"] & layers["activ"]) - layers["polyres"]).merged()
     devices = []
     faults = []
     for polygon in gates.each():
         region = db.Region(polygon)
-        in_well = not region.inside(layers["nwell"]).is_empty()
-        out_of_well = not region.outside(layers["nwell"]).is_empty()
+        in_well, partly_in_well = straddles(region, layers["nwell"])
+        thick, partly_thick = straddles(region, layers["thickgateox"])
         kind = "pMOS" if in_well else "nMOS"
-        if not region.interacting(layers["thickgateox"]).is_empty():
+        if thick:
             kind = "hv " + kind
 
         center = polygon.bbox().center()
         device = Device(kind, region, (center.x * dbu, center.y * dbu))
         devices.append(device)
-        if not in_well and not out_of_well:
+        if partly_in_well:
             faults.append(f"{device.name}: gate lies partly in NWell")
+        if partly_thick:
+            faults.append(f"{device.name}: gate lies partly under ThickGateOx")
 
     devices.sort(key=lambda device: (device.location[1], device.location[0]))
     return devices, faults
@@ -162,6 +172,20 @@ def ring_diffusions(layers):
     ptap = (bare & layers["psd"]) - layers["nwell"]
     ntap = (bare - layers["psd"]) & layers["nwell"]
     return {PTAP: ptap.merged(), NTAP: ntap.merged()}
+
+
+def nearest_contact(edge, shares, boxes):
+    x1, y1, x2, y2 = edge
+    left, bottom, right, top = boxes
+    distances = []
+    for start in range(0, len(shares), CHUNK):
+        share = shares[start:start + CHUNK]
+        xs = (x1 + (x2 - x1) * share)[:, None]
+        ys = (y1 + (y2 - y1) * share)[:, None]
+        dx = numpy.maximum(numpy.maximum(left - xs, 0), xs - right)
+        dy = numpy.maximum(numpy.maximum(bottom - ys, 0), ys - top)
+        distances.append(numpy.hypot(dx, dy).min(axis=1))
+    return numpy.concatenate(distances)
 
 
 def farthest_from_contacts(polygon, holes, contacts, dbu):
@@ -185,20 +209,29 @@ def farthest_from_contacts(polygon, holes, contacts, dbu):
                 if box.left - reach <= max(x1, x2) and box.right + reach >= min(x1, x2)
                 and box.bottom - reach <= max(y1, y2) and box.top + reach >= min(y1, y2)
             ] or boxes
-            left, bottom, right, top = (numpy.array([getattr(b, side) for b in near], float)
-                                        for side in ("left", "bottom", "right", "top"))
-            count = max(1, math.ceil(edge.length() / step))
-            for start in range(0, count + 1, CHUNK):
-                share = numpy.arange(start, min(count, start + CHUNK - 1) + 1) / count
-                xs = (x1 + (x2 - x1) * share)[:, None]
-                ys = (y1 + (y2 - y1) * share)[:, None]
-                dx = numpy.maximum(numpy.maximum(left - xs, 0), xs - right)
-                dy = numpy.maximum(numpy.maximum(bottom - ys, 0), ys - top)
-                distance = numpy.hypot(dx, dy).min(axis=1)
-                index = int(distance.argmax())
-                if distance[index] > worst:
-                    worst = float(distance[index])
-                    worst_point = (float(xs[index, 0]) * dbu, float(ys[index, 0]) * dbu)
+            sides = tuple(numpy.array([getattr(box, side) for box in near], float)
+                          for side in ("left", "bottom", "right", "top"))
+            length = edge.length()
+            count = max(1, math.ceil(length / step))
+            shares = numpy.arange(count + 1) / count
+            distances = nearest_contact((x1, y1, x2, y2), shares, sides)
+
+            # a coarse sample reads at most half its spacing below the points it stands for,
+            # so every sample that close to the reach is sampled again
+            floor = reach - length / count / 2
+            windows = [shares]
+            for share in shares[distances >= floor]:
+                low, high = max(0.0, share - 0.5 / count), min(1.0, share + 0.5 / count)
+                points = max(2, math.ceil((high - low) * length / FINE_STEP) + 1)
+                windows.append(numpy.linspace(low, high, points))
+            shares = numpy.concatenate(windows)
+            distances = nearest_contact((x1, y1, x2, y2), shares, sides)
+
+            index = int(distances.argmax())
+            if distances[index] > worst:
+                worst = float(distances[index])
+                share = shares[index]
+                worst_point = ((x1 + (x2 - x1) * share) * dbu, (y1 + (y2 - y1) * share) * dbu)
     return worst_point, worst * dbu
 
 
@@ -269,19 +302,14 @@ def find_rings(layers, labels, dbu):
 
 
 def judge(device, rings, diffusions):
+    # a faulty ring still counts as around the device, because its faults are reported on their own
     around = [ring for ring in rings if not device.region.inside(ring.holes).is_empty()]
     right = [ring for ring in around if ring.kind == device.required]
-
-    faults = []
     for ring in right:
-        own = list(ring.faults)
-        if ring.kind == NTAP and device.region.inside(ring.well).is_empty():
-            own.append("sits on another NWell than the device")
-        if not own:
+        if ring.kind == PTAP or not device.region.inside(ring.well).is_empty():
             return []
-        faults += [f"{device.name}: {ring.name} {fault}" for fault in own]
-    if faults:
-        return faults
+    if right:
+        return [f"{device.name}: {ring.name} sits on another NWell than the device" for ring in right]
 
     if around:
         kinds = " and ".join(sorted({ring.kind for ring in around}))
@@ -294,8 +322,40 @@ def judge(device, rings, diffusions):
     return [f"{device.name}: no {device.required} ring around it"]
 
 
-def inspect(path, cell_name=None):
-    report = Report()
+def whole_number(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
+def stated_fault(devices, rings):
+    if devices is None:
+        return "no stated MOS device count"
+    if not whole_number(devices):
+        return f"stated MOS device count {devices!r} is not a whole number"
+    if rings is not None and not whole_number(rings):
+        return f"stated ring count {rings!r} is not a whole number"
+    return None
+
+
+def count_faults(report):
+    faults = []
+    found, stated = len(report.devices), report.stated_devices
+    if found == 0 and stated > 0:
+        faults.append(f"no MOS device found, {stated} stated")
+    elif found != stated:
+        faults.append(f"holds {plural(found, 'MOS device')}, {stated} stated")
+
+    found, stated = len(report.rings), report.stated_rings
+    if stated is not None and found != stated:
+        faults.append(f"holds {plural(found, 'ring')}, {stated} stated")
+    return faults
+
+
+def inspect(path, devices, rings=None, cell_name=None):
+    report = Report(stated_devices=devices, stated_rings=rings)
+    fault = stated_fault(devices, rings)
+    if fault:
+        report.faults.append(fault)
+        return report
     try:
         layout, cell = load(path, cell_name)
     except CheckError as error:
@@ -304,28 +364,25 @@ def inspect(path, cell_name=None):
 
     report.cell = cell.name
     dbu = layout.dbu
-    layers = {
-        name: flat_region(layout, cell, layer)
-        for name, layer in [
-            ("activ", ACTIV), ("gatpoly", GATPOLY), ("cont", CONT), ("psd", PSD),
-            ("nwell", NWELL), ("thickgateox", THICKGATEOX), ("polyres", POLYRES),
-        ]
-    }
+    layers = {name: flat_region(layout, cell, GDS[layer]) for name, layer in LAYERS.items()}
     layers["metals"] = [flat_region(layout, cell, metal) for metal in METALS]
     layers["vias"] = [flat_region(layout, cell, via) for via in VIAS]
     labels = [port_labels(layout, cell, metal) for metal in METALS]
 
     report.devices, report.faults = find_devices(layers, dbu)
     report.rings = find_rings(layers, labels, dbu)
+    for ring in report.rings:
+        report.faults += [f"{ring.name} {fault}" for fault in ring.faults]
     diffusions = ring_diffusions(layers)
     for device in report.devices:
         report.faults += judge(device, report.rings, diffusions)
+    report.faults += count_faults(report)
     return report
 
 
-def check(path, cell=None):
+def check(path, devices, rings=None, cell=None):
     try:
-        return inspect(path, cell).faults
+        return inspect(path, devices, rings, cell).faults
     except Exception as error:
         # a crash in the check is a failure, never a pass
         return [f"check stopped: {type(error).__name__}: {error}"]
@@ -335,22 +392,49 @@ def plural(count, word):
     return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
+def parse_target(text):
+    """Splits FILE.gds:DEVICES[:RINGS] into the path and the stated counts."""
+    path, *counts = text.split(":")
+    if not counts:
+        return path, [], "no stated MOS device count (write FILE.gds:DEVICES)"
+    if len(counts) > 2 or not all(count.isascii() and count.isdigit() for count in counts):
+        return path, [], (f"cannot read the stated counts in {text!r} "
+                          f"(write FILE.gds:DEVICES or FILE.gds:DEVICES:RINGS)")
+    return path, [int(count) for count in counts], None
+
+
+def summary(report):
+    devices = f"{plural(len(report.devices), 'MOS device')} ({report.stated_devices} stated)"
+    rings = plural(len(report.rings), "ring")
+    if report.stated_rings is not None:
+        rings += f" ({report.stated_rings} stated)"
+    return f"{devices}, {rings}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m checkercell.checks.rings",
-        description="Check that every MOS device sits in a closed, contacted guard ring tied to a port.",
+        description="Check that a cell holds the MOS devices it states and that every one sits in a "
+                    "closed, contacted guard ring tied to a port.",
     )
-    parser.add_argument("files", nargs="+", metavar="FILE.gds")
+    parser.add_argument(
+        "targets", nargs="+", metavar="FILE.gds:DEVICES[:RINGS]",
+        help="layout with the number of MOS devices (one per gate, dummies included) that its cell "
+             "holds, and optionally the number of rings it carries")
     parser.add_argument("--cell", help="cell to check instead of the single top cell")
     args = parser.parse_args(argv)
 
     status = 0
-    for path in args.files:
+    for target in args.targets:
+        path, counts, fault = parse_target(target)
         name = os.path.basename(path)
-        try:
-            report = inspect(path, args.cell)
-        except Exception as error:
-            report = Report(faults=[f"check stopped: {type(error).__name__}: {error}"])
+        if fault:
+            report = Report(faults=[fault])
+        else:
+            try:
+                report = inspect(path, *counts, cell_name=args.cell)
+            except Exception as error:
+                report = Report(faults=[f"check stopped: {type(error).__name__}: {error}"])
 
         for ring in report.rings:
             tie = ", ".join(ring.ports) if ring.ports else "no port"
@@ -360,8 +444,7 @@ def main(argv=None):
 
         verdict = "FAIL" if report.faults else "pass"
         if report.cell:
-            print(f"{name}: {plural(len(report.devices), 'MOS device')}, "
-                  f"{plural(len(report.rings), 'ring')}, {verdict}")
+            print(f"{name}: {summary(report)}, {verdict}")
         else:
             print(f"{name}: not checked, {verdict}")
         if report.faults:
