@@ -26,8 +26,8 @@ PORT_PAD = 0.76
 VIA_PAIR = 0.66
 LANDING = VIA_PAIR + 2 * magic.VIA_ENCLOSURE
 
-GDS_POLYRES = (128, 0)
-GDS_SALBLOCK = (28, 0)
+GDS_POLYRES = tech.GDS["PolyRes"]
+GDS_SALBLOCK = tech.GDS["SalBlock"]
 
 
 @dataclass(frozen=True)
@@ -287,3 +287,7 @@ def draw(rng, name):
         name=name, w=tech.size(rng.uniform(WMIN, 2.0)), l=tech.size(rng.uniform(LMIN, 10.0)),
         units=rng.randint(1, 6), units_b=rng.randint(1, 6), join=rng.choice(JOINS),
         dummies=rng.random() < 0.8)
+
+
+def mos_count(p):
+    return 0
