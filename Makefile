@@ -29,7 +29,7 @@ rings: $(GDS)
 	$(PYTHON) -m checkercell.checks.rings $(GDS)
 
 signoff: all
-	@for config in signoff/primitives.toml signoff/frontend.toml; do \
+	@for config in signoff/primitives.toml signoff/frontend.toml signoff/own.toml; do \
 		start=$$(date +%s); \
 		signoff run $$config -j $(JOBS); status=$$?; \
 		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \

@@ -12,6 +12,7 @@ CELLS = {
     "mirror_cas_hvn": (mirror, mirror.MirrorParams(name="mirror_cas_hvn", device="sg13_hv_nmos")),
     "mirror_cas_hvp": (mirror, mirror.MirrorParams(name="mirror_cas_hvp", device="sg13_hv_pmos")),
     "diffpair_cc": (diffpair, diffpair.DiffpairParams()),
+    "diffpair_abba_n": (diffpair, diffpair.DiffpairParams(name="diffpair_abba_n", style="abba")),
     "diffpair_abba_p": (diffpair, diffpair.DiffpairParams(
         name="diffpair_abba_p", device="sg13_lv_pmos", style="abba")),
     "diffpair_cc_hvn": (diffpair, diffpair.DiffpairParams(name="diffpair_cc_hvn", device="sg13_hv_nmos")),
