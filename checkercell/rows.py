@@ -11,6 +11,7 @@ RISER_WIDTH = 0.28
 SPINE_LAYER = "metal4"
 SPINE_WIDTH = 0.4
 SPINE_SPACE = 0.4
+CUT_WIDTH = 0.3
 
 
 @dataclass
@@ -59,6 +60,14 @@ class Row:
 class Track:
     net: str
     rect: Rect
+    cuts: list = field(default_factory=list)
+
+    def pieces(self):
+        edges = [self.rect.x0]
+        for x in sorted(self.cuts):
+            edges += [x - CUT_WIDTH / 2, x + CUT_WIDTH / 2]
+        edges.append(self.rect.x1)
+        return [Rect(x0, self.rect.y0, x1, self.rect.y1) for x0, x1 in zip(edges[::2], edges[1::2])]
 
 
 @dataclass
@@ -70,6 +79,7 @@ class Plan:
     tracks: list = field(default_factory=list)
     extent: Rect = None
     wide: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
 
     def grow(self, rect):
         self.extent = rect if self.extent is None else self.extent.union(rect)
@@ -105,6 +115,7 @@ class Plan:
         for index, unit in enumerate(row.units):
             origin_x = x0 + index * pitch - geometry.bbox.x0
             self.script.place(key, origin_x, origin_y, unit.name)
+            self.spans[unit.name] = (origin_x + geometry.bbox.x0, origin_x + geometry.bbox.x1)
 
             # source and drain columns down to their tracks
             for column_index, column in enumerate(geometry.columns):
@@ -157,7 +168,8 @@ class Plan:
         # tracks run across both channels
         for track in self.tracks:
             track.rect = Rect(x0, track.rect.y0, x1, track.rect.y1)
-            self.script.paint(TRACK_LAYER, track.rect)
+            for piece in track.pieces():
+                self.script.paint(TRACK_LAYER, piece)
         for net, spines in spans.items():
             ys = [t.rect for t in self.tracks if t.net == net]
             if not ys:
@@ -169,6 +181,25 @@ class Plan:
                     self.script.via("via3", Rect(spine.x0 + 0.05, track.y0 + 0.05,
                                                  spine.x1 - 0.05, track.y1 - 0.05))
         self.grow(Rect(x0, self.extent.y0, x1, self.extent.y1))
+
+    def gap_between(self, left, right):
+        """Middle of the gap between two placed units."""
+        return (self.spans[left][1] + self.spans[right][0]) / 2
+
+    def cut(self, net, xs):
+        """Splits the first track of net at each x; call before join."""
+        self.first_track(net).cuts.extend(xs)
+
+    def feed(self, net, xs):
+        """Ties the first track of net to a metal4 bar at each x; returns the bar."""
+        track = self.first_track(net).rect
+        half = tech.VIA_SIZE / 2
+        for x in xs:
+            self.script.via("via3", Rect(x - half, track.y0 + 0.05, x + half, track.y1 - 0.05))
+        reach = half + magic.VIA_ENCLOSURE
+        bar = Rect(min(xs) - reach, track.y0, max(xs) + reach, track.y1)
+        self.script.paint(SPINE_LAYER, bar)
+        return bar
 
     def first_track(self, net):
         for track in self.tracks:

@@ -77,16 +77,30 @@ def layout(p, run_dir):
     y = 0.0
     for row in rows(p):
         y = plan.add_row(row, y) + 0.6
+
+    # abba: every A B pair on its own piece of tail strap, fed in the gap between the two
+    if p.style == "abba":
+        matched = rows(p)[0].units[1:-1]
+        pairs = list(zip(matched[::2], matched[1::2]))
+        if any({a.gate, b.gate} != {"inp", "inn"} for a, b in pairs):
+            raise ValueError(f"{p.name}: the row does not fall into A B pairs")
+        feeds = [plan.gap_between(a.name, b.name) for a, b in pairs]
+        plan.cut("tail", [plan.gap_between(left[1].name, right[0].name)
+                          for left, right in zip(pairs, pairs[1:])])
     plan.join(left=["body", "tail", "outp", "inp"], right=["body", "tail", "outn", "inn"])
+    ports = {net: (plan.first_track(net).rect, "metal3") for net, _ in PORTS}
+    if p.style == "abba":
+        ports["tail"] = (plan.feed("tail", feeds), "metal4")
 
     if p.guard:
         ring.enclose(script, plan, p.device, "body")
 
     # a short label at the middle of each track keeps the port where the mirror image puts it
+    middle = (plan.extent.x0 + plan.extent.x1) / 2
     for net, _ in PORTS:
-        track = plan.first_track(net).rect
-        middle = (plan.extent.x0 + plan.extent.x1) / 2
-        script.label(net, magic.Rect(middle - 0.5, track.y0, middle + 0.5, track.y1), "metal3")
+        rect, layer = ports[net]
+        label = magic.Rect(max(rect.x0, middle - 0.5), rect.y0, min(rect.x1, middle + 0.5), rect.y1)
+        script.label(net, label, layer)
     return script
 
 
