@@ -268,10 +268,17 @@ common source ``tail``. The device with its gate on ``inp`` has its drain on
 ``quad``) places A B over B A in two rows, so that the cell is mirror-symmetric
 about its vertical axis with A and B exchanged, and the source strap, the
 ports and every wire of A have their mirror image in B. ABBA in one row
-(style ``abba``) is shorter but feeds the tail from both ends of the row, so
-the outer units see less strap resistance than the inner ones. Both rows end
-in a dummy unit at each side, with gate, source and drain on ``body``. Port
-labels sit at the middle of their tracks.
+(style ``abba``) is shorter. Its units fall into pairs of one A and one B unit
+(A B and B A for two units per side), and each pair has its own piece of the
+Metal3 tail track. A Via3 in the gap between the two units of a pair ties that
+piece to a Metal4 bar over the track, and the middle of the bar is the
+``tail`` port. A and B of a pair are mirror images about their feed, so they
+see the same strap resistance wherever the pair sits in the row. Every row
+ends in a dummy unit at each side, with gate, source and drain on ``body``.
+Port labels sit at the middle of their tracks, and in ABBA the ``tail`` label
+sits at the middle of the Metal4 bar. A block must connect ``tail`` on that
+bar. The Metal4 spines at the sides carry ``tail`` too, but a feed there
+reaches the outer pair from its end and unbalances it.
 
 The plan gives the pair the ports ``inp``, ``inn``, ``outp``, ``outn`` and
 ``tail``. A sixth port ``body`` carries the bodies, the dummies and the ring,
@@ -347,7 +354,10 @@ MA and MB are each 16 um / 4 um in 4 fingers:
 
 The cell covers 1189.2 um2. The configuration also signs off the layout views
 of ``diffpair_abba_p`` (sg13_lv_pmos, ABBA), ``diffpair_cc_hvn``
-(sg13_hv_nmos, quad) and ``diffpair_abba_hvp`` (sg13_hv_pmos, ABBA).
+(sg13_hv_nmos, quad) and ``diffpair_abba_hvp`` (sg13_hv_pmos, ABBA). The
+project's own configuration ``signoff/own.toml`` signs off
+``diffpair_abba_n``, the same nMOS devices as ``diffpair_cc`` in one ABBA row
+(898.8 um2), with a row on its offset.
 
 Bench ``diffpair_dc``
 ~~~~~~~~~~~~~~~~~~~~~
@@ -376,11 +386,67 @@ deviation of 16 samples scatters by about 18 %, so both agree with the
 prediction.
 
 The systematic offset of the extracted quad is below 0.04 uV at every corner,
-because its wiring is mirror-symmetric. For comparison, the ABBA arrangement
-of the same nMOS devices, extracted with ``signoff extract`` on a one-cell
-configuration and run through the same deck with ngspice at the three corners,
-gave 15.2 uV to 15.7 uV from its strap. The ABBA strap is therefore not of equal
-resistance from both halves, which stands in the pending list as a miss.
+because its wiring is mirror-symmetric.
+
+ABBA offset
+~~~~~~~~~~~
+
+The bench ``diffpair_abba_dc`` is ``diffpair_dc`` with ``diffpair_abba_n`` as
+the device under test. The own configuration holds its ``vos_abs_mv`` at
+0.001 mV (1 uV) or less at the three corners of the specification, extracted
+with ``rc``. This bar is the project's own. The specification's 0.1 mV applies
+to ``diffpair_cc``, and the quad reaches nanovolts, so 1 uV is what a strap of
+equal resistance for both halves is expected to reach.
+
+Drawn with one Metal3 tail track and the port at its middle, the row fed the
+inner B units over less strap than the outer A units, and the offset was
+15.3 uV to 15.7 uV, with ``inp`` above ``inn`` at balance. With the strap split
+into pairs as described above it is 0.41 uV to 0.49 uV, of the same sign. The
+remainder comes from the drain tracks, not from the strap. The outer A units
+reach the ``outp`` label over 16.39 ohm each and the inner B units reach the
+``outn`` label over 13.96 ohm, and with both ports held at vdd the output
+conductance turns the difference in drain voltage into offset. The tt deck of
+the run at commit 0ba673b, run again in ngspice with the two ``outp``
+resistors of the extracted netlist set to 13.96 ohm, gives -0.002 uV.
+
+Extracted figures are from ``signoff run signoff/own.toml`` at commit 5a2e037
+(one track) and from ``make signoff`` at commit 0ba673b (split strap). The
+schematic figures are from ``signoff sim signoff/own.toml diffpair_abba_dc
+--schematic`` at commit 0ba673b. All values are ``vos_abs_mv`` in uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - strap
+     - own limit
+     - netlist
+     - tt
+     - ss_hot
+     - ff_cold
+   * - one track, port at its middle
+     - at most 1
+     - extracted
+     - 15.48
+     - 15.69
+     - 15.28
+   * - split into pairs
+     - at most 1
+     - extracted
+     - 0.451
+     - 0.491
+     - 0.408
+   * - split into pairs
+     - at most 1
+     - schematic
+     - 3.6e-6
+     - 2.5e-6
+     - 5.6e-6
+
+At both commits ``signoff run signoff/primitives.toml`` passed, with DRC and
+LVS clean on every cell, and gave the same quad figures to every printed
+digit, which round to those in the table below. The own configuration passed
+DRC and LVS on ``diffpair_abba_n`` at both commits, and ``make rings`` passed
+on every catalogue cell at commit 0ba673b.
 
 Sign-off figures
 ~~~~~~~~~~~~~~~~
