@@ -1,10 +1,11 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+ANTENNA_JOBS ?= 2
 CELLS := $(shell $(PYTHON) -m checkercell.build --list)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find checkercell -name '*.py')
 
-.PHONY: all test pytest rings signoff sweep sizing clean
+.PHONY: all test pytest rings antenna signoff sweep sizing clean
 
 all: $(GDS) build/spice/tia.spice
 
@@ -20,6 +21,7 @@ build/gds/%.gds: $(SOURCES)
 test: all
 	$(MAKE) pytest
 	$(MAKE) rings
+	$(MAKE) antenna
 	$(MAKE) signoff
 
 pytest:
@@ -27,6 +29,12 @@ pytest:
 
 rings: $(GDS)
 	$(PYTHON) -m checkercell.checks.rings $(GDS)
+
+antenna: $(GDS)
+	@start=$$(date +%s); \
+	$(PYTHON) -m checkercell.checks.antenna -j $(ANTENNA_JOBS) $(GDS); status=$$?; \
+	echo "antenna check of $(words $(GDS)) cells took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 signoff: all
 	@for config in signoff/primitives.toml signoff/frontend.toml; do \
