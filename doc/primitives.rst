@@ -790,3 +790,79 @@ The kit's device generator rounds w and l to 10 nm, so the layout drew 0.34 um
 where the netlist said 0.335 um. The generators now refuse a size off the 10 nm
 grid, and the sweep draws on it (commit d6170ec). The same command at that
 commit gave 20 of 20 clean sets for every primitive.
+
+Antenna rules
+-------------
+
+``make antenna`` runs the antenna deck of the kit's KLayout DRC
+(``run_drc.py --antenna_only``) on the GDS of every cell that
+``python3 -m checkercell.build --list`` names, and is a step of ``make test``.
+The TIA and the LDO join the list when their layouts are drawn. For each gate
+the deck divides the area connected to it on a layer by the gate area and
+flags the net when the ratio reaches the kit's limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - area connected to the gate
+     - limit
+   * - Ant.a
+     - GatPoly over field oxide
+     - 200
+   * - Ant.c
+     - Cont
+     - 20
+   * - Ant.b
+     - Metal1 up to each metal level, no diode on the net
+     - 200
+   * - Ant.e
+     - Metal1 up to each metal level, with a diode
+     - 20000
+   * - Ant.d
+     - Via1 up to each via level, no diode on the net
+     - 20
+   * - Ant.f
+     - Via1 up to each via level, with a diode
+     - 500
+
+Ant.g (a protection diode of at least 0.16 um2), Ant.h and Ant.i (a diode in
+the wrong well) complete the deck, which writes 31 rule categories in all.
+
+``python3 -m checkercell.checks.antenna build/gds/*.gds`` runs the deck on
+each cell in ``build/antenna/CELL``, two cells at a time with one KLayout
+thread each (``make antenna ANTENNA_JOBS=N`` changes the count). A cell passes
+only when the deck exits with status 0 and its report database names the
+antenna deck as generator and the cell as top cell, holds all 31 categories,
+parses completely and contains no item. A run that lasts longer than 600 s,
+writes no report, or exits with another status than its report calls for (1
+when it holds violations) fails the cell. The check prints one line per cell
+with the number of violations, the verdict and every rule violated with its
+count. In the antenna tests the deck flags a 0.13 um x 0.5 um gate tied to a
+100 um long, 0.3 um wide Metal1 wire (ratio 461) under Ant.b at all seven
+metal levels, and passes the same gate with a 2 um wire.
+
+The ratios count only the metal drawn inside the cell. Routing at the block
+level adds to the gate nets of a primitive, so a block must be checked on its
+own layout. The rppd and cap_cmim arrays contain no Activ, so the deck finds
+no gate in them and computes no ratio.
+
+``make antenna`` at commit 7197f2c found no violation on any cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - violations
+   * - ``mirror_cas``, ``mirror_cas_p``, ``mirror_cas_hvn``, ``mirror_cas_hvp``
+     - 0
+   * - ``diffpair_cc``, ``diffpair_abba_p``, ``diffpair_cc_hvn``, ``diffpair_abba_hvp``
+     - 0
+   * - ``rppd_array``, ``cmim_array``
+     - 0
+   * - ``hvpass_array``
+     - 0
+
+The run of all 11 cells took 34 s on the 8-core machine while other jobs held
+its load average near 8.5. Most of that time is the start of KLayout, which
+takes about 6 s for an empty DRC script on the same machine.
