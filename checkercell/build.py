@@ -36,7 +36,8 @@ def build_cell(module, params, out):
         folder.mkdir(parents=True, exist_ok=True)
 
     (out / "spice" / f"{name}.spice").write_text(module.schematic(params))
-    symbol.write_symbol(out / "xschem" / f"{name}.sym", name, module.PORTS)
+    symbol.write_symbol(out / "xschem" / f"{name}.sym", name, module.PORTS,
+                        out / "spice" / f"{name}.spice")
 
     script = module.layout(params, run_dir)
     gds = (out / "gds" / f"{name}.gds").resolve()

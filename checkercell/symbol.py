@@ -13,6 +13,12 @@ MIN_HALF_WIDTH = 60
 # names end up unquoted inside xschem property strings and on spice lines
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_.\[\]:<>-]*")
 
+# cell names also go into file names and a tcl command
+CELL_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# the netlist folder seen from the folder of the committed symbols
+NETLIST_FOLDER = ("..", "build", "spice")
+
 
 def _number(value):
     return f"{value:g}"
@@ -24,7 +30,8 @@ def _check_name(name, what):
 
 
 def _check_ports(cell, ports):
-    _check_name(cell, "cell")
+    if not isinstance(cell, str) or not CELL_PATTERN.fullmatch(cell):
+        raise ValueError(f"bad cell name {cell!r}")
     ports = list(ports)
     if not ports:
         raise ValueError(f"{cell}: no ports")
@@ -46,6 +53,38 @@ def _check_ports(cell, ports):
 
 def _round_up(value, step):
     return -(-value // step) * step
+
+
+def _include(cell):
+    # xschem 3.4.7 leaves @symref unexpanded in spice_sym_def, so the symbol
+    # finds its own folder through the library path. A tcl error in here
+    # netlists as a lone "?" and xschem still exits 0.
+    folder = " ".join(NETLIST_FOLDER)
+    path = (f"[file normalize [file join [file dirname [abs_sym_path {cell}.sym]] "
+            f"{folder} {cell}.spice]]")
+
+    # quoted for ngspice, which splits an unquoted path at spaces. xschem
+    # writes \\\" in a property value as a plain quote, and drops a bare \".
+    quote = r'\\\"'
+    return f'spice_sym_def="tcleval(.include {quote}{path}{quote})"'
+
+
+def subckt_ports(text, cell):
+    """Ports of the .subckt named cell in a spice netlist."""
+    text = re.sub(r"\n[ \t]*\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
+            continue
+        ports = []
+        for word in words[2:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            ports.append(word)
+        if not ports:
+            raise ValueError(f"{cell}: .subckt line without ports")
+        return ports
+    raise ValueError(f"no .subckt {cell} in the netlist")
 
 
 def symbol_text(cell, ports):
@@ -77,6 +116,7 @@ def symbol_text(cell, ports):
         "K {type=subcircuit",
         'format="@name @pinlist @symname"',
         'template="name=x1"',
+        _include(cell),
         'generated="written by checkercell.symbol from the port list of the cell"',
         "}",
         "V {}",
@@ -121,7 +161,18 @@ def symbol_text(cell, ports):
     return "\n".join(lines) + "\n"
 
 
-def write_symbol(path, cell, ports):
+def write_symbol(path, cell, ports, netlist):
+    """Write the symbol of cell after checking its pins against the cell's netlist file."""
     text = symbol_text(cell, ports)
+    try:
+        spice = Path(netlist).read_text(encoding="utf-8")
+    except OSError as exc:
+        raise ValueError(f"{cell}: no netlist: {exc}") from None
+
+    names = [name for name, _ in ports]
+    found = subckt_ports(spice, cell)
+    if found != names:
+        raise ValueError(f"{cell}: symbol pins {' '.join(names)} differ from "
+                         f"the netlist's ports {' '.join(found)}")
     Path(path).write_text(text, encoding="utf-8", newline="\n")
     return text

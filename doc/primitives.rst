@@ -30,6 +30,23 @@ Ports are labelled on metal in the top cell. The kit minimum length is
 ranges given in the tables below are those that the parameter sweep draws
 from.
 
+Symbols
+-------
+
+Each symbol in ``xschem/`` has no schematic behind it. Its ``spice_sym_def``
+attribute includes the cell's own netlist. An instance netlists to a line ``x1
+nets CELL`` and one ``.include`` of ``build/spice/CELL.spice``, and its nets
+follow the port order of that file's ``.subckt`` line. The netlist is looked up
+relative to the symbol, in ``../build/spice/`` of the same checkout, which must
+have been built with ``make``. Because the symbol finds its own folder through
+the xschem library path, ``xschem/`` must be on that path and the symbol is
+placed by its bare name, for example ``mirror_cas.sym``. The kit's xschemrc
+adds the folders named in the environment variable ``XSCHEM_USER_LIBRARY_PATH``
+to that path. The copies in ``build/xschem/`` are written only for comparison
+with the committed ones and are not meant to be placed. Note that xschem 3.4.7
+writes the include even when the netlist file is missing, and the fault shows
+only when ngspice reads the deck.
+
 Routing scheme
 --------------
 

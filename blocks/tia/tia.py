@@ -95,7 +95,7 @@ def main(argv=None):
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "xschem").mkdir(parents=True, exist_ok=True)
     (out / "spice" / "tia.spice").write_text(schematic(sizes))
-    symbol.write_symbol(out / "xschem" / "tia.sym", "tia", PORTS)
+    symbol.write_symbol(out / "xschem" / "tia.sym", "tia", PORTS, out / "spice" / "tia.spice")
     print(f"tia: {out / 'spice' / 'tia.spice'}")
     return 0
 
