@@ -3,7 +3,8 @@ JOBS ?= $(shell nproc)
 ANTENNA_JOBS ?= 2
 CELLS := $(shell $(PYTHON) -m checkercell.build --list)
 GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(shell find checkercell -name '*.py')
+# the checks draw nothing, so editing them rebuilds no cell
+SOURCES := $(shell find checkercell -name '*.py' -not -path 'checkercell/checks/*')
 
 .PHONY: all test pytest rings antenna signoff sweep sizing clean
 
@@ -37,12 +38,13 @@ antenna: $(GDS)
 	exit $$status
 
 signoff: all
-	@for config in signoff/primitives.toml signoff/frontend.toml signoff/own.toml; do \
+	@failed=0; \
+	for config in signoff/primitives.toml signoff/frontend.toml signoff/own.toml; do \
 		start=$$(date +%s); \
-		signoff run $$config -j $(JOBS); status=$$?; \
+		signoff run $$config -j $(JOBS) || failed=1; \
 		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build spec
