@@ -24,6 +24,7 @@ CELLS = {
 
 
 def build_cell(module, params, out):
+    module.RANGES.check(params)
     out = Path(out)
     name = params.name
     run_dir = out / "run" / name
@@ -61,7 +62,7 @@ def main(argv=None):
         print(" ".join(CELLS))
         return 0
     names = args.cells or list(CELLS)
-    unknown = [n for n in names if n not in CELLS]
+    unknown = [name for name in names if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
     for name in names:

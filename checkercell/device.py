@@ -72,6 +72,19 @@ def read_geometry(gds):
     return Geometry(Rect(box.left, box.bottom, box.right, box.top), active, columns, gates)
 
 
+def flat(rect):
+    return [rect.x0, rect.y0, rect.x1, rect.y1]
+
+
+def checked(geometry, device, params):
+    expected = params["nf"] + 1
+    if len(geometry.columns) != expected or len(geometry.gates) != params["nf"]:
+        raise magic.MagicError(
+            f"{device}: found {len(geometry.columns)} columns and {len(geometry.gates)} "
+            f"gate pads, expected {expected} and {params['nf']}")
+    return geometry
+
+
 def probe(device, params, run_dir):
     """Draws one device alone and reads back where its columns and gate pads lie."""
     key = magic.device_key(device, params)
@@ -79,27 +92,21 @@ def probe(device, params, run_dir):
     cache = run_dir / f"{key}.json"
     if cache.is_file():
         data = json.loads(cache.read_text())
-        return Geometry(
+        geometry = Geometry(
             Rect(*data["bbox"]), Rect(*data["active"]),
             [Column(c[0], Rect(*c[1]), Rect(*c[2])) for c in data["columns"]],
             [Rect(*g) for g in data["gates"]])
+        return checked(geometry, device, params)
 
     script = magic.Script(f"probe_{key}")
     script.place(script.device(device, params), 0, 0, "dev")
     gds = run_dir / f"probe_{key}.gds"
     magic.run(script.text(run_dir, gds), run_dir, f"probe_{key}")
-    geometry = read_geometry(gds)
+    geometry = checked(read_geometry(gds), device, params)
 
-    def flat(r):
-        return [r.x0, r.y0, r.x1, r.y1]
-
+    # cached only once checked, so that a second call cannot skip the check
     cache.write_text(json.dumps({
         "bbox": flat(geometry.bbox), "active": flat(geometry.active),
         "columns": [[c.x, flat(c.metal1), flat(c.metal2)] for c in geometry.columns],
         "gates": [flat(g) for g in geometry.gates]}))
-    expected = params["nf"] + 1
-    if len(geometry.columns) != expected or len(geometry.gates) != params["nf"]:
-        raise magic.MagicError(
-            f"{device}: found {len(geometry.columns)} columns and {len(geometry.gates)} "
-            f"gate pads, expected {expected} and {params['nf']}")
     return geometry

@@ -30,9 +30,10 @@ IGNORED = (
     "Cell (UNNAMED)",
 )
 
+# m6 is TopMetal1 and via5 is TopVia1 in the kit's Magic technology
 PAINT_TYPES = {
-    "metal1", "metal2", "metal3", "metal4", "metal5",
-    "via1", "via2", "via3", "via4",
+    "metal1", "metal2", "metal3", "metal4", "metal5", "m6",
+    "via1", "via2", "via3", "via4", "via5",
     "psd", "nsd", "psc", "nsc", "hvpsd", "hvnsd", "hvpsc", "hvnsc",
     "nwell", "poly", "polycont",
 }
@@ -51,7 +52,7 @@ class MagicError(RuntimeError):
     pass
 
 
-def fmt(value):
+def coordinate(value):
     return f"{tech.snap(value):.3f}"
 
 
@@ -97,7 +98,7 @@ class Rect:
                 and self.y0 < other.y1 and other.y0 < self.y1)
 
     def tcl(self):
-        return f"{fmt(self.x0)} {fmt(self.y0)} {fmt(self.x1)} {fmt(self.y1)}"
+        return f"{coordinate(self.x0)} {coordinate(self.y0)} {coordinate(self.x1)} {coordinate(self.y1)}"
 
 
 def device_params(device, w, l, nf, **extra):
@@ -122,7 +123,7 @@ def device_params(device, w, l, nf, **extra):
 
 
 def device_key(device, params):
-    text = device + " " + " ".join(f"{k}={params[k]}" for k in sorted(params))
+    text = device + " " + " ".join(f"{name}={params[name]}" for name in sorted(params))
     return hashlib.sha1(text.encode()).hexdigest()[:10]
 
 
@@ -165,14 +166,14 @@ class Script:
         return key
 
     def place(self, key, x, y, instance):
-        self.emit(f"box {fmt(x)} {fmt(y)} {fmt(x)} {fmt(y)}")
-        self.emit(f"getcell $dev({key}) child 0 0 parent {fmt(x)} {fmt(y)}")
+        self.emit(f"box {coordinate(x)} {coordinate(y)} {coordinate(x)} {coordinate(y)}")
+        self.emit(f"getcell $dev({key}) child 0 0 parent {coordinate(x)} {coordinate(y)}")
         self.emit(f"identify {instance}")
 
     def text(self, mag_dir, gds_path):
         out = [f"load {self.top} -silent", "box 0 0 0 0", "snap internal"]
         for key, (device, params) in self.devices.items():
-            args = " ".join(f"{k} {v}" for k, v in params.items())
+            args = " ".join(f"{name} {value}" for name, value in params.items())
             out.append(f"set dev({key}) [magic::gencell_makecell sg13g2::{device} {args}]")
         out.append(f"load {self.top} -silent")
         out.append("box 0 0 0 0")

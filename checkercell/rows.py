@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
-from . import device as devmod
 from . import magic, tech
+from .device import probe
 from .magic import Rect
 
 TRACK_LAYER = "metal3"
@@ -88,7 +88,7 @@ class Plan:
         return placed, y - TRACK_SPACE
 
     def add_row(self, row, y, x0=0.0):
-        geometry = devmod.probe(row.device, row.params, self.run_dir)
+        geometry = probe(row.device, row.params, self.run_dir)
         key = self.script.device(row.device, row.params)
         pitch = geometry.bbox.width + row.gap
         width = pitch * len(row.units) - row.gap
@@ -159,13 +159,13 @@ class Plan:
             track.rect = Rect(x0, track.rect.y0, x1, track.rect.y1)
             self.script.paint(TRACK_LAYER, track.rect)
         for net, spines in spans.items():
-            ys = [t.rect for t in self.tracks if t.net == net]
-            if not ys:
+            rects = [track.rect for track in self.tracks if track.net == net]
+            if not rects:
                 raise magic.MagicError(f"net {net} has no track to join")
             for spine in spines:
-                rect = Rect(spine.x0, min(r.y0 for r in ys), spine.x1, max(r.y1 for r in ys))
+                rect = Rect(spine.x0, min(r.y0 for r in rects), spine.x1, max(r.y1 for r in rects))
                 self.script.paint(SPINE_LAYER, rect)
-                for track in ys:
+                for track in rects:
                     self.script.via("via3", Rect(spine.x0 + 0.05, track.y0 + 0.05,
                                                  spine.x1 - 0.05, track.y1 - 0.05))
         self.grow(Rect(x0, self.extent.y0, x1, self.extent.y1))

@@ -9,37 +9,25 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import build, magic
+from .cells import cmim, diffpair, hvpass, mirror, rppd
 
 CHECKS = ("drc", "lvs")
 OUT = "build/sweep"
+PRIMITIVES = {"mirror": mirror, "diffpair": diffpair, "rppd": rppd, "cmim": cmim, "hvpass": hvpass}
 
 
 class SweepError(RuntimeError):
     pass
 
 
-def primitives():
-    from .cells import diffpair, mirror, rppd
-    found = {"mirror": mirror, "diffpair": diffpair, "rppd": rppd}
-    for name in ("cmim", "hvpass"):
-        try:
-            module = __import__(f"checkercell.cells.{name}", fromlist=["draw"])
-        except ImportError:
-            continue
-        if hasattr(module, "draw"):
-            found[name] = module
-    return found
-
-
 def draw_sets(seed, count, names):
     """The same seed always draws the same sets, and each primitive has its own stream."""
-    modules = primitives()
     sets = []
     for name in names:
         rng = random.Random(f"{seed}:{name}")
         for index in range(count):
-            params = modules[name].draw(rng, f"sweep_{name}_{index}")
-            sets.append((name, modules[name], params))
+            params = PRIMITIVES[name].draw(rng, f"sweep_{name}_{index}")
+            sets.append((name, PRIMITIVES[name], params))
     return sets
 
 
@@ -67,25 +55,28 @@ def verdicts(report, cells):
     for check in CHECKS:
         if check not in checks or "items" not in checks[check]:
             raise SweepError(f"the sign-off report {report} has no {check} check")
-        items = {item.get("name"): item for item in checks[check]["items"]}
+        items = checks[check]["items"]
         for cell in cells:
-            item = items.get(cell)
-            if item is None:
+            # a failing rule is listed as CELL/RULE
+            mine = [item for item in items
+                    if item.get("name") == cell or str(item.get("name")).startswith(f"{cell}/")]
+            if not mine:
                 faults[cell].append(f"{check}: no result")
-            elif item.get("status") != "pass":
-                faults[cell].append(f"{check}: {item.get('text', item.get('status'))}")
+            for item in mine:
+                if item.get("status") != "pass":
+                    faults[cell].append(f"{check}: {item.get('name')}: {item.get('text', item.get('status'))}")
     return faults
 
 
 def summary(sets, faults, build_errors):
     lines = []
     for name in dict.fromkeys(primitive for primitive, _, _ in sets):
-        mine = [(p, params) for p, _, params in sets if p == name]
+        mine = [(primitive, params) for primitive, _, params in sets if primitive == name]
         bad = [params for _, params in mine if build_errors.get(params.name) or faults.get(params.name)]
         lines.append(f"{name}: {len(mine) - len(bad)} of {len(mine)} clean")
         for params in bad:
             reasons = build_errors.get(params.name) or faults[params.name]
-            fields = {k: v for k, v in asdict(params).items() if k != "name"}
+            fields = {key: value for key, value in asdict(params).items() if key != "name"}
             lines.append(f"  {params.name} {fields}")
             for reason in ([reasons] if isinstance(reasons, str) else reasons):
                 lines.append(f"    {reason.splitlines()[0][:200]}")
@@ -132,14 +123,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m checkercell.sweep")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=positive, required=True)
-    parser.add_argument("--primitives", nargs="*", help="default: every primitive with a draw")
+    parser.add_argument("--primitives", nargs="*", help="default: all")
     parser.add_argument("-j", "--jobs", type=positive, default=2)
     args = parser.parse_args(argv)
-    known = primitives()
-    names = args.primitives or list(known)
-    unknown = [name for name in names if name not in known]
+    names = args.primitives or list(PRIMITIVES)
+    unknown = [name for name in names if name not in PRIMITIVES]
     if unknown:
-        parser.error(f"unknown primitive {', '.join(unknown)}; known: {', '.join(known)}")
+        parser.error(f"unknown primitive {', '.join(unknown)}; known: {', '.join(PRIMITIVES)}")
     try:
         lines = run(args.seed, args.count, names, OUT, args.jobs)
     except SweepError as exc:

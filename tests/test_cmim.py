@@ -15,9 +15,9 @@ def centroid(places):
     return tuple(sum(axis) / len(places) for axis in zip(*places))
 
 
-def places(p):
+def places(params):
     found = {"A": [], "B": [], "D": []}
-    for row, kinds in enumerate(p.rows):
+    for row, kinds in enumerate(params.rows):
         for column, kind in enumerate(kinds):
             found[kind].append((column, row))
     return found
@@ -25,17 +25,31 @@ def places(p):
 
 # parameter limits
 
-@pytest.mark.parametrize("field, value", [("w", 1.99), ("w", 30.01), ("l", 1.99), ("l", 30.01), ("w", 6.005),
-                                          ("units", 0), ("units", 3), ("units", 10),
-                                          ("units", 2.5)])
-def test_parameter_just_past_limit_fails(field, value):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("field, value, message", [
+    ("w", 1.99, "w = 1.99 um is outside 2 um to 30 um"),
+    ("w", 30.01, "w = 30.01 um is outside 2 um to 30 um"),
+    ("w", 6.005, "w = 6.005 um is outside 2 um to 30 um, in steps of 0.01 um"),
+    ("l", 1.99, "l = 1.99 um is outside 2 um to 30 um"),
+    ("l", 30.01, "l = 30.01 um is outside 2 um to 30 um"),
+    ("units", 0, "units = 0 is outside 2 to 8, even only"),
+    ("units", 3, "units = 3 is outside 2 to 8, even only"),
+    ("units", 10, "units = 10 is outside 2 to 8, even only"),
+    ("units", 2.5, "units = 2.5 is outside 2 to 8, even only"),
+    ("dummies", "no", "dummies = 'no' is not one of true, false"),
+])
+def test_parameter_just_past_limit_fails(field, value, message):
+    with pytest.raises(ValueError, match=message.replace(".", r"\.")):
         cmim.CmimParams(**{field: value})
 
 
 def test_parameters_at_limits_pass():
-    p = cmim.CmimParams(w=2.0, l=30.0, units=2, dummies=False)
-    assert p.rows == ["AB", "BA"]
+    params = cmim.CmimParams(w=2.0, l=30.0, units=2, dummies=False)
+    assert params.rows == ["AB", "BA"]
+    assert cmim.CmimParams(w=30.0, l=2.0, units=8).units == 8
+
+
+def test_no_own_paint():
+    assert not hasattr(cmim, "paint")
 
 
 # netlist
@@ -62,12 +76,12 @@ def test_reference_pattern():
 @pytest.mark.parametrize("units", [2, 4, 6, 8])
 @pytest.mark.parametrize("dummies", [True, False])
 def test_pattern_shares_centroid(units, dummies):
-    p = cmim.CmimParams(units=units, dummies=dummies)
-    found = places(p)
+    params = cmim.CmimParams(units=units, dummies=dummies)
+    found = places(params)
     assert len(found["A"]) == len(found["B"]) == units
     assert centroid(found["A"]) == pytest.approx(centroid(found["B"]))
     if dummies:
-        columns, rows = len(p.rows[0]), len(p.rows)
+        columns, rows = len(params.rows[0]), len(params.rows)
         ring = [(c, r) for c in range(columns) for r in range(rows) if c in (0, columns - 1) or r in (0, rows - 1)]
         assert sorted(found["D"]) == sorted(ring)
     else:
@@ -135,6 +149,6 @@ def test_mim_units_and_dummy_ties(reference_gds):
 def test_draw_stays_in_range():
     rng = random.Random(7)
     for index in range(50):
-        p = cmim.draw(rng, f"sweep_cmim_{index}")
-        assert 2.0 <= p.w <= 30.0 and 2.0 <= p.l <= 30.0
-        assert p.units in (2, 4, 6, 8)
+        params = cmim.draw(rng, f"sweep_cmim_{index}")
+        assert 2.0 <= params.w <= 30.0 and 2.0 <= params.l <= 30.0
+        assert params.units in (2, 4, 6, 8)

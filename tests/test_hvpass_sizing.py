@@ -10,15 +10,15 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def drain_current(tmp_path, p, corner, temp, vsg, vsd, vs=3.0):
-    width = p.w * p.nf * p.rows
+def drain_current(tmp_path, params, corner, temp, vsg, vsd, vs=3.0):
+    width = params.w * params.nf * params.rows
     deck = f"""* one kit device of the pass array's size
 .lib {MODELS}/models/cornerMOShv.lib {corner}
 .temp {temp}
 Vs s 0 {vs}
 Vg g 0 {vs - vsg}
 Vd d 0 {vs - vsd}
-XM d g s s sg13_hv_pmos w={width}u l={p.l}u ng={p.nf * p.rows} m=1
+XM d g s s sg13_hv_pmos w={width}u l={params.l}u ng={params.nf * params.rows} m=1
 .control
 op
 let id = i(Vd) * 1e6

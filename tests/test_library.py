@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -5,8 +7,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from checkercell import build, magic, netlist, tech
-from checkercell.cells import mirror, ring
+from checkercell import build, device, magic, ranges, tech
+from checkercell.cells import cmim, diffpair, hvpass, mirror, ring, rppd
 from checkercell.checks import rings
 from checkercell.magic import Rect
 from checkercell.rows import Row, Unit, centroid_pattern
@@ -59,7 +61,7 @@ def test_length_at_kit_minimum_passes():
 
 
 def test_unknown_device_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="device = 'nokit_nmos' is not one of sg13_lv_nmos"):
         mirror.MirrorParams(device="nokit_nmos")
 
 
@@ -107,6 +109,13 @@ def test_paint_of_unknown_type_fails():
         script.paint("metal9", Rect(0, 0, 1, 1))
     with pytest.raises(magic.MagicError):
         script.paint("metal1", Rect(0, 0, 0, 1))
+
+
+def test_paint_reaches_the_top_metal():
+    script = magic.Script("top")
+    script.paint("m6", Rect(0, 0, 2, 2))
+    script.paint("via5", Rect(0.5, 0.5, 1.5, 1.5))
+    assert script.lines[-1] == "paint via5"
 
 
 def test_build_of_unknown_cell_fails():
@@ -161,7 +170,7 @@ def test_ring_cell_alone(tmp_path):
 
 
 def test_ring_kind_must_be_known():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="kind = 'x' is not one of p, n"):
         ring.RingParams(kind="x")
 
 
@@ -173,3 +182,242 @@ def test_size_off_the_10nm_grid_fails(w, l):
 
 def test_size_on_the_10nm_grid_passes():
     assert magic.device_params("sg13_lv_pmos", 1.01, 0.34, 2)["l"] == 0.34
+
+
+# parameter ranges
+
+MIRROR_PAST = [
+    ("device", "sg13_lv_nfet", "device = 'sg13_lv_nfet' is not one of"),
+    ("w", 0.49, "w = 0.49 um is outside 0.5 um to 10 um"),
+    ("w", 10.01, "w = 10.01 um is outside 0.5 um to 10 um"),
+    ("w", 4.005, "w = 4.005 um is outside 0.5 um to 10 um, in steps of 0.01 um"),
+    ("l", 0.12, "l = 0.12 um is outside 0.13 um to 10 um"),
+    ("l", 10.01, "l = 10.01 um is outside 0.13 um to 10 um"),
+    ("nf", 0, "nf = 0 is outside 2 to 8, even only"),
+    ("nf", 3, "nf = 3 is outside 2 to 8, even only"),
+    ("nf", 10, "nf = 10 is outside 2 to 8, even only"),
+    ("units", 0, "units = 0 is outside 1 to 8"),
+    ("units", 9, "units = 9 is outside 1 to 8"),
+    ("units", 1.5, "units = 1.5 is outside 1 to 8"),
+    ("out_units", 0, "out_units = 0 is outside 1 to 8"),
+    ("out_units", 9, "out_units = 9 is outside 1 to 8"),
+    ("w_cas", 0.49, "w_cas = 0.49 um is outside 0.5 um to 16 um"),
+    ("w_cas", 16.01, "w_cas = 16.01 um is outside 0.5 um to 16 um"),
+    ("l_cas", 0.12, "l_cas = 0.12 um is outside 0.13 um to 10 um"),
+    ("l_cas", 10.01, "l_cas = 10.01 um is outside 0.13 um to 10 um"),
+    ("guard", 1, "guard = 1 is not one of true, false"),
+]
+
+
+@pytest.mark.parametrize("field, value, message", MIRROR_PAST)
+def test_mirror_parameter_just_past_limit_fails(field, value, message):
+    with pytest.raises(ValueError, match=message.replace(".", r"\.")):
+        mirror.MirrorParams(**{field: value})
+
+
+@pytest.mark.parametrize("device, field", [(d, f) for d in ("sg13_hv_nmos", "sg13_hv_pmos") for f in ("l", "l_cas")])
+def test_mirror_hv_length_just_below_kit_minimum_fails(device, field):
+    with pytest.raises(ValueError, match=rf"{field} = 0\.44 um is outside 0\.45 um to 10 um"):
+        mirror.MirrorParams(device=device, **{field: 0.44})
+
+
+@pytest.mark.parametrize("values", [
+    dict(device="sg13_lv_pmos", w=0.5, l=0.13, nf=2, units=1, out_units=1, w_cas=0.5, l_cas=0.13, guard=False),
+    dict(device="sg13_hv_nmos", w=10.0, l=10.0, nf=8, units=8, out_units=8, w_cas=16.0, l_cas=10.0),
+    dict(device="sg13_hv_pmos", l=0.45, l_cas=0.45),
+])
+def test_mirror_parameters_at_limits_pass(values):
+    mirror.MirrorParams(**values)
+
+
+DIFFPAIR_PAST = [
+    ("device", "nokit_nmos", "device = 'nokit_nmos' is not one of"),
+    ("w", 0.49, "w = 0.49 um is outside 0.5 um to 10 um"),
+    ("w", 10.01, "w = 10.01 um is outside 0.5 um to 10 um"),
+    ("l", 0.12, "l = 0.12 um is outside 0.13 um to 10 um"),
+    ("l", 10.01, "l = 10.01 um is outside 0.13 um to 10 um"),
+    ("l", 4.005, "l = 4.005 um is outside 0.13 um to 10 um, in steps of 0.01 um"),
+    ("nf", 0, "nf = 0 is outside 2 to 8, even only"),
+    ("nf", 3, "nf = 3 is outside 2 to 8, even only"),
+    ("nf", 10, "nf = 10 is outside 2 to 8, even only"),
+    ("units", 0, "units = 0 is outside 2 to 8, even only"),
+    ("units", 10, "units = 10 is outside 2 to 8, even only"),
+    ("units", 3, "units = 3 is outside 2 to 8, even only"),
+    ("style", "abab", "style = 'abab' is not one of quad, abba"),
+    ("guard", "yes", "guard = 'yes' is not one of true, false"),
+]
+
+
+@pytest.mark.parametrize("field, value, message", DIFFPAIR_PAST)
+def test_diffpair_parameter_just_past_limit_fails(field, value, message):
+    with pytest.raises(ValueError, match=message.replace(".", r"\.")):
+        diffpair.DiffpairParams(**{field: value})
+
+
+def test_diffpair_hv_length_just_below_kit_minimum_fails():
+    with pytest.raises(ValueError, match=r"l = 0\.44 um is outside 0\.45 um to 10 um"):
+        diffpair.DiffpairParams(device="sg13_hv_nmos", l=0.44)
+
+
+@pytest.mark.parametrize("units", [1, 3, 5])
+def test_abba_of_odd_units_fails(units):
+    with pytest.raises(ValueError, match=f"units = {units} is odd, and an ABBA row is common-centroid only"):
+        diffpair.DiffpairParams(style="abba", units=units)
+
+
+@pytest.mark.parametrize("style", ["quad", "abba"])
+def test_diffpair_parameters_at_limits_pass(style):
+    diffpair.DiffpairParams(style=style, w=0.5, l=0.13, nf=2, units=2)
+    diffpair.DiffpairParams(style=style, device="sg13_hv_pmos", w=10.0, l=10.0, nf=8, units=8, guard=False)
+
+
+@pytest.mark.parametrize("units", [2, 4, 6, 8])
+def test_abba_rows_share_centroid(units):
+    row = diffpair.rows(diffpair.DiffpairParams(style="abba", units=units))[0]
+    pattern = "".join(unit.name[1].upper() for unit in row.units[1:-1])
+    assert centroid(pattern, "A") == pytest.approx(centroid(pattern, "B"))
+
+
+RING_PAST = [
+    ("kind", "pn", "kind = 'pn' is not one of p, n"),
+    ("hv", 0, "hv = 0 is not one of true, false"),
+    ("width", 1.99, "width = 1.99 um is outside 2 um to 1000 um"),
+    ("width", 1000.01, "width = 1000.01 um is outside 2 um to 1000 um"),
+    ("height", 1.99, "height = 1.99 um is outside 2 um to 1000 um"),
+    ("height", 1000.01, "height = 1000.01 um is outside 2 um to 1000 um"),
+    ("tap", 0.35, "tap = 0.35 um is outside 0.36 um to 2 um"),
+    ("tap", 2.01, "tap = 2.01 um is outside 0.36 um to 2 um"),
+]
+
+
+@pytest.mark.parametrize("field, value, message", RING_PAST)
+def test_ring_parameter_just_past_limit_fails(field, value, message):
+    with pytest.raises(ValueError, match=message.replace(".", r"\.")):
+        ring.RingParams(**{field: value})
+
+
+def test_ring_parameters_at_limits_pass():
+    ring.RingParams(kind="n", hv=True, width=2.0, height=1000.0, tap=2.0)
+    ring.RingParams(width=1000.0, height=2.0, tap=0.36)
+
+
+@pytest.mark.parametrize("value", ["4", float("nan"), float("inf"), None, True])
+def test_size_that_is_no_number_fails(value):
+    with pytest.raises(ValueError, match="w = .* is not a number of um"):
+        mirror.MirrorParams(w=value)
+
+
+@pytest.mark.parametrize("value", [True, "2", 2.5, None])
+def test_count_that_is_no_whole_number_fails(value):
+    with pytest.raises(ValueError, match="nf = .* is outside 2 to 8, even only"):
+        mirror.MirrorParams(nf=value)
+
+
+# every cell refuses an out-of-range set before it writes a file
+
+OUT_OF_RANGE = [
+    (mirror, mirror.MirrorParams(), "nf", 3),
+    (diffpair, diffpair.DiffpairParams(), "units", 10),
+    (rppd, rppd.RppdParams(), "units", 40),
+    (cmim, cmim.CmimParams(), "w", 31),
+    (hvpass, hvpass.HvpassParams(), "rows", 7),
+    (ring, ring.RingParams(), "tap", 0.3),
+]
+
+
+@pytest.mark.parametrize("module, params, field, value", OUT_OF_RANGE,
+                         ids=[case[0].__name__.split(".")[-1] for case in OUT_OF_RANGE])
+def test_out_of_range_set_writes_nothing(tmp_path, module, params, field, value):
+    # the frozen set is forced past its limit, as a set edited after construction would be
+    object.__setattr__(params, field, value)
+    with pytest.raises(ValueError, match=f"{field} = {value}"):
+        build.build_cell(module, params, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("module, params, field, value", OUT_OF_RANGE,
+                         ids=[case[0].__name__.split(".")[-1] for case in OUT_OF_RANGE])
+def test_out_of_range_set_fails_at_construction(module, params, field, value):
+    with pytest.raises(ValueError, match=f"{field} = {value}"):
+        dataclasses.replace(params, **{field: value})
+
+
+# datasheet tables
+
+DOC = Path(__file__).resolve().parents[1] / "doc" / "primitives.rst"
+
+
+def test_datasheet_tables_follow_the_ranges():
+    text = DOC.read_text()
+    assert ranges.update_doc(text, ranges.tables()) == text
+
+
+def test_datasheet_without_a_table_fails():
+    text = DOC.read_text().replace(ranges.DOC_END.format(primitive="cmim"), "")
+    with pytest.raises(ValueError, match="no single parameter table of cmim"):
+        ranges.update_doc(text, ranges.tables())
+
+
+def test_datasheet_with_a_table_twice_fails():
+    start = ranges.DOC_START.format(primitive="ring")
+    end = ranges.DOC_END.format(primitive="ring")
+    text = DOC.read_text() + f"\n{start}\n\n{end}\n"
+    with pytest.raises(ValueError, match="no single parameter table of ring"):
+        ranges.update_doc(text, ranges.tables())
+
+
+# device probe
+
+def fake_probe(monkeypatch, columns):
+    calls = []
+
+    def run(script_text, run_dir, name, timeout=600):
+        calls.append(name)
+
+    def geometry(gds):
+        column = device.Column(0.0, Rect(0, 0, 1, 1), Rect(0, 0, 1, 1))
+        return device.Geometry(Rect(0, 0, 4, 4), Rect(0, 0, 4, 4), [column] * columns,
+                               [Rect(0, 3, 1, 4)] * 2)
+
+    monkeypatch.setattr(magic, "run", run)
+    monkeypatch.setattr(device, "read_geometry", geometry)
+    return calls
+
+
+def test_probe_that_fails_its_check_fails_again(tmp_path, monkeypatch):
+    calls = fake_probe(monkeypatch, columns=2)
+    params = magic.device_params("sg13_lv_nmos", 1.0, 0.13, 2)
+    for _ in range(2):
+        with pytest.raises(magic.MagicError, match="found 2 columns and 2 gate pads, expected 3 and 2"):
+            device.probe("sg13_lv_nmos", params, tmp_path)
+    assert len(calls) == 2
+    assert list(tmp_path.glob("*.json")) == []
+
+
+def test_probe_that_passes_is_drawn_once(tmp_path, monkeypatch):
+    calls = fake_probe(monkeypatch, columns=3)
+    params = magic.device_params("sg13_lv_nmos", 1.0, 0.13, 2)
+    first = device.probe("sg13_lv_nmos", params, tmp_path)
+    assert device.probe("sg13_lv_nmos", params, tmp_path) == first
+    assert len(calls) == 1
+
+
+def test_probe_cache_of_a_wrong_device_fails(tmp_path, monkeypatch):
+    calls = fake_probe(monkeypatch, columns=3)
+    params = magic.device_params("sg13_lv_nmos", 1.0, 0.13, 2)
+    device.probe("sg13_lv_nmos", params, tmp_path)
+    cache = tmp_path / f"{magic.device_key('sg13_lv_nmos', params)}.json"
+    data = json.loads(cache.read_text())
+    data["columns"] = data["columns"][:2]
+    cache.write_text(json.dumps(data))
+    with pytest.raises(magic.MagicError, match="found 2 columns"):
+        device.probe("sg13_lv_nmos", params, tmp_path)
+    assert len(calls) == 1
+
+
+def test_garbled_probe_cache_fails(tmp_path, monkeypatch):
+    fake_probe(monkeypatch, columns=3)
+    params = magic.device_params("sg13_lv_nmos", 1.0, 0.13, 2)
+    (tmp_path / f"{magic.device_key('sg13_lv_nmos', params)}.json").write_text('{"bbox": [0, 0')
+    with pytest.raises(ValueError):
+        device.probe("sg13_lv_nmos", params, tmp_path)

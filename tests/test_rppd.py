@@ -1,8 +1,11 @@
+import json
+
 import klayout.db as kdb
 import pytest
 
 from checkercell import build, magic
 from checkercell.cells import rppd
+from checkercell.magic import Rect
 
 BODY = (128, 0)
 GATPOLY = (5, 0)
@@ -17,16 +20,73 @@ def centroid(places):
 
 # parameter limits
 
-@pytest.mark.parametrize("field, value", [("w", 0.495), ("l", 0.495), ("units", 0), ("units_b", 0),
-                                          ("units", 1.5), ("join", "ladder")])
-def test_parameter_just_past_limit_fails(field, value):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("field, value, message", [
+    ("w", 0.49, "w = 0.49 um is outside 0.5 um to 30 um"),
+    ("w", 30.01, "w = 30.01 um is outside 0.5 um to 30 um"),
+    ("w", 1.005, "w = 1.005 um is outside 0.5 um to 30 um, in steps of 0.01 um"),
+    ("l", 0.49, "l = 0.49 um is outside 0.5 um to 50 um"),
+    ("l", 50.01, "l = 50.01 um is outside 0.5 um to 50 um"),
+    ("units", 0, "units = 0 is outside 1 to 8"),
+    ("units", 9, "units = 9 is outside 1 to 8"),
+    ("units", 40, "units = 40 is outside 1 to 8"),
+    ("units", 1.5, "units = 1.5 is outside 1 to 8"),
+    ("units_b", 0, "units_b = 0 is outside 1 to 8"),
+    ("units_b", 9, "units_b = 9 is outside 1 to 8"),
+    ("join", "ladder", "join = 'ladder' is not one of series, parallel"),
+    ("dummies", 0, "dummies = 0 is not one of true, false"),
+])
+def test_parameter_just_past_limit_fails(field, value, message):
+    with pytest.raises(ValueError, match=message.replace(".", r"\.")):
         rppd.RppdParams(**{field: value})
 
 
 def test_parameters_at_limits_pass():
-    p = rppd.RppdParams(w=0.5, l=0.5, units=1, units_b=1)
-    assert p.row == "DABD"
+    params = rppd.RppdParams(w=0.5, l=0.5, units=1, units_b=1)
+    assert params.row == "DABD"
+    assert rppd.RppdParams(w=30.0, l=50.0, units=8, units_b=8, join="parallel", dummies=False).row == \
+        "ABABABABBABABABA"
+
+
+# probe
+
+def fake_probe(monkeypatch, bodies):
+    calls = []
+
+    def run(script_text, run_dir, name, timeout=600):
+        calls.append(name)
+
+    def columns(gds):
+        body = Rect(0, 0, 1, 5)
+        return [rppd.Column(body, Rect(0, 5.5, 1, 6), Rect(0, -1, 1, -0.5))] * bodies
+
+    monkeypatch.setattr(magic, "run", run)
+    monkeypatch.setattr(rppd, "read_columns", columns)
+    return calls
+
+
+def test_probe_that_fails_its_check_fails_again(tmp_path, monkeypatch):
+    calls = fake_probe(monkeypatch, bodies=9)
+    for _ in range(2):
+        with pytest.raises(magic.MagicError, match="found 9 resistor bodies, expected 10"):
+            rppd.probe(rppd.RppdParams(), tmp_path)
+    assert len(calls) == 2
+    assert list(tmp_path.glob("*.json")) == []
+
+
+def test_probe_that_passes_is_drawn_once(tmp_path, monkeypatch):
+    calls = fake_probe(monkeypatch, bodies=10)
+    first = rppd.probe(rppd.RppdParams(), tmp_path)
+    assert rppd.probe(rppd.RppdParams(), tmp_path) == first
+    assert len(calls) == 1
+
+
+def test_probe_cache_of_a_wrong_row_fails(tmp_path, monkeypatch):
+    fake_probe(monkeypatch, bodies=10)
+    rppd.probe(rppd.RppdParams(), tmp_path)
+    cache = next(tmp_path.glob("*.json"))
+    cache.write_text(json.dumps(json.loads(cache.read_text())[:9]))
+    with pytest.raises(magic.MagicError, match="found 9 resistor bodies"):
+        rppd.probe(rppd.RppdParams(), tmp_path)
 
 
 # netlist
@@ -58,8 +118,7 @@ def test_parallel_netlist_multiplies():
 
 @pytest.mark.parametrize("units, units_b", [(4, 4), (2, 2), (2, 4), (4, 2)])
 def test_interleave_shares_centroid(units, units_b):
-    p = rppd.RppdParams(units=units, units_b=units_b)
-    row = p.row
+    row = rppd.RppdParams(units=units, units_b=units_b).row
     assert row[0] == row[-1] == "D"
     places = {side: [i for i, kind in enumerate(row) if kind == side] for side in "AB"}
     assert len(places["A"]) == units and len(places["B"]) == units_b
@@ -76,9 +135,9 @@ def test_reference_chain():
 
 
 def test_odd_chain_ends_at_top():
-    p = rppd.RppdParams(units=3, units_b=1)
-    _, ends, _ = rppd.connections(p)
-    assert p.row == "DAABAD"
+    params = rppd.RppdParams(units=3, units_b=1)
+    _, ends, _ = rppd.connections(params)
+    assert params.row == "DAABAD"
     assert [end for end in ends if end[2] in ("a2", "b2")] == [("top", 4, "a2"), ("top", 3, "b2")]
 
 

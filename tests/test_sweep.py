@@ -1,9 +1,17 @@
 import json
+import random
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from checkercell import sweep
-from checkercell.cells import diffpair, mirror, rppd
+from blocks.tia import tia
+from checkercell import ranges, sweep, tech
+from checkercell.cells import cmim, diffpair, hvpass, mirror, rppd
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWS = 60
 
 
 def names(sets):
@@ -25,12 +33,87 @@ def test_each_primitive_draws_its_own_stream():
     assert alone == together
 
 
-@pytest.mark.parametrize("module", [mirror, diffpair, rppd])
-def test_draws_are_valid_parameters(module):
-    import random
-    rng = random.Random(11)
-    drawn = [module.draw(rng, f"x{i}") for i in range(200)]
-    assert len({repr(p) for p in drawn}) > 150
+def test_sweep_holds_every_primitive():
+    assert sweep.PRIMITIVES == {"mirror": mirror, "diffpair": diffpair, "rppd": rppd,
+                                "cmim": cmim, "hvpass": hvpass}
+
+
+def test_sweep_fails_when_a_primitive_cannot_be_imported():
+    # None in sys.modules makes the next import of that name raise ImportError
+    code = ("import runpy, sys; sys.modules['checkercell.cells.hvpass'] = None; "
+            "sys.argv = ['sweep', '--seed', '1', '--count', '1']; "
+            "runpy.run_module('checkercell.sweep', run_name='__main__')")
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "import of checkercell.cells.hvpass halted" in result.stderr
+    assert "sweep seed" not in result.stdout
+
+
+def drawn(module):
+    rng = random.Random(2027)
+    return [module.draw(rng, f"sweep_{index}") for index in range(DRAWS)]
+
+
+def ends(entry, sets):
+    """Least and greatest drawn value, and the range's ends, by voltage class where it has them."""
+    found = []
+    for voltage in ("lv", "hv") if isinstance(getattr(entry, "low", None), dict) else (None,):
+        values = [getattr(params, entry.name) for params in sets
+                  if voltage is None or tech.flavour(params.device)[0] == voltage]
+        if isinstance(entry, ranges.Size):
+            low, high = entry.limits(voltage)
+        else:
+            low, high = entry.values()[0], entry.values()[-1]
+        found.append(((min(values), max(values)), (low, high)))
+    return found
+
+
+@pytest.mark.parametrize("name", list(sweep.PRIMITIVES))
+def test_draws_cover_every_switch_and_both_ends(name):
+    module = sweep.PRIMITIVES[name]
+    sets = drawn(module)
+    assert len({repr(params) for params in sets}) == DRAWS
+    for entry in module.RANGES.entries:
+        if isinstance(entry, ranges.Choice):
+            assert {getattr(params, entry.name) for params in sets} == set(entry.options), entry.name
+        else:
+            for reached, limits in ends(entry, sets):
+                assert reached == pytest.approx(limits), entry.name
+
+
+@pytest.mark.parametrize("name", list(sweep.PRIMITIVES))
+def test_draws_lie_on_the_grid(name):
+    module = sweep.PRIMITIVES[name]
+    for params in drawn(module):
+        for entry in module.RANGES.entries:
+            if isinstance(entry, ranges.Size):
+                value = getattr(params, entry.name)
+                assert round(value, 2) == value
+
+
+@pytest.mark.parametrize("name", list(sweep.PRIMITIVES))
+def test_each_primitive_has_a_draw_and_a_range_table(name):
+    module = sweep.PRIMITIVES[name]
+    assert module.RANGES.primitive == name
+    assert callable(module.draw)
+
+
+def test_tia_sizes_lie_inside_the_ranges():
+    parts = tia.load()["parts"]
+    resistors = {name: tia.resistor_params(name, part) for name, part in parts.items() if name.startswith("R")}
+    capacitors = {name: tia.capacitor_params(name, part) for name, part in parts.items() if name.startswith("C")}
+    assert sorted(resistors) == ["R1", "R2", "R3", "RL"]
+    assert sorted(capacitors) == ["C1", "C2", "C3"]
+    assert resistors["R3"].w == 24.0
+    for params in list(resistors.values()) + list(capacitors.values()):
+        module = rppd if isinstance(params, rppd.RppdParams) else cmim
+        module.RANGES.check(params)
+
+
+def test_tia_resistor_just_past_the_width_range_fails():
+    part = dict(tia.load()["parts"]["R3"], w=30.01)
+    with pytest.raises(ValueError, match=r"w = 30\.01 um is outside 0\.5 um to 30 um"):
+        tia.resistor_params("R3", part)
 
 
 @pytest.mark.parametrize("argv", [
@@ -63,7 +146,26 @@ def test_verdicts_name_each_failing_check(tmp_path):
         "lvs": {"items": [item("a", "fail", "nets differ"), item("b", "pass")]},
     })
     faults = sweep.verdicts(path, ["a", "b"])
-    assert faults == {"a": ["lvs: nets differ"], "b": []}
+    assert faults == {"a": ["lvs: a: nets differ"], "b": []}
+
+
+def test_verdicts_name_each_failing_rule(tmp_path):
+    path = report(tmp_path, {
+        "drc": {"items": [item("a/LU.a", "fail", "18 of LU.a"), item("a/M1.b", "fail", "2 of M1.b"),
+                          item("ab", "pass")]},
+        "lvs": {"items": [item("a", "pass"), item("ab", "pass")]},
+    })
+    faults = sweep.verdicts(path, ["a", "ab"])
+    assert faults == {"a": ["drc: a/LU.a: 18 of LU.a", "drc: a/M1.b: 2 of M1.b"], "ab": []}
+
+
+def test_rule_of_a_longer_name_is_not_taken_for_the_shorter(tmp_path):
+    path = report(tmp_path, {
+        "drc": {"items": [item("ab/LU.a", "fail", "1 of LU.a")]},
+        "lvs": {"items": [item("a", "pass"), item("ab", "pass")]},
+    })
+    faults = sweep.verdicts(path, ["a", "ab"])
+    assert faults == {"a": ["drc: no result"], "ab": ["drc: ab/LU.a: 1 of LU.a"]}
 
 
 def test_cell_missing_from_a_check_fails(tmp_path):

@@ -1,19 +1,11 @@
 from dataclasses import dataclass
 
-from .. import magic, netlist, tech
+from .. import magic, netlist, ranges, tech
 from ..magic import Rect
 from ..rows import centroid_pattern
 
 PORTS = [("a", "inout"), ("b", "inout"), ("bot", "inout")]
 DEVICE = "cap_cmim"
-
-# sizes the kit's generator draws, which clamps anything else without an error
-SIZE_MIN = 2.0
-SIZE_MAX = 30.0
-SIZE_STEP = 0.01
-
-# the units stand in two rows, so more of them only make the array longer
-UNITS_MAX = 8
 
 # TopMetal1 (TM1.a, TM1.b) carries the top plates and every wire
 TOP_WIDTH = 1.64
@@ -36,6 +28,16 @@ OVERLAP = 0.5
 BOT_LABEL = 0.5
 
 
+# the kit's generator clamps a unit to 2 um to 30 um without a word
+RANGES = ranges.Table(
+    "cmim",
+    ranges.Size("w", 2.0, 30.0, "unit width"),
+    ranges.Size("l", 2.0, 30.0, "unit length"),
+    ranges.Count("units", 2, 8, "units of each capacitor, which stand in two rows", even=True),
+    ranges.Choice("dummies", ranges.FLAG, "ring of dummy units"),
+)
+
+
 @dataclass(frozen=True)
 class CmimParams:
     name: str = "cmim_array"
@@ -45,13 +47,7 @@ class CmimParams:
     dummies: bool = True
 
     def __post_init__(self):
-        for what, size in (("width", self.w), ("length", self.l)):
-            if not SIZE_MIN - 1e-9 <= size <= SIZE_MAX + 1e-9:
-                raise ValueError(f"{DEVICE}: unit {what} {size} um is outside {SIZE_MIN} to {SIZE_MAX} um")
-            if abs(size / SIZE_STEP - round(size / SIZE_STEP)) > 1e-6:
-                raise ValueError(f"{DEVICE}: unit {what} {size} um is not a multiple of {SIZE_STEP} um")
-        if int(self.units) != self.units or not 2 <= self.units <= UNITS_MAX or self.units % 2:
-            raise ValueError(f"each capacitor needs an even number of units from 2 to {UNITS_MAX}, not {self.units}")
+        RANGES.check(self)
 
     @property
     def rows(self):
@@ -69,14 +65,14 @@ def size_text(value):
     return f"{netlist.number(value)}e-6"
 
 
-def schematic(p):
-    lines = [f"XC{side.upper()} {side} bot {DEVICE} w={size_text(p.w)} l={size_text(p.l)} m={p.units}"
+def schematic(params):
+    lines = [f"XC{side.upper()} {side} bot {DEVICE} w={size_text(params.w)} l={size_text(params.l)} m={params.units}"
              for side in ("a", "b")]
-    return netlist.subckt(p.name, [name for name, _ in PORTS], lines)
+    return netlist.subckt(params.name, [name for name, _ in PORTS], lines)
 
 
-def device_params(p):
-    return {"w": tech.snap(p.w), "l": tech.snap(p.l), "nx": 1, "ny": 1, "doports": 0}
+def device_params(params):
+    return {"w": tech.snap(params.w), "l": tech.snap(params.l), "nx": 1, "ny": 1, "doports": 0}
 
 
 def plate_size(size):
@@ -110,10 +106,10 @@ def _track(y0):
     return y0, y0 + TOP_WIDTH
 
 
-def plan(p):
+def plan(params):
     """Places the units and draws out every wire, bottom row first, A wired above each row and B below."""
-    rows = p.rows
-    plate_w, plate_l = plate_size(p.w), plate_size(p.l)
+    rows = params.rows
+    plate_w, plate_l = plate_size(params.w), plate_size(params.l)
     pitch_x = plate_w + TOP_SPACE
     active = [index for index, row in enumerate(rows) if set(row) != {"D"}]
 
@@ -129,7 +125,7 @@ def plan(p):
     for index, row in enumerate(rows):
         for column, kind in enumerate(row):
             x, y = column * pitch_x, centres[index]
-            mim = Rect(x - p.w / 2, y - p.l / 2, x + p.w / 2, y + p.l / 2)
+            mim = Rect(x - params.w / 2, y - params.l / 2, x + params.w / 2, y + params.l / 2)
             plate = Rect(x - plate_w / 2, y - plate_l / 2, x + plate_w / 2, y + plate_l / 2)
             units.append(Unit(kind, column, index, x, y, mim, plate))
 
@@ -141,7 +137,7 @@ def plan(p):
 
     # dummy top plates tie to the sheet outward, away from the wires
     tabs, ties = [], []
-    if p.dummies:
+    if params.dummies:
         last_row = len(rows) - 1
         for unit in units:
             if unit.kind != "D":
@@ -207,38 +203,30 @@ def plan(p):
     return Plan(units, sheet, wires, bridges, tabs, ties, spines, bot)
 
 
-def paint(script, layer, rect):
-    # Script.paint keeps to the layers of the transistor cells, so the top metals go here
-    if rect.width <= 0 or rect.height <= 0:
-        raise magic.MagicError(f"empty {layer} rectangle {rect.tcl()} in {script.top}")
-    script.emit(f"box {rect.tcl()}")
-    script.emit(f"paint {layer}")
-
-
-def layout(p, run_dir):
-    script = magic.Script(p.name)
-    drawn = plan(p)
-    key = script.device(DEVICE, device_params(p))
+def layout(params, run_dir):
+    script = magic.Script(params.name)
+    drawn = plan(params)
+    key = script.device(DEVICE, device_params(params))
     for unit in drawn.units:
         name = f"{unit.kind.lower()}_{unit.column}_{unit.row}"
         script.place(key, unit.x, unit.y, name)
 
     # shared bottom plate
-    paint(script, "metal5", drawn.sheet)
+    script.paint("metal5", drawn.sheet)
 
     # dummy ties
     for tab in drawn.tabs:
-        paint(script, "m6", tab)
+        script.paint("m6", tab)
     for tie in drawn.ties:
-        paint(script, "via5", tie)
+        script.paint("via5", tie)
 
     # top-plate wiring
     for _, rect in drawn.bridges:
-        paint(script, "m6", rect)
+        script.paint("m6", rect)
     for _, rect in drawn.wires.values():
-        paint(script, "m6", rect)
+        script.paint("m6", rect)
     for rect in drawn.spines.values():
-        paint(script, "m6", rect)
+        script.paint("m6", rect)
 
     for net in ("a", "b"):
         spine = drawn.spines[net]
@@ -249,7 +237,4 @@ def layout(p, run_dir):
 
 
 def draw(rng, name):
-    """Random parameters within the datasheet's ranges, for the sweep."""
-    return CmimParams(name=name, w=round(rng.uniform(SIZE_MIN, SIZE_MAX), 2),
-                      l=round(rng.uniform(SIZE_MIN, SIZE_MAX), 2),
-                      units=rng.choice(range(2, UNITS_MAX + 1, 2)), dummies=rng.random() < 0.8)
+    return CmimParams(name=name, **RANGES.draw(rng))

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .. import magic, netlist, tech
+from .. import magic, netlist, ranges, tech
 from ..rows import Plan, Row, Unit, centroid_pattern
 from . import ring
 
@@ -8,6 +8,18 @@ PORTS = [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"),
          ("tail", "inout"), ("body", "inout")]
 STYLES = ("quad", "abba")
 NETS = {"A": ("inp", "outp"), "B": ("inn", "outn")}
+
+RANGES = ranges.Table(
+    "diffpair",
+    ranges.Choice("device", tech.DEVICES, "kit device of both transistors"),
+    ranges.Size("w", 0.5, 10.0, "finger width"),
+    ranges.Size("l", tech.LMIN, 10.0, "length"),
+    ranges.Count("nf", 2, 8, "fingers per unit", even=True),
+    ranges.Count("units", 2, 8, "units per side, even because an ABBA row of odd units is not common-centroid",
+                 even=True),
+    ranges.Choice("style", STYLES, "two rows (A B over B A) or one row (A B B A)"),
+    ranges.Choice("guard", ranges.FLAG, "draw the ring"),
+)
 
 
 @dataclass(frozen=True)
@@ -22,23 +34,21 @@ class DiffpairParams:
     guard: bool = True
 
     def __post_init__(self):
-        magic.device_params(self.device, self.w, self.l, self.nf)
-        if self.style not in STYLES:
-            raise ValueError(f"style must be one of {', '.join(STYLES)}, not {self.style!r}")
-        if self.units < 1:
-            raise ValueError("each side needs at least one unit")
-        if self.style == "quad" and self.units % 2:
-            raise ValueError("a cross-coupled quad needs an even number of units per side")
+        # one unit gives AB and three give ABABBA, neither of which is common-centroid
+        if self.style == "abba" and isinstance(self.units, int) and self.units % 2:
+            raise ValueError(f"units = {self.units} is odd, and an ABBA row is common-centroid "
+                             f"only with an even number of units per side")
+        RANGES.check(self)
 
 
-def schematic(p):
-    width = p.w * p.nf * p.units
-    fingers = p.nf * p.units
+def schematic(params):
+    width = params.w * params.nf * params.units
+    fingers = params.nf * params.units
     lines = [
-        netlist.mos("MA", "outp", "inp", "tail", "body", p.device, width, p.l, fingers),
-        netlist.mos("MB", "outn", "inn", "tail", "body", p.device, width, p.l, fingers),
+        netlist.mos("MA", "outp", "inp", "tail", "body", params.device, width, params.l, fingers),
+        netlist.mos("MB", "outn", "inn", "tail", "body", params.device, width, params.l, fingers),
     ]
-    return netlist.subckt(p.name, [name for name, _ in PORTS], lines)
+    return netlist.subckt(params.name, [name for name, _ in PORTS], lines)
 
 
 def unit(side, index):
@@ -50,16 +60,16 @@ def dummy(name):
     return Unit(name, "body", "body", "body")
 
 
-def rows(p):
+def rows(params):
     """Units of each row, dummies at both ends.
 
     The quad puts A B over B A, so that the cell is mirror-symmetric about its
     vertical axis with A and B exchanged, and every wire of A has its twin in B.
     """
-    if p.style == "abba":
-        order = [centroid_pattern(p.units, p.units)]
+    if params.style == "abba":
+        order = [centroid_pattern(params.units, params.units)]
     else:
-        half = p.units // 2
+        half = params.units // 2
         top = "AB" * half
         order = [top, top[::-1]]
     result = []
@@ -67,20 +77,20 @@ def rows(p):
         units = [dummy(f"d{number}l")]
         units += [unit(side, f"{number}{index}") for index, side in enumerate(pattern)]
         units.append(dummy(f"d{number}r"))
-        result.append(Row(p.device, p.w, p.l, p.nf, units))
+        result.append(Row(params.device, params.w, params.l, params.nf, units))
     return result
 
 
-def layout(p, run_dir):
-    script = magic.Script(p.name)
+def layout(params, run_dir):
+    script = magic.Script(params.name)
     plan = Plan(script, run_dir, wide={"tail": 0.8, "body": 0.8})
     y = 0.0
-    for row in rows(p):
+    for row in rows(params):
         y = plan.add_row(row, y) + 0.6
     plan.join(left=["body", "tail", "outp", "inp"], right=["body", "tail", "outn", "inn"])
 
-    if p.guard:
-        ring.enclose(script, plan, p.device, "body")
+    if params.guard:
+        ring.enclose(script, plan, params.device, "body")
 
     # a short label at the middle of each track keeps the port where the mirror image puts it
     for net, _ in PORTS:
@@ -91,11 +101,4 @@ def layout(p, run_dir):
 
 
 def draw(rng, name):
-    """Random parameters within the datasheet's ranges, for the sweep."""
-    device = rng.choice(tech.DEVICES)
-    lmin = tech.LMIN[tech.flavour(device)[0]]
-    style = rng.choice(STYLES)
-    units = rng.choice((2, 4)) if style == "quad" else rng.randint(1, 4)
-    return DiffpairParams(
-        name=name, device=device, style=style, units=units, nf=rng.choice((2, 4)),
-        w=tech.size(rng.uniform(1.0, 8.0)), l=tech.size(rng.uniform(lmin, 4.0)))
+    return DiffpairParams(name=name, **RANGES.draw(rng))

@@ -1,19 +1,13 @@
 import math
 from dataclasses import dataclass
 
-from .. import device as devmod
-from .. import magic, netlist, tech
+from .. import magic, netlist, ranges, tech
+from ..device import probe
 from ..magic import Rect
 from . import ring
 
-PORTS = [("s", "inout"), ("d", "inout"), ("g", "in"), ("well", "inout")]
+PORTS = [("s", "inout"), ("d", "out"), ("g", "in"), ("well", "inout")]
 DEVICE = "sg13_hv_pmos"
-
-# ranges over which sampled arrays passed drc and lvs
-W_RANGE = (0.6, 10.0)
-L_RANGE = (tech.LMIN["hv"], 1.0)
-NF_RANGE = (2, 16)
-ROWS_RANGE = (1, 6)
 
 STRAP_LAYERS = ("metal3", "metal4", "metal5")
 STRAP_VIAS = ("via3", "via4")
@@ -25,6 +19,16 @@ SPACE = 0.4
 GATE_WIDTH = 0.5
 MARGIN = 0.8
 
+# below w = 0.6 um a column's Metal2 is under the least area (M2.d), and above l = 1 um
+# the largest arrays place P+ diffusion more than 20 um from the ring (LU.a)
+RANGES = ranges.Table(
+    "hvpass",
+    ranges.Size("w", 0.6, 10.0, "finger width"),
+    ranges.Size("l", tech.LMIN["hv"], 1.0, "length"),
+    ranges.Count("nf", 2, 16, "fingers per row", even=True),
+    ranges.Count("rows", 1, 6, "rows"),
+)
+
 
 @dataclass(frozen=True)
 class HvpassParams:
@@ -35,16 +39,7 @@ class HvpassParams:
     rows: int = 2
 
     def __post_init__(self):
-        for field, value, (low, high) in (("w", self.w, W_RANGE), ("l", self.l, L_RANGE)):
-            if not low - 1e-9 <= value <= high + 1e-9:
-                raise ValueError(f"{field} = {value} um is outside {low} um to {high} um")
-        for field, value, (low, high) in (("nf", self.nf, NF_RANGE), ("rows", self.rows, ROWS_RANGE)):
-            if int(value) != value or not low <= value <= high:
-                raise ValueError(f"{field} must be a whole number from {low} to {high}, not {value}")
-        if self.nf % 2:
-            raise ValueError(f"fingers per row must be even so that a row starts and ends "
-                             f"on its source, got {self.nf}")
-        magic.device_params(DEVICE, self.w, self.l, self.nf)
+        RANGES.check(self)
 
     @property
     def fingers(self):
@@ -56,19 +51,12 @@ class HvpassParams:
 
 
 def draw(rng, name):
-    """Random parameters from the ranges of the datasheet, for sweeps."""
-    return HvpassParams(
-        name=name,
-        w=round(rng.uniform(*W_RANGE), 2),
-        l=round(rng.uniform(*L_RANGE), 2),
-        nf=2 * rng.randint(NF_RANGE[0] // 2, NF_RANGE[1] // 2),
-        rows=rng.randint(*ROWS_RANGE),
-    )
+    return HvpassParams(name=name, **RANGES.draw(rng))
 
 
-def schematic(p):
-    line = netlist.mos("M1", "d", "g", "s", "well", DEVICE, p.width, p.l, p.fingers)
-    return netlist.subckt(p.name, [name for name, _ in PORTS], [line])
+def schematic(params):
+    line = netlist.mos("M1", "d", "g", "s", "well", DEVICE, params.width, params.l, params.fingers)
+    return netlist.subckt(params.name, [name for name, _ in PORTS], [line])
 
 
 def strap(script, rect, via_area=None):
@@ -80,11 +68,11 @@ def strap(script, rect, via_area=None):
         script.paint(via, area)
 
 
-def layout(p, run_dir):
-    script = magic.Script(p.name)
-    params = magic.device_params(DEVICE, p.w, p.l, p.nf)
-    geometry = devmod.probe(DEVICE, params, run_dir)
-    key = script.device(DEVICE, params)
+def layout(params, run_dir):
+    script = magic.Script(params.name)
+    settings = magic.device_params(DEVICE, params.w, params.l, params.nf)
+    geometry = probe(DEVICE, settings, run_dir)
+    key = script.device(DEVICE, settings)
 
     sources = geometry.columns[0::2]
     drains = geometry.columns[1::2]
@@ -99,11 +87,11 @@ def layout(p, run_dir):
     pitch = source_strap.y1 - drain_strap.y0 + SPACE
 
     # each spine carries the current of every row, so it widens with their number
-    spine = SPINE_WIDTH * math.ceil(p.rows / 2)
+    spine = SPINE_WIDTH * math.ceil(params.rows / 2)
 
     extent = None
     source_straps, drain_straps, gate_bars = [], [], []
-    for row in range(p.rows):
+    for row in range(params.rows):
         origin_y = row * pitch - drain_strap.y0
         script.place(key, 0.0, origin_y, f"m{row}")
         box = geometry.bbox.moved(0, origin_y)
@@ -162,3 +150,4 @@ def layout(p, run_dir):
     script.label("well", Rect(outer.cx - 0.5, outer.y0, outer.cx + 0.5, outer.y0 + tech.TAP_WIDTH),
                  "metal1")
     return script
+

@@ -1,10 +1,25 @@
 from dataclasses import dataclass
 
-from .. import magic, netlist, tech
+from .. import magic, netlist, ranges, tech
 from ..rows import Plan, Row, Unit, centroid_pattern
 from . import ring
 
 PORTS = [("iref", "in"), ("iout", "out"), ("vcas", "in"), ("rail", "inout")]
+
+# a wider cascode puts the diffusion of a pMOS mirror with w = 10 um more than 20 um from
+# its ring (LU.a)
+RANGES = ranges.Table(
+    "mirror",
+    ranges.Choice("device", tech.DEVICES, "kit device of every transistor"),
+    ranges.Size("w", 0.5, 10.0, "finger width of M1 and M2"),
+    ranges.Size("l", tech.LMIN, 10.0, "length of M1 and M2"),
+    ranges.Count("nf", 2, 8, "fingers per unit", even=True),
+    ranges.Count("units", 1, 8, "units of the reference side (M1 and M3)"),
+    ranges.Count("out_units", 1, 8, "units of the output side (M2 and M4), which with units sets the ratio"),
+    ranges.Size("w_cas", 0.5, 16.0, "finger width of M3 and M4"),
+    ranges.Size("l_cas", tech.LMIN, 10.0, "length of M3 and M4"),
+    ranges.Choice("guard", ranges.FLAG, "draw the ring"),
+)
 
 
 @dataclass(frozen=True)
@@ -21,54 +36,52 @@ class MirrorParams:
     guard: bool = True
 
     def __post_init__(self):
-        tech.flavour(self.device)
-        magic.device_params(self.device, self.w, self.l, self.nf)
-        magic.device_params(self.device, self.w_cas, self.l_cas, self.nf)
-        if self.units < 1 or self.out_units < 1:
-            raise ValueError("reference and output need at least one unit each")
+        RANGES.check(self)
 
     @property
     def pattern(self):
         return centroid_pattern(self.units, self.out_units)
 
 
-def schematic(p):
-    unit = p.w * p.nf
+def schematic(params):
+    fingers = {"ref": params.nf * params.units, "out": params.nf * params.out_units}
     lines = [
-        netlist.mos("M1", "x1", "iref", "rail", "rail", p.device, unit * p.units, p.l, p.nf * p.units),
-        netlist.mos("M2", "x2", "iref", "rail", "rail", p.device, unit * p.out_units, p.l,
-                    p.nf * p.out_units),
-        netlist.mos("M3", "iref", "vcas", "x1", "rail", p.device, p.w_cas * p.nf * p.units,
-                    p.l_cas, p.nf * p.units),
-        netlist.mos("M4", "iout", "vcas", "x2", "rail", p.device, p.w_cas * p.nf * p.out_units,
-                    p.l_cas, p.nf * p.out_units),
+        netlist.mos("M1", "x1", "iref", "rail", "rail", params.device,
+                    params.w * fingers["ref"], params.l, fingers["ref"]),
+        netlist.mos("M2", "x2", "iref", "rail", "rail", params.device,
+                    params.w * fingers["out"], params.l, fingers["out"]),
+        netlist.mos("M3", "iref", "vcas", "x1", "rail", params.device,
+                    params.w_cas * fingers["ref"], params.l_cas, fingers["ref"]),
+        netlist.mos("M4", "iout", "vcas", "x2", "rail", params.device,
+                    params.w_cas * fingers["out"], params.l_cas, fingers["out"]),
     ]
-    return netlist.subckt(p.name, [name for name, _ in PORTS], lines)
+    return netlist.subckt(params.name, [name for name, _ in PORTS], lines)
 
 
-def rows(p):
+def rows(params):
     nets = {"A": ("x1", "iref"), "B": ("x2", "iout")}
     mirror = [Unit("mdl", "rail", "rail", "rail")]
     cascode = [Unit("cdl", "rail", "rail", "rail")]
-    for index, side in enumerate(p.pattern):
+    for index, side in enumerate(params.pattern):
         source, drain = nets[side]
         mirror.append(Unit(f"m{side.lower()}{index}", "iref", "rail", source))
         cascode.append(Unit(f"c{side.lower()}{index}", "vcas", source, drain))
     mirror.append(Unit("mdr", "rail", "rail", "rail"))
     cascode.append(Unit("cdr", "rail", "rail", "rail"))
-    return Row(p.device, p.w, p.l, p.nf, mirror), Row(p.device, p.w_cas, p.l_cas, p.nf, cascode)
+    return (Row(params.device, params.w, params.l, params.nf, mirror),
+            Row(params.device, params.w_cas, params.l_cas, params.nf, cascode))
 
 
-def layout(p, run_dir):
-    script = magic.Script(p.name)
+def layout(params, run_dir):
+    script = magic.Script(params.name)
     plan = Plan(script, run_dir, wide={"rail": 0.8})
-    mirror, cascode = rows(p)
+    mirror, cascode = rows(params)
     top = plan.add_row(mirror, 0.0)
     plan.add_row(cascode, top + 0.6)
     plan.join(left=["rail", "x1", "iref"], right=["rail", "x2"])
 
-    if p.guard:
-        ring.enclose(script, plan, p.device, "rail")
+    if params.guard:
+        ring.enclose(script, plan, params.device, "rail")
 
     for net, _ in PORTS:
         script.label(net, plan.first_track(net).rect, "metal3")
@@ -76,11 +89,4 @@ def layout(p, run_dir):
 
 
 def draw(rng, name):
-    """Random parameters within the datasheet's ranges, for the sweep."""
-    device = rng.choice(tech.DEVICES)
-    lmin = tech.LMIN[tech.flavour(device)[0]]
-    return MirrorParams(
-        name=name, device=device,
-        w=tech.size(rng.uniform(1.0, 8.0)), l=tech.size(rng.uniform(lmin, 4.0)),
-        nf=rng.choice((2, 4)), units=rng.randint(1, 3), out_units=rng.randint(1, 3),
-        w_cas=tech.size(rng.uniform(1.0, 16.0)), l_cas=tech.size(rng.uniform(lmin, 4.0)))
+    return MirrorParams(name=name, **RANGES.draw(rng))

@@ -1,9 +1,19 @@
 from dataclasses import dataclass
 
-from .. import magic, netlist, tech
+from .. import magic, netlist, ranges, tech
 from ..magic import Rect
 
 KINDS = ("p", "n")
+
+
+RANGES = ranges.Table(
+    "ring",
+    ranges.Choice("kind", KINDS, "p for a substrate ring, n for a ring in nwell"),
+    ranges.Choice("hv", ranges.FLAG, "hv tap layers"),
+    ranges.Size("width", 2.0, 1000.0, "opening inside the ring, across"),
+    ranges.Size("height", 2.0, 1000.0, "opening inside the ring, up"),
+    ranges.Size("tap", tech.TAP_WIDTH, 2.0, "ring width"),
+)
 
 
 @dataclass(frozen=True)
@@ -16,12 +26,7 @@ class RingParams:
     tap: float = tech.TAP_WIDTH
 
     def __post_init__(self):
-        if self.kind not in KINDS:
-            raise ValueError(f"ring kind must be 'p' (substrate) or 'n' (in nwell), not {self.kind!r}")
-        if self.tap < tech.TAP_WIDTH - 1e-9:
-            raise ValueError(f"ring tap width {self.tap} um is below {tech.TAP_WIDTH} um")
-        if min(self.width, self.height) < 2.0:
-            raise ValueError("ring opening must be at least 2 um on each side")
+        RANGES.check(self)
 
 
 def layers(kind, hv):
@@ -90,12 +95,12 @@ def enclose(script, plan, device, net, margin=0.8):
 PORTS = [("tie", "inout")]
 
 
-def schematic(p):
-    return netlist.subckt(p.name, ["tie"], ["* a ring alone holds no device"])
+def schematic(params):
+    return netlist.subckt(params.name, ["tie"], ["* a ring alone holds no device"])
 
 
-def layout(p, run_dir):
-    script = magic.Script(p.name)
-    outer = draw(script, Rect(0, 0, p.width, p.height), p.kind, p.hv, p.tap)
-    script.label("tie", Rect(outer.x0, outer.y0, outer.x1, outer.y0 + p.tap), "metal1")
+def layout(params, run_dir):
+    script = magic.Script(params.name)
+    outer = draw(script, Rect(0, 0, params.width, params.height), params.kind, params.hv, params.tap)
+    script.label("tie", Rect(outer.x0, outer.y0, outer.x1, outer.y0 + params.tap), "metal1")
     return script

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import magic, netlist, tech
-from ..device import rects
+from .. import magic, netlist, ranges, tech
+from ..device import flat, rects
 from ..magic import Rect
 from ..rows import TRACK_SPACE, TRACK_WIDTH, centroid_pattern
 
@@ -13,10 +13,6 @@ PORTS = [("a1", "inout"), ("a2", "inout"), ("b1", "inout"), ("b2", "inout")]
 JOINS = ("series", "parallel")
 DEVICE = "rppd"
 BODY = "sub!"
-
-# least width and length that the kit's generator draws
-WMIN = 0.5
-LMIN = 0.5
 
 RISER_MAX = 0.4
 TRACK_GAP = 0.3
@@ -28,6 +24,17 @@ LANDING = VIA_PAIR + 2 * magic.VIA_ENCLOSURE
 
 GDS_POLYRES = (128, 0)
 GDS_SALBLOCK = (28, 0)
+
+# 0.5 um is the least width and length that the kit's generator draws
+RANGES = ranges.Table(
+    "rppd",
+    ranges.Size("w", 0.5, 30.0, "unit width"),
+    ranges.Size("l", 0.5, 50.0, "unit length"),
+    ranges.Count("units", 1, 8, "units of A"),
+    ranges.Count("units_b", 1, 8, "units of B"),
+    ranges.Choice("join", JOINS, "units of each resistor in series or in parallel"),
+    ranges.Choice("dummies", ranges.FLAG, "a dummy unit at each end"),
+)
 
 
 @dataclass(frozen=True)
@@ -41,15 +48,7 @@ class RppdParams:
     dummies: bool = True
 
     def __post_init__(self):
-        if self.w < WMIN - 1e-9:
-            raise ValueError(f"{DEVICE}: unit width {self.w} um is below {WMIN} um")
-        if self.l < LMIN - 1e-9:
-            raise ValueError(f"{DEVICE}: unit length {self.l} um is below {LMIN} um")
-        for count in (self.units, self.units_b):
-            if int(count) != count or count < 1:
-                raise ValueError(f"each resistor needs a whole number of units, at least one, not {count}")
-        if self.join not in JOINS:
-            raise ValueError(f"join must be one of {', '.join(JOINS)}, not {self.join!r}")
+        RANGES.check(self)
 
     @property
     def pattern(self):
@@ -61,27 +60,27 @@ class RppdParams:
         return edge + self.pattern + edge
 
 
-def device_params(p):
-    return {"w": tech.snap(p.w), "l": tech.snap(p.l), "m": 1, "nx": len(p.row),
+def device_params(params):
+    return {"w": tech.snap(params.w), "l": tech.snap(params.l), "m": 1, "nx": len(params.row),
             "bar": 0, "guard": 0, "doports": 0}
 
 
-def unit_line(name, end1, end2, p, m=1):
+def unit_line(name, end1, end2, params, m=1):
     return (f"X{name} {end1} {end2} {BODY} {DEVICE} "
-            f"w={netlist.number(p.w)}u l={netlist.number(p.l)}u m={m} b=0")
+            f"w={netlist.number(params.w)}u l={netlist.number(params.l)}u m={m} b=0")
 
 
-def schematic(p):
+def schematic(params):
     lines = []
-    for side, count in (("a", p.units), ("b", p.units_b)):
-        if p.join == "parallel":
-            lines.append(unit_line(f"R{side.upper()}", f"{side}1", f"{side}2", p, m=count))
+    for side, count in (("a", params.units), ("b", params.units_b)):
+        if params.join == "parallel":
+            lines.append(unit_line(f"R{side.upper()}", f"{side}1", f"{side}2", params, m=count))
             continue
         nets = [f"{side}1"] + [f"{side}_{k}" for k in range(1, count)] + [f"{side}2"]
         for k in range(count):
-            lines.append(unit_line(f"R{side.upper()}{k + 1}", nets[k], nets[k + 1], p))
+            lines.append(unit_line(f"R{side.upper()}{k + 1}", nets[k], nets[k + 1], params))
     # the bodies sit on the substrate, which the bench ties
-    return f".global {BODY}\n" + netlist.subckt(p.name, [name for name, _ in PORTS], lines)
+    return f".global {BODY}\n" + netlist.subckt(params.name, [name for name, _ in PORTS], lines)
 
 
 @dataclass
@@ -115,41 +114,42 @@ def read_columns(gds):
     return columns
 
 
-def probe(p, run_dir):
+def checked(columns, count):
+    if len(columns) != count:
+        raise magic.MagicError(f"{DEVICE}: found {len(columns)} resistor bodies, expected {count}")
+    return columns
+
+
+def probe(params, run_dir):
     """Draws the row of units alone and reads back where each body and its end pads lie."""
-    params = device_params(p)
-    key = magic.device_key(DEVICE, params)
+    settings = device_params(params)
+    key = magic.device_key(DEVICE, settings)
     run_dir = Path(run_dir).resolve()
     cache = run_dir / f"{key}.json"
     if cache.is_file():
-        return [Column(*(Rect(*r) for r in column)) for column in json.loads(cache.read_text())]
+        columns = [Column(*(Rect(*rect) for rect in column)) for column in json.loads(cache.read_text())]
+        return checked(columns, settings["nx"])
 
     script = magic.Script(f"probe_{key}")
-    script.place(script.device(DEVICE, params), 0, 0, "row")
+    script.place(script.device(DEVICE, settings), 0, 0, "row")
     gds = run_dir / f"probe_{key}.gds"
     magic.run(script.text(run_dir, gds), run_dir, f"probe_{key}")
-    columns = read_columns(gds)
-    if len(columns) != params["nx"]:
-        raise magic.MagicError(f"{DEVICE}: found {len(columns)} resistor bodies, expected {params['nx']}")
-
-    def flat(r):
-        return [r.x0, r.y0, r.x1, r.y1]
-
+    columns = checked(read_columns(gds), settings["nx"])
     cache.write_text(json.dumps([[flat(c.body), flat(c.top), flat(c.bottom)] for c in columns]))
     return columns
 
 
-def connections(p):
+def connections(params):
     """Links between unit ends, and the ends or nets that reach each port, by column of the row."""
-    offset = 1 if p.dummies else 0
+    offset = 1 if params.dummies else 0
     places = {"A": [], "B": []}
-    for index, side in enumerate(p.pattern):
+    for index, side in enumerate(params.pattern):
         places[side].append(index + offset)
 
     links, ends, shared = [], [], []
     for side, columns in places.items():
         first, last = f"{side.lower()}1", f"{side.lower()}2"
-        if p.join == "parallel":
+        if params.join == "parallel":
             shared.append(("top", first, columns))
             shared.append(("bottom", last, columns))
             continue
@@ -195,16 +195,16 @@ def riser(script, column, side, track, width):
                             column.cx + VIA_PAIR / 2, track.y1 - magic.VIA_ENCLOSURE))
 
 
-def layout(p, run_dir):
-    script = magic.Script(p.name)
-    columns = probe(p, run_dir)
-    script.place(script.device(DEVICE, device_params(p)), 0, 0, "row")
+def layout(params, run_dir):
+    script = magic.Script(params.name)
+    columns = probe(params, run_dir)
+    script.place(script.device(DEVICE, device_params(params)), 0, 0, "row")
     width = min(RISER_MAX, min(c.top.width for c in columns))
-    links, ends, shared = connections(p)
+    links, ends, shared = connections(params)
 
     # dummies shorted over their body and tied to the top end of their neighbour, since a net
     # that only a shorted resistor holds has no DC path and leaves ngspice a singular matrix
-    if p.dummies:
+    if params.dummies:
         for dummy, neighbour in ((columns[0], columns[1]), (columns[-1], columns[-2])):
             script.paint("metal2", Rect(dummy.cx - width / 2, dummy.bottom.y0,
                                         dummy.cx + width / 2, dummy.top.y1))
@@ -224,7 +224,7 @@ def layout(p, run_dir):
 
     # parallel nets on tracks of one length, a1 and b2 nearest the row
     if shared:
-        active = [i for i, kind in enumerate(p.row) if kind != "D"]
+        active = [i for i, kind in enumerate(params.row) if kind != "D"]
         x0 = columns[active[0]].cx - LANDING / 2
         x1 = columns[active[-1]].cx + LANDING / 2
         order = {"a1": 0, "b1": 1, "b2": 0, "a2": 1}
@@ -282,8 +282,4 @@ def finish_gds(params, gds):
 
 
 def draw(rng, name):
-    """Random parameters within the datasheet's ranges, for the sweep."""
-    return RppdParams(
-        name=name, w=tech.size(rng.uniform(WMIN, 2.0)), l=tech.size(rng.uniform(LMIN, 10.0)),
-        units=rng.randint(1, 6), units_b=rng.randint(1, 6), join=rng.choice(JOINS),
-        dummies=rng.random() < 0.8)
+    return RppdParams(name=name, **RANGES.draw(rng))
