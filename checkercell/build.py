@@ -45,7 +45,7 @@ def build_cell(module, params, out):
     if not gds.is_file():
         raise magic.MagicError(f"magic wrote no {gds}")
 
-    # layers that magic leaves out of the GDS
+    # layers magic leaves out
     finish = getattr(module, "finish_gds", None)
     if finish is not None:
         finish(params, gds)

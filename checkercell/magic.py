@@ -25,12 +25,12 @@ ERROR_PATTERNS = (
     "Error",
 )
 
-# lines that carry one of the patterns above but are harmless
+# harmless matches
 IGNORED = (
     "Cell (UNNAMED)",
 )
 
-# m6 is TopMetal1 and via5 is TopVia1 in the kit's Magic technology
+# transistor, tap and cap_cmim layers
 PAINT_TYPES = {
     "metal1", "metal2", "metal3", "metal4", "metal5", "m6",
     "via1", "via2", "via3", "via4", "via5",

@@ -9,7 +9,7 @@ from . import tech
 
 TOLERANCE = 1e-9
 
-# share of draws that land exactly on each end of a range
+# draws pinned to each end
 END_SHARE = 0.2
 
 DOC = Path(__file__).resolve().parents[1] / "doc" / "primitives.rst"
@@ -59,7 +59,7 @@ class Size:
         elif pick < 2 * END_SHARE:
             value = high
         else:
-            # log-uniform, so that short and narrow devices are drawn as often as long and wide ones
+            # log-uniform in between
             value = math.exp(rng.uniform(math.log(low), math.log(high)))
         value = min(max(round(value / self.step) * self.step, low), high)
         return round(value, 6)

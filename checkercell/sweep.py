@@ -57,7 +57,7 @@ def verdicts(report, cells):
             raise SweepError(f"the sign-off report {report} has no {check} check")
         items = checks[check]["items"]
         for cell in cells:
-            # a failing rule is listed as CELL/RULE
+            # items CELL or CELL/RULE
             mine = [item for item in items
                     if item.get("name") == cell or str(item.get("name")).startswith(f"{cell}/")]
             if not mine:

@@ -7,11 +7,11 @@ from ..rows import centroid_pattern
 PORTS = [("a", "inout"), ("b", "inout"), ("bot", "inout")]
 DEVICE = "cap_cmim"
 
-# TopMetal1 (TM1.a, TM1.b) carries the top plates and every wire
+# TopMetal1 width and space (TM1.a, TM1.b)
 TOP_WIDTH = 1.64
 TOP_SPACE = 1.64
 
-# the generator's top plate sits this far inside the MIM, and is never narrower than TM1.a
+# top plate inside the MIM
 PLATE_INSET = 0.2
 BOTTOM_SURROUND = 0.6
 
@@ -22,7 +22,7 @@ TIE_VIA = 0.62
 TIE_SURROUND = 0.32
 TIE_LENGTH = TIE_GAP + TIE_VIA + TIE_SURROUND
 
-# TM1 drawn in the top cell runs this far into the plate it joins
+# TopMetal1 overlap onto a plate
 OVERLAP = 0.5
 
 BOT_LABEL = 0.5
@@ -113,7 +113,7 @@ def plan(params):
     pitch_x = plate_w + TOP_SPACE
     active = [index for index, row in enumerate(rows) if set(row) != {"D"}]
 
-    # one wire in the channels next to a dummy row or the edge, two between the active rows
+    # row centres
     centres, y = [], 0.0
     for index in range(len(rows)):
         centres.append(y)
@@ -135,7 +135,7 @@ def plan(params):
     left = units[0].plate.x0
     right = max(u.plate.x1 for u in units)
 
-    # dummy top plates tie to the sheet outward, away from the wires
+    # dummy ties, pointing outward
     tabs, ties = [], []
     if params.dummies:
         last_row = len(rows) - 1
@@ -192,7 +192,7 @@ def plan(params):
     for rect in [u.mim.grown(BOTTOM_SURROUND) for u in units] + ties:
         sheet = sheet.union(rect)
 
-    # bot is labelled in the middle of the array, between the wires of the central channel
+    # bot label in the central channel
     lower, upper = active[len(active) // 2 - 1], active[len(active) // 2]
     gap_y0 = plate_of(0, lower).y1 + TOP_SPACE + TOP_WIDTH
     gap_y1 = plate_of(0, upper).y0 - TOP_SPACE - TOP_WIDTH

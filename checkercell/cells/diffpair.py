@@ -34,7 +34,6 @@ class DiffpairParams:
     guard: bool = True
 
     def __post_init__(self):
-        # one unit gives AB and three give ABABBA, neither of which is common-centroid
         if self.style == "abba" and isinstance(self.units, int) and self.units % 2:
             raise ValueError(f"units = {self.units} is odd, and an ABBA row is common-centroid "
                              f"only with an even number of units per side")

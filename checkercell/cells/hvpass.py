@@ -79,14 +79,14 @@ def layout(params, run_dir):
     row_x0 = geometry.columns[0].x - STRIPE_WIDTH / 2
     row_x1 = geometry.columns[-1].x + STRIPE_WIDTH / 2
 
-    # straps and spines, relative to a row's origin
+    # straps, relative to a row
     source_y0 = max(c.metal2.y1 for c in drains) + STRIPE_GAP
     drain_y1 = min(c.metal2.y0 for c in sources) - STRIPE_GAP
     source_strap = Rect(row_x0, source_y0, row_x1, source_y0 + STRAP_HEIGHT)
     drain_strap = Rect(row_x0, drain_y1 - STRAP_HEIGHT, row_x1, drain_y1)
     pitch = source_strap.y1 - drain_strap.y0 + SPACE
 
-    # each spine carries the current of every row, so it widens with their number
+    # spines widen with the rows
     spine = SPINE_WIDTH * math.ceil(params.rows / 2)
 
     extent = None
@@ -97,7 +97,7 @@ def layout(params, run_dir):
         box = geometry.bbox.moved(0, origin_y)
         extent = box if extent is None else extent.union(box)
 
-        # source and drain columns up to metal3 stripes
+        # columns up to Metal3 stripes
         for index, column in enumerate(geometry.columns):
             pad = column.metal2.moved(0, origin_y)
             script.via("via2", Rect(pad.x0, pad.y0 + magic.VIA_ENCLOSURE,
@@ -117,7 +117,7 @@ def layout(params, run_dir):
         gate_bars.append(Rect(min(g.x0 for g in pads), min(g.y0 for g in pads),
                               max(g.x1 for g in pads), max(g.y1 for g in pads)))
 
-    # drain straps reach the spine on the left, source straps the one on the right
+    # drain spine left, source spine right
     left = Rect(row_x0 - SPACE - spine, drain_straps[0].y0, row_x0 - SPACE, drain_straps[-1].y1)
     right = Rect(row_x1 + SPACE, source_straps[0].y0, row_x1 + SPACE + spine, source_straps[-1].y1)
     for rect in drain_straps:
@@ -140,7 +140,7 @@ def layout(params, run_dir):
         extent = extent.union(rect)
     outer = ring.draw(script, extent.grown(MARGIN), "n", hv=True)
 
-    # ports at the middle of each spine
+    # ports mid-spine
     def port(spine):
         return Rect(spine.x0, spine.cy - 0.5, spine.x1, spine.cy + 0.5)
 

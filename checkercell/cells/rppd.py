@@ -18,14 +18,13 @@ RISER_MAX = 0.4
 TRACK_GAP = 0.3
 PORT_PAD = 0.76
 
-# two via2 cuts side by side need 0.61 um
+# room for two via2 cuts
 VIA_PAIR = 0.66
 LANDING = VIA_PAIR + 2 * magic.VIA_ENCLOSURE
 
 GDS_POLYRES = (128, 0)
 GDS_SALBLOCK = (28, 0)
 
-# 0.5 um is the least width and length that the kit's generator draws
 RANGES = ranges.Table(
     "rppd",
     ranges.Size("w", 0.5, 30.0, "unit width"),
@@ -79,7 +78,7 @@ def schematic(params):
         nets = [f"{side}1"] + [f"{side}_{k}" for k in range(1, count)] + [f"{side}2"]
         for k in range(count):
             lines.append(unit_line(f"R{side.upper()}{k + 1}", nets[k], nets[k + 1], params))
-    # the bodies sit on the substrate, which the bench ties
+    # bodies on the substrate
     return f".global {BODY}\n" + netlist.subckt(params.name, [name for name, _ in PORTS], lines)
 
 
@@ -153,7 +152,7 @@ def connections(params):
             shared.append(("top", first, columns))
             shared.append(("bottom", last, columns))
             continue
-        # each unit enters at one end and leaves at the other, so the chain zigzags
+        # zigzag chain
         ends.append(("bottom", columns[0], first))
         for k, (here, there) in enumerate(zip(columns, columns[1:])):
             links.append(("top" if k % 2 == 0 else "bottom", here, there))
@@ -222,7 +221,7 @@ def layout(params, run_dir):
             riser(script, columns[here], side, track, width)
             riser(script, columns[there], side, track, width)
 
-    # parallel nets on tracks of one length, a1 and b2 nearest the row
+    # parallel nets
     if shared:
         active = [i for i, kind in enumerate(params.row) if kind != "D"]
         x0 = columns[active[0]].cx - LANDING / 2
@@ -236,7 +235,7 @@ def layout(params, run_dir):
             middle = (x0 + x1) / 2
             script.label(port, Rect(middle - width / 2, track.y0, middle + width / 2, track.y1), "metal3")
 
-    # series ends run straight out past the tracks to their ports, all alike
+    # series ends out to the ports
     zone = max(depth.values())
     reach = TRACK_GAP + zone * (TRACK_WIDTH + TRACK_SPACE) + TRACK_GAP
     for side, place, port in ends:
