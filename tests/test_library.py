@@ -216,14 +216,16 @@ def test_mirror_parameter_just_past_limit_fails(field, value, message):
 
 
 @pytest.mark.parametrize("device, field", [(d, f) for d in ("sg13_hv_nmos", "sg13_hv_pmos") for f in ("l", "l_cas")])
-def test_mirror_hv_length_just_below_kit_minimum_fails(device, field):
-    with pytest.raises(ValueError, match=rf"{field} = 0\.44 um is outside 0\.45 um to 10 um"):
-        mirror.MirrorParams(device=device, **{field: 0.44})
+@pytest.mark.parametrize("value", [0.44, 5.01])
+def test_mirror_hv_length_just_past_limit_fails(device, field, value):
+    with pytest.raises(ValueError, match=rf"{field} = {value} um is outside 0\.45 um to 5 um"):
+        mirror.MirrorParams(device=device, **{field: value})
 
 
 @pytest.mark.parametrize("values", [
     dict(device="sg13_lv_pmos", w=0.5, l=0.13, nf=2, units=1, out_units=1, w_cas=0.5, l_cas=0.13, guard=False),
-    dict(device="sg13_hv_nmos", w=10.0, l=10.0, nf=8, units=8, out_units=8, w_cas=16.0, l_cas=10.0),
+    dict(device="sg13_lv_nmos", w=10.0, l=10.0, nf=8, units=8, out_units=8, w_cas=16.0, l_cas=10.0),
+    dict(device="sg13_hv_nmos", w=10.0, l=5.0, nf=8, units=8, out_units=8, w_cas=16.0, l_cas=5.0),
     dict(device="sg13_hv_pmos", l=0.45, l_cas=0.45),
 ])
 def test_mirror_parameters_at_limits_pass(values):
@@ -254,9 +256,11 @@ def test_diffpair_parameter_just_past_limit_fails(field, value, message):
         diffpair.DiffpairParams(**{field: value})
 
 
-def test_diffpair_hv_length_just_below_kit_minimum_fails():
-    with pytest.raises(ValueError, match=r"l = 0\.44 um is outside 0\.45 um to 10 um"):
-        diffpair.DiffpairParams(device="sg13_hv_nmos", l=0.44)
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+@pytest.mark.parametrize("value", [0.44, 5.01])
+def test_diffpair_hv_length_just_past_limit_fails(device, value):
+    with pytest.raises(ValueError, match=rf"l = {value} um is outside 0\.45 um to 5 um"):
+        diffpair.DiffpairParams(device=device, l=value)
 
 
 @pytest.mark.parametrize("units", [1, 3, 5])
@@ -268,7 +272,8 @@ def test_abba_of_odd_units_fails(units):
 @pytest.mark.parametrize("style", ["quad", "abba"])
 def test_diffpair_parameters_at_limits_pass(style):
     diffpair.DiffpairParams(style=style, w=0.5, l=0.13, nf=2, units=2)
-    diffpair.DiffpairParams(style=style, device="sg13_hv_pmos", w=10.0, l=10.0, nf=8, units=8, guard=False)
+    diffpair.DiffpairParams(style=style, device="sg13_lv_pmos", w=10.0, l=10.0, nf=8, units=8, guard=False)
+    diffpair.DiffpairParams(style=style, device="sg13_hv_pmos", w=10.0, l=5.0, nf=8, units=8)
 
 
 @pytest.mark.parametrize("units", [2, 4, 6, 8])

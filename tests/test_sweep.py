@@ -57,7 +57,8 @@ def drawn(module):
 def ends(entry, sets):
     """Least and greatest drawn value, and the range's ends, by voltage class where it has them."""
     found = []
-    for voltage in ("lv", "hv") if isinstance(getattr(entry, "low", None), dict) else (None,):
+    split = any(isinstance(getattr(entry, end, None), dict) for end in ("low", "high"))
+    for voltage in ("lv", "hv") if split else (None,):
         values = [getattr(params, entry.name) for params in sets
                   if voltage is None or tech.flavour(params.device)[0] == voltage]
         if isinstance(entry, ranges.Size):

@@ -13,7 +13,7 @@ RANGES = ranges.Table(
     "diffpair",
     ranges.Choice("device", tech.DEVICES, "kit device of both transistors"),
     ranges.Size("w", 0.5, 10.0, "finger width"),
-    ranges.Size("l", tech.LMIN, 10.0, "length"),
+    ranges.Size("l", tech.LMIN, ranges.LENGTH_MAX, "length"),
     ranges.Count("nf", 2, 8, "fingers per unit", even=True),
     ranges.Count("units", 2, 8, "units per side, even because an ABBA row of odd units is not common-centroid",
                  even=True),

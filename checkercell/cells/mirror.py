@@ -12,12 +12,12 @@ RANGES = ranges.Table(
     "mirror",
     ranges.Choice("device", tech.DEVICES, "kit device of every transistor"),
     ranges.Size("w", 0.5, 10.0, "finger width of M1 and M2"),
-    ranges.Size("l", tech.LMIN, 10.0, "length of M1 and M2"),
+    ranges.Size("l", tech.LMIN, ranges.LENGTH_MAX, "length of M1 and M2"),
     ranges.Count("nf", 2, 8, "fingers per unit", even=True),
     ranges.Count("units", 1, 8, "units of the reference side (M1 and M3)"),
     ranges.Count("out_units", 1, 8, "units of the output side (M2 and M4), which with units sets the ratio"),
     ranges.Size("w_cas", 0.5, 16.0, "finger width of M3 and M4"),
-    ranges.Size("l_cas", tech.LMIN, 10.0, "length of M3 and M4"),
+    ranges.Size("l_cas", tech.LMIN, ranges.LENGTH_MAX, "length of M3 and M4"),
     ranges.Choice("guard", ranges.FLAG, "draw the ring"),
 )
 
