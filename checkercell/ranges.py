@@ -98,8 +98,10 @@ class Count:
         return f"{self.low} to {self.high}" + (", even only" if self.even else "")
 
     def check(self, value, voltage=None):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value not in self.values():
-            raise ValueError(f"{self.name} = {value!r} is outside {self.span()}")
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ValueError(f"{self.name} = {value!r} is not a whole number in {self.span()}")
+        if value not in self.values():
+            raise ValueError(f"{self.name} = {value} is outside {self.span()}")
 
     def draw(self, rng, voltage=None):
         values = self.values()
@@ -150,10 +152,6 @@ class Table:
     def __init__(self, primitive, *entries):
         self.primitive = primitive
         self.entries = entries
-        self.names = [entry.name for entry in entries]
-
-    def __getitem__(self, name):
-        return self.entries[self.names.index(name)]
 
     @staticmethod
     def voltage(values):
@@ -188,9 +186,9 @@ class Table:
         return "\n".join(lines)
 
 
-def update_doc(text_in, tables):
+def update_doc(datasheet, tables):
     """The datasheet with every generated parameter table rewritten from its range table."""
-    result = text_in
+    result = datasheet
     for primitive, (table, params_class) in tables.items():
         start = DOC_START.format(primitive=primitive)
         end = DOC_END.format(primitive=primitive)

@@ -34,7 +34,7 @@ def places(params):
     ("units", 0, "units = 0 is outside 2 to 8, even only"),
     ("units", 3, "units = 3 is outside 2 to 8, even only"),
     ("units", 10, "units = 10 is outside 2 to 8, even only"),
-    ("units", 2.5, "units = 2.5 is outside 2 to 8, even only"),
+    ("units", 2.5, "units = 2.5 is not a whole number in 2 to 8, even only"),
     ("dummies", "no", "dummies = 'no' is not one of true, false"),
 ])
 def test_parameter_just_past_limit_fails(field, value, message):

@@ -29,10 +29,10 @@ LABEL_DATATYPE = 25
     ("nf", 0, "nf = 0 is outside 2 to 16, even only"),
     ("nf", 18, "nf = 18 is outside 2 to 16, even only"),
     ("nf", 3, "nf = 3 is outside 2 to 16, even only"),
-    ("nf", 2.5, "nf = 2.5 is outside 2 to 16, even only"),
+    ("nf", 2.5, "nf = 2.5 is not a whole number in 2 to 16, even only"),
     ("rows", 0, "rows = 0 is outside 1 to 6"),
     ("rows", 7, "rows = 7 is outside 1 to 6"),
-    ("rows", 1.5, "rows = 1.5 is outside 1 to 6"),
+    ("rows", 1.5, "rows = 1.5 is not a whole number in 1 to 6"),
 ])
 def test_parameter_just_past_limit_fails(field, value, message):
     with pytest.raises(ValueError, match=message.replace(".", r"\.")):

@@ -198,7 +198,7 @@ MIRROR_PAST = [
     ("nf", 10, "nf = 10 is outside 2 to 8, even only"),
     ("units", 0, "units = 0 is outside 1 to 8"),
     ("units", 9, "units = 9 is outside 1 to 8"),
-    ("units", 1.5, "units = 1.5 is outside 1 to 8"),
+    ("units", 1.5, "units = 1.5 is not a whole number in 1 to 8"),
     ("out_units", 0, "out_units = 0 is outside 1 to 8"),
     ("out_units", 9, "out_units = 9 is outside 1 to 8"),
     ("w_cas", 0.49, "w_cas = 0.49 um is outside 0.5 um to 16 um"),
@@ -312,9 +312,9 @@ def test_size_that_is_no_number_fails(value):
         mirror.MirrorParams(w=value)
 
 
-@pytest.mark.parametrize("value", [True, "2", 2.5, None])
+@pytest.mark.parametrize("value", [True, "2", 2.5, 2.0, None])
 def test_count_that_is_no_whole_number_fails(value):
-    with pytest.raises(ValueError, match="nf = .* is outside 2 to 8, even only"):
+    with pytest.raises(ValueError, match="nf = .* is not a whole number in 2 to 8, even only"):
         mirror.MirrorParams(nf=value)
 
 

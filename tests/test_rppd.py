@@ -29,7 +29,7 @@ def centroid(places):
     ("units", 0, "units = 0 is outside 1 to 8"),
     ("units", 9, "units = 9 is outside 1 to 8"),
     ("units", 40, "units = 40 is outside 1 to 8"),
-    ("units", 1.5, "units = 1.5 is outside 1 to 8"),
+    ("units", 1.5, "units = 1.5 is not a whole number in 1 to 8"),
     ("units_b", 0, "units_b = 0 is outside 1 to 8"),
     ("units_b", 9, "units_b = 9 is outside 1 to 8"),
     ("join", "ladder", "join = 'ladder' is not one of series, parallel"),
