@@ -48,7 +48,8 @@ class Size:
 
     def span(self, voltage=None):
         low, high = self.limits(voltage)
-        return f"{number(low)} {self.unit} to {number(high)} {self.unit}, in steps of {number(self.step)} {self.unit}"
+        unit = self.unit
+        return f"{number(low)} {unit} to {number(high)} {unit}, in steps of {number(self.step)} {unit}"
 
     def check(self, value, voltage=None):
         low, high = self.limits(voltage)
@@ -75,7 +76,8 @@ class Size:
         ends = []
         for end in (self.low, self.high):
             if isinstance(end, dict):
-                ends.append(", ".join(f"{number(value)} {self.unit} {voltage}" for voltage, value in end.items()))
+                kinds = [f"{number(value)} {self.unit} {voltage}" for voltage, value in end.items()]
+                ends.append(", ".join(kinds))
             else:
                 ends.append(f"{number(end)} {self.unit}")
         if isinstance(self.low, dict) and self.low == tech.LMIN:

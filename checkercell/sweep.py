@@ -64,7 +64,8 @@ def verdicts(report, cells):
                 faults[cell].append(f"{check}: no result")
             for item in mine:
                 if item.get("status") != "pass":
-                    faults[cell].append(f"{check}: {item.get('name')}: {item.get('text', item.get('status'))}")
+                    reason = item.get("text", item.get("status"))
+                    faults[cell].append(f"{check}: {item.get('name')}: {reason}")
     return faults
 
 

@@ -215,7 +215,8 @@ def test_mirror_parameter_just_past_limit_fails(field, value, message):
         mirror.MirrorParams(**{field: value})
 
 
-@pytest.mark.parametrize("device, field", [(d, f) for d in ("sg13_hv_nmos", "sg13_hv_pmos") for f in ("l", "l_cas")])
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+@pytest.mark.parametrize("field", ["l", "l_cas"])
 @pytest.mark.parametrize("value", [0.44, 5.01])
 def test_mirror_hv_length_just_past_limit_fails(device, field, value):
     with pytest.raises(ValueError, match=rf"{field} = {value} um is outside 0\.45 um to 5 um"):

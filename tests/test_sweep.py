@@ -101,8 +101,10 @@ def test_each_primitive_has_a_draw_and_a_range_table(name):
 
 def test_tia_sizes_lie_inside_the_ranges():
     parts = tia.load()["parts"]
-    resistors = {name: tia.resistor_params(name, part) for name, part in parts.items() if name.startswith("R")}
-    capacitors = {name: tia.capacitor_params(name, part) for name, part in parts.items() if name.startswith("C")}
+    resistors = {name: tia.resistor_params(name, part)
+                 for name, part in parts.items() if name.startswith("R")}
+    capacitors = {name: tia.capacitor_params(name, part)
+                  for name, part in parts.items() if name.startswith("C")}
     assert sorted(resistors) == ["R1", "R2", "R3", "RL"]
     assert sorted(capacitors) == ["C1", "C2", "C3"]
     assert resistors["R3"].w == 24.0

@@ -66,8 +66,8 @@ def size_text(value):
 
 
 def schematic(params):
-    lines = [f"XC{side.upper()} {side} bot {DEVICE} w={size_text(params.w)} l={size_text(params.l)} m={params.units}"
-             for side in ("a", "b")]
+    size = f"w={size_text(params.w)} l={size_text(params.l)} m={params.units}"
+    lines = [f"XC{side.upper()} {side} bot {DEVICE} {size}" for side in ("a", "b")]
     return netlist.subckt(params.name, [name for name, _ in PORTS], lines)
 
 

@@ -15,8 +15,8 @@ RANGES = ranges.Table(
     ranges.Size("w", 0.5, 10.0, "finger width"),
     ranges.Size("l", tech.LMIN, ranges.LENGTH_MAX, "length"),
     ranges.Count("nf", 2, 8, "fingers per unit", even=True),
-    ranges.Count("units", 2, 8, "units per side, even because an ABBA row of odd units is not common-centroid",
-                 even=True),
+    ranges.Count("units", 2, 8, "units per side, even since an ABBA row of odd units is not "
+                 "common-centroid", even=True),
     ranges.Choice("style", STYLES, "two rows (A B over B A) or one row (A B B A)"),
     ranges.Choice("guard", ranges.FLAG, "draw the ring"),
 )
