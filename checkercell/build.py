@@ -25,6 +25,8 @@ CELLS = {
 
 def build_cell(module, params, out):
     module.RANGES.check(params)
+
+    # fresh folders
     out = Path(out)
     name = params.name
     run_dir = out / "run" / name
@@ -36,9 +38,11 @@ def build_cell(module, params, out):
     for folder in (run_dir, mag_dir, out / "gds", out / "spice", out / "xschem"):
         folder.mkdir(parents=True, exist_ok=True)
 
+    # netlist and symbol
     (out / "spice" / f"{name}.spice").write_text(module.schematic(params))
     symbol.write_symbol(out / "xschem" / f"{name}.sym", name, module.PORTS)
 
+    # layout
     script = module.layout(params, run_dir)
     gds = (out / "gds" / f"{name}.gds").resolve()
     magic.run(script.text(mag_dir.resolve(), gds), run_dir, name)

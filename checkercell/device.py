@@ -98,6 +98,7 @@ def probe(device, params, run_dir):
             [Rect(*g) for g in data["gates"]])
         return checked(geometry, device, params)
 
+    # fresh probe
     script = magic.Script(f"probe_{key}")
     script.place(script.device(device, params), 0, 0, "dev")
     gds = run_dir / f"probe_{key}.gds"

@@ -12,8 +12,8 @@ TOLERANCE = 1e-9
 # draws pinned to each end
 END_SHARE = 0.2
 
-# longest unit of the row-based cells; Magic writes ThickGateOx slivers (TGO.e, TGO.f) along
-# the ring of an hv cell some 1500 um long, which 8 fingers of 10 um in 18 units reach
+# Magic writes ThickGateOx slivers (TGO.e, TGO.f) along the ring of an hv cell some 1500 um
+# long, which 18 units of 8 fingers 10 um long reach, so hv units stay shorter
 LENGTH_MAX = {"lv": 10.0, "hv": 5.0}
 
 DOC = Path(__file__).resolve().parents[1] / "doc" / "primitives.rst"

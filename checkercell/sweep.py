@@ -89,6 +89,8 @@ def run(seed, count, names, out, jobs):
     if out.exists():
         shutil.rmtree(out)
     sets = draw_sets(seed, count, names)
+
+    # build every set
     build_errors, built = {}, []
     with ThreadPoolExecutor(jobs) as pool:
         futures = [(params, pool.submit(build.build_cell, module, params, out))
@@ -100,6 +102,7 @@ def run(seed, count, names, out, jobs):
             except (magic.MagicError, ValueError) as exc:
                 build_errors[params.name] = f"build: {exc}"
 
+    # drc and lvs of the built cells
     faults = {}
     if built:
         config = out / "sweep.toml"

@@ -7,7 +7,7 @@ from ..rows import centroid_pattern
 PORTS = [("a", "inout"), ("b", "inout"), ("bot", "inout")]
 DEVICE = "cap_cmim"
 
-# TopMetal1 width and space (TM1.a, TM1.b)
+# TM1.a and TM1.b
 TOP_WIDTH = 1.64
 TOP_SPACE = 1.64
 
@@ -192,7 +192,7 @@ def plan(params):
     for rect in [u.mim.grown(BOTTOM_SURROUND) for u in units] + ties:
         sheet = sheet.union(rect)
 
-    # bot label in the central channel
+    # bot label mid-array
     lower, upper = active[len(active) // 2 - 1], active[len(active) // 2]
     gap_y0 = plate_of(0, lower).y1 + TOP_SPACE + TOP_WIDTH
     gap_y1 = plate_of(0, upper).y0 - TOP_SPACE - TOP_WIDTH

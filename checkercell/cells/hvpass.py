@@ -117,7 +117,7 @@ def layout(params, run_dir):
         gate_bars.append(Rect(min(g.x0 for g in pads), min(g.y0 for g in pads),
                               max(g.x1 for g in pads), max(g.y1 for g in pads)))
 
-    # drain spine left, source spine right
+    # spines and straps
     left = Rect(row_x0 - SPACE - spine, drain_straps[0].y0, row_x0 - SPACE, drain_straps[-1].y1)
     right = Rect(row_x1 + SPACE, source_straps[0].y0, row_x1 + SPACE + spine, source_straps[-1].y1)
     for rect in drain_straps:

@@ -129,6 +129,7 @@ def probe(params, run_dir):
         columns = [Column(*(Rect(*rect) for rect in column)) for column in json.loads(cache.read_text())]
         return checked(columns, settings["nx"])
 
+    # fresh probe
     script = magic.Script(f"probe_{key}")
     script.place(script.device(DEVICE, settings), 0, 0, "row")
     gds = run_dir / f"probe_{key}.gds"
@@ -209,7 +210,7 @@ def layout(params, run_dir):
                                         dummy.cx + width / 2, dummy.top.y1))
             script.paint("metal2", dummy.top.union(neighbour.top))
 
-    # series links on Metal3 tracks beside the row
+    # series links
     depth = {}
     for side in ("top", "bottom"):
         count, placed = pack([link for link in links if link[0] == side])
@@ -235,7 +236,7 @@ def layout(params, run_dir):
             middle = (x0 + x1) / 2
             script.label(port, Rect(middle - width / 2, track.y0, middle + width / 2, track.y1), "metal3")
 
-    # series ends out to the ports
+    # series ends to ports
     zone = max(depth.values())
     reach = TRACK_GAP + zone * (TRACK_WIDTH + TRACK_SPACE) + TRACK_GAP
     for side, place, port in ends:
