@@ -25,6 +25,9 @@ CELLS = {
 
 
 def build_cell(module, params, out):
+    module.RANGES.check(params)
+
+    # fresh folders
     out = Path(out)
     name = params.name
     run_dir = out / "run" / name
@@ -36,17 +39,19 @@ def build_cell(module, params, out):
     for folder in (run_dir, mag_dir, out / "gds", out / "spice", out / "xschem"):
         folder.mkdir(parents=True, exist_ok=True)
 
+    # netlist and symbol
     (out / "spice" / f"{name}.spice").write_text(module.schematic(params))
     symbol.write_symbol(out / "xschem" / f"{name}.sym", name, module.PORTS,
                         out / "spice" / f"{name}.spice")
 
+    # layout
     script = module.layout(params, run_dir)
     gds = (out / "gds" / f"{name}.gds").resolve()
     magic.run(script.text(mag_dir.resolve(), gds), run_dir, name)
     if not gds.is_file():
         raise magic.MagicError(f"magic wrote no {gds}")
 
-    # layers that magic leaves out of the GDS
+    # layers magic leaves out
     finish = getattr(module, "finish_gds", None)
     if finish is not None:
         finish(params, gds)
@@ -65,7 +70,7 @@ def main(argv=None):
         print(" ".join(CELLS))
         return 0
     names = args.cells or list(CELLS)
-    unknown = [n for n in names if n not in CELLS]
+    unknown = [name for name in names if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
     if args.devices:
