@@ -40,8 +40,8 @@ def abba(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def abba_three(tmp_path_factory):
-    return layout(tmp_path_factory, style="abba", units=3)
+def abba_four(tmp_path_factory):
+    return layout(tmp_path_factory, style="abba", units=4)
 
 
 @pytest.fixture(scope="module")
@@ -89,19 +89,19 @@ def test_abba_feeds_mirror_about_the_port(abba):
     assert any(rect.x0 < feeds[0] and rect.x1 > feeds[1] for rect in painted(script, "metal4"))
 
 
-def test_abba_tail_track_split_between_pairs(abba_three):
-    params, script = abba_three
+def test_abba_tail_track_split_between_pairs(abba_four):
+    params, script = abba_four
     units, middles = gaps(params, script)
     _, port = label(script, "tail")
     pieces = sorted((rect for rect in painted(script, "metal3")
                      if rect.y0 == port.y0 and rect.y1 == port.y1 and rect.width > 1.0),
                     key=lambda rect: rect.x0)
-    assert [u.gate for u in units] == ["inp", "inn", "inp", "inn", "inn", "inp"]
-    assert len(pieces) == 3
+    assert [u.gate for u in units] == ["inp", "inn", "inp", "inn", "inn", "inp", "inn", "inp"]
+    assert len(pieces) == 4
     cuts = [(left.x1 + right.x0) / 2 for left, right in zip(pieces, pieces[1:])]
-    assert cuts == pytest.approx([middles[1], middles[3]])
+    assert cuts == pytest.approx([middles[1], middles[3], middles[5]])
     feeds = [rect.cx for rect in within_rows(script, "via3")]
-    assert sorted(feeds) == pytest.approx([middles[0], middles[2], middles[4]])
+    assert sorted(feeds) == pytest.approx([middles[0], middles[2], middles[4], middles[6]])
 
 
 def test_quad_tail_unchanged(quad):

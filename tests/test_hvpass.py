@@ -108,7 +108,7 @@ def test_port_labels_in_top_cell(reference_gds):
 
 
 def test_passes_ring_check(reference_gds):
-    assert rings.check(reference_gds) == []
+    assert rings.check(reference_gds, hvpass.mos_count(hvpass.HvpassParams())) == []
 
 
 def test_finger_count(reference_gds):

@@ -144,7 +144,7 @@ def test_mirror_ports_on_metal_in_top_cell(mirror_build):
 
 def test_mirror_passes_ring_check(mirror_build):
     _, gds = mirror_build
-    assert rings.check(gds) == []
+    assert rings.check(gds, mirror.mos_count(mirror.MirrorParams())) == []
 
 
 def test_mirror_finger_count(mirror_build):
@@ -159,13 +159,15 @@ def test_mirror_finger_count(mirror_build):
 
 
 def test_mirror_without_ring_fails_ring_check(tmp_path):
-    gds = build.build_cell(mirror, mirror.MirrorParams(guard=False), tmp_path)
-    assert any("no p+ ring" in fault for fault in rings.check(gds))
+    params = mirror.MirrorParams(guard=False)
+    gds = build.build_cell(mirror, params, tmp_path)
+    assert any("no p+ ring" in fault for fault in rings.check(gds, mirror.mos_count(params)))
 
 
 def test_ring_cell_alone(tmp_path):
-    gds = build.build_cell(ring, ring.RingParams(name="ring_n", kind="n"), tmp_path)
-    assert rings.check(gds) == []
+    params = ring.RingParams(name="ring_n", kind="n")
+    gds = build.build_cell(ring, params, tmp_path)
+    assert rings.check(gds, ring.mos_count(params), 1) == []
     assert ".subckt ring_n tie" in (tmp_path / "spice" / "ring_n.spice").read_text()
 
 

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="tcleval(.include \\\"[file normalize [file join [file dirname [abs_sym_path diffpair_abba_n.sym]] .. build spice diffpair_abba_n.spice]]\\\")"
 generated="written by checkercell.symbol from the port list of the cell"
 }
 V {}
