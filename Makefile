@@ -39,7 +39,8 @@ antenna: $(GDS)
 
 signoff: all
 	@failed=0; \
-	for config in signoff/primitives.toml signoff/frontend.toml signoff/own.toml; do \
+	for config in signoff/primitives.toml signoff/frontend.toml signoff/frontend_own.toml \
+			signoff/own.toml; do \
 		start=$$(date +%s); \
 		signoff run $$config -j $(JOBS) || failed=1; \
 		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
