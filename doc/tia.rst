@@ -370,6 +370,249 @@ degrees, the bandwidth rises to 1.54 GHz to 1.88 GHz and ``zin_max_ohm`` falls
 to 127 ohm to 206 ohm. Only ``tia_loop_pm`` catches the fault, so
 ``c1_deleted_bw`` and ``c1_deleted_zin`` stand in the pending list as misses.
 
+Crossings
+---------
+
+The ranges of the specification allow combinations that none of its four
+corners takes, for example fast transistors at 85 C on the lowest TIA supply.
+The own configuration ``signoff/frontend_own.toml`` holds the six TIA rows of
+the specification at twelve such crossings, with the specification's limits,
+under the row names with ``_crossing`` added (``tia_bw_crossing`` for
+``tia_bw``). It lists the four corners of the specification too, but no row
+runs there, because ``signoff/frontend.toml`` covers them. Its benches are those
+of the frontend configuration. Mismatch is not run at the crossings, and neither
+is ``tia_jitter``, which no row of the configuration uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - MOS
+     - temperature (C)
+     - vtia (V)
+     - resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 85
+     - 1.14
+     - typical
+   * - ss_cold_high
+     - ss
+     - -40
+     - 1.26
+     - typical
+   * - sf_hot_low
+     - sf
+     - 85
+     - 1.14
+     - typical
+   * - sf_cold_high
+     - sf
+     - -40
+     - 1.26
+     - typical
+   * - fs_hot_low
+     - fs
+     - 85
+     - 1.14
+     - typical
+   * - fs_cold_high
+     - fs
+     - -40
+     - 1.26
+     - typical
+   * - ff_cold_wcs
+     - ff
+     - -40
+     - 1.26
+     - wcs
+   * - ss_hot_bcs
+     - ss
+     - 85
+     - 1.14
+     - bcs
+   * - ff_hot_low_wcs
+     - ff
+     - 85
+     - 1.14
+     - wcs
+   * - ss_cold_high_bcs
+     - ss
+     - -40
+     - 1.26
+     - bcs
+   * - ff_hot_high_wcs
+     - ff
+     - 85
+     - 1.26
+     - wcs
+   * - fs_hot_low_wcs
+     - fs
+     - 85
+     - 1.14
+     - wcs
+
+In the kit, sf is a slow nMOS with a fast pMOS and fs the reverse, and the bcs
+resistors and capacitors lie about 10 % below typical, the wcs ones about 10 %
+above. The 3.3 V rail is set to 3.0 V with the low vtia and to 3.6 V with the
+high one, but no TIA bench uses it.
+
+The first eight crossings pair fast transistors with heat and the low supply,
+slow transistors with cold and the high supply, the sf and fs corners with
+both, and fast transistors with slow passives and the reverse. The last four
+come from a sweep of every combination of the five MOS corners, -40 C, 27 C
+and 85 C, vtia of 1.14 V and 1.26 V, and typical, bcs and wcs passives (90
+cases, with the same rows and benches on the schematic at commit 6a38e02, in a
+configuration that the project does not keep). Each of the four is the worst
+case of at least one row in that sweep. The worst case of ``tia_rin_lf`` there
+is ss_cold itself, and no other case of the sweep missed a row.
+
+The figures below are from ``signoff run signoff/frontend_own.toml -j 2`` at
+commit 6541485, on the schematic with the sizes of commit 1085f70. The run took
+16 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ``bw_ghz``
+     - ``zt_ohm``
+     - ``pm_deg``
+     - ``fc_ghz``
+     - ``zin_max_ohm``
+     - ``zin_tia_max_ohm``
+     - ``rin_1khz_ohm``
+     - ``itia_ua``
+   * - limit
+     - at least 1
+     -
+     - at least 60
+     -
+     - at most 300
+     - at most 300
+     - at least 5
+     - at most 500
+   * - ff_hot_low
+     - 1.027
+     - 48.9
+     - 73.0
+     - 0.740
+     - 209
+     - 221
+     - 39.4
+     - 454
+   * - ss_cold_high
+     - 1.404
+     - 38.2
+     - 60.4
+     - 1.040
+     - 177
+     - 153
+     - 16.7
+     - 367
+   * - sf_hot_low
+     - 1.091
+     - 44.3
+     - 68.6
+     - 0.790
+     - 211
+     - 217
+     - 31.5
+     - 425
+   * - sf_cold_high
+     - 1.378
+     - 44.9
+     - 61.9
+     - 1.005
+     - 180
+     - 160
+     - 19.3
+     - 403
+   * - fs_hot_low
+     - 1.058
+     - 40.2
+     - 70.0
+     - 0.767
+     - 214
+     - 222
+     - 31.0
+     - 418
+   * - fs_cold_high
+     - 1.363
+     - 41.0
+     - 62.4
+     - 0.992
+     - 182
+     - 163
+     - 18.8
+     - 396
+   * - ff_cold_wcs
+     - 1.274
+     - 52.1
+     - 65.9
+     - 0.932
+     - 183
+     - 173
+     - 20.8
+     - 433
+   * - ss_hot_bcs
+     - 1.159
+     - 33.1
+     - 65.0
+     - 0.841
+     - 211
+     - 209
+     - 26.5
+     - 389
+   * - ff_hot_low_wcs
+     - 0.985
+     - 53.0
+     - 75.0
+     - 0.723
+     - 209
+     - 222
+     - 39.4
+     - 455
+   * - ss_cold_high_bcs
+     - 1.443
+     - 35.2
+     - 59.8
+     - 1.058
+     - 172
+     - 148
+     - 17.5
+     - 365
+   * - ff_hot_high_wcs
+     - 1.002
+     - 58.8
+     - 74.8
+     - 0.733
+     - 208
+     - 220
+     - 39.1
+     - 475
+   * - fs_hot_low_wcs
+     - 1.016
+     - 43.6
+     - 71.8
+     - 0.749
+     - 214
+     - 224
+     - 30.3
+     - 420
+
+Two rows are missed on the schematic. The bandwidth is 0.985 GHz at
+ff_hot_low_wcs, 1.5 % below the limit, and the margin is 59.8 degrees at
+ss_cold_high_bcs, 0.2 degrees below it. Both stand in the pending list as
+misses of the schematic items. The least bandwidth comes with a fast nMOS at
+85 C, not with slow transistors, and five crossings read below the 1.080 GHz of
+ss_hot. The least margin comes with slow transistors at -40 C and
+the high supply, where ss_cold_high reads 60.4 degrees against the 62.4 degrees
+of ss_cold. The current reaches 475 uA at ff_hot_high_wcs, 45 uA above the
+430 uA of ff_cold. Wiring and well capacitance will lower the bandwidth and the
+margin further, so the layout estimate must be held at these crossings as well
+as at the four corners.
+
 Loop probe
 ----------
 
