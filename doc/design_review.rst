@@ -351,3 +351,117 @@ with 16-sample mismatch at ss_cold and ss_hot, and reasoned about the rest.
        check, and the faults keep their rows until they can be written as
        ``[[fault]]`` entries with the parts they test.
      - open: the layout issues
+
+Review of the revised plan
+--------------------------
+
+The plan's TIA sizing (the role of C1, the margin for the layout and the output
+stage) and its LDO section were revised once the first sized TIA existed on the
+schematic and a short feasibility probe of the LDO had been run. The revision
+was given, with the requirements and the locked specification, to a reviewer
+who had no part in it. The reviewer worked cases through it with short ngspice
+decks of the output stage and the pass device on the kit's models, not with the
+project's netlists, and the plan was fixed as listed below. No finding led to
+an easier limit. One binding row, ``edge_vtia_droop``, was added to the
+specification.
+
+The ids S1 to S3 are the review's own, so S1 here is not the output-load case
+of the second reading. The review gives its minor findings no ids, and they are
+numbered n1 to n4 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - The current-mode output stage follows the avalanche. With M5 a scaled
+       copy of M1 and a mirror gain of two, the supply current of the TIA
+       rises on every edge by 0.9 mA at tt and by 0.3 mA to 1.9 mA across the
+       corners. On the LDO budget of the plan (15 pF, 15 mS) that is 87 mV to
+       125 mV of droop at ff_cold, and the overshoot at the quench takes vtia
+       from 1.26 V to between 1.35 V and 1.39 V, above the 1.32 V of
+       ``edge_vtia_peak``. At ss_hot the pass array carries 0.75 mA at its
+       extreme gate voltage, less than the 0.8 mA to 1.6 mA that the TIA
+       draws, so the LDO drops out for the 10 ns hold, vtia falls towards
+       ``in`` and M6 conducts in reverse.
+     - serious
+     - The peak supply current of the TIA on the edge becomes an output of
+       the sizing and is bounded inside the TIA, by an output stage with a
+       fixed total current or by a clamp that keeps the swing the comparator
+       needs. The droop budget, the pass array and the sink path of the LDO
+       are sized from that peak. The row ``edge_vtia_droop`` holds the fall
+       of the TIA supply on the avalanche edge to the 30 mV of ``ldo_droop``,
+       because the edge is the real load step that the TIA puts on the LDO.
+       ``frontend_edge`` prints the peak supply current of the TIA and prints
+       no figure while ``in`` is above vtia.
+     - open: ``tia_edge`` at the four corners, printing ``i_peak_ua`` and
+       ``surge_ua``, with the row that bounds ``surge_ua``, and
+       ``frontend_edge`` with the rows ``edge_vtia_droop``,
+       ``edge_vtia_peak`` and ``edge_recovery``
+   * - S2
+     - ``pass_half_fingers`` is caught by ``ldo_vout`` at 500 uA only while
+       the pass array is too small for the edge current. An array sized for
+       1.5 times 0.8 mA (about 18 um) still carries 0.6 mA at ss_hot and
+       0.72 mA at ss_cold with half its fingers, so ``ldo_vout`` passes and
+       the fault is missed. Keeping the array small enough to catch it would
+       weaken the design.
+     - serious
+     - The array is sized from the peak current of the TIA first. The fault
+       then aims at the row that the halved array really fails at that size
+       (``ldo_vout`` at 500 uA, or ``edge_vtia_droop`` at ss_hot), with one
+       named entry for each row tried. An entry that is not caught stays
+       listed with its numbers.
+     - open: the ``pass_half_fingers`` entries of ``signoff run`` once the
+       LDO and ``frontend_edge`` exist. The tests of the pass array still
+       hold the size of R5 (500 uA at ss_hot with 2.2 V of gate drive), which
+       this finding replaces.
+   * - S3
+     - ``ldo_startup`` loaded by an ideal ``{iload}`` current source has no
+       physical state while the rail is at 0 V. With 500 uA the operating
+       point puts ``vout`` at -33.5 V, and ``vout`` crosses 0 V only 0.82 us
+       into a 1 us ramp, so the start-up figures mean nothing in either
+       direction.
+     - serious
+     - The start-up load collapses with the voltage (a resistor of
+       1.2 V / iload, or a source limited by ``vout``), and one start-up run
+       uses the TIA as the load.
+     - open: ``ldo_startup`` with a resistive load, and the start-up run with
+       the TIA as the load, in ``frontend_edge`` or a bench of its own
+   * - n1
+     - The pass widths quoted in the plan (about 8 um at 2.2 V of gate drive
+       and 22 um at 1.5 V) carry 1.0 times the current. The rule of 1.5 times
+       makes them about 11.5 um and 33 um.
+     - minor
+     - The widths are corrected in the plan.
+     - open: the LDO sizing and ``ldo_dc``, which prints the pass-gate
+       voltage
+   * - n2
+     - To sink 13 mA at ss_hot with ``in`` at 1.1 V, M1 at 40/0.13 needs
+       ``g`` at 1.19 V, above the 1.14 V supply.
+     - minor
+     - ``sizing.py`` asserts that M1 sinks 13 mA at ss_hot with ``g`` below
+       vtia. The sized M1 is 90/0.13.
+     - open: the assertion in the sizing, and ``tia_edge`` at ss_hot, which
+       prints ``in_margin_mv``
+   * - n3
+     - The series-shunt LDO needs a standing current of at least the load
+       step plus the surge of the TIA on the edge, and its pass array must
+       carry that sum.
+     - minor
+     - The LDO is sized for the sum.
+     - open: ``ldo_step`` and ``frontend_edge``, with ``surge_ua`` of
+       ``tia_edge`` as the surge
+   * - n4
+     - A clamp on the output mirror that bounds the surge also bounds the
+       swing at ``out``.
+     - minor
+     - The clamp level is set from the threshold of the comparator at a
+       1.65 mA input.
+     - open: the output stage that the sizing chooses, and, if it is a
+       clamp, ``tia_edge`` and ``tia_jitter``, whose slope is taken at the
+       1.65 mA threshold
