@@ -18,7 +18,7 @@ DECK = ROOT / "benches/tia_edge.sp"
 KIT_MOS = {"sg13_lv_nmos": 1, "sg13_hv_nmos": 1, "sg13_lv_pmos": -1, "sg13_hv_pmos": -1}
 PORTS = ["in", "out", "vdd", "vss", "ibias"]
 
-# nets of the deck's Xdut line, by port; vss is ground
+# nets of the deck's Xdut line by port, with vss on ground
 TOP_NETS = {"in": "in", "out": "out", "vdd": "vdd", "vss": None, "ibias": "ibias"}
 FIXED = ["time", "v(vdd)", "v(in)", "v(out)", "i(vtia)", "@iin[current]"]
 

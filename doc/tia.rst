@@ -408,3 +408,185 @@ The load is the worst case for the bandwidth and the best case for the jitter
 figure, because it lowers the output noise more than the slope. The jitter
 bench therefore prints its figure with the load and also without it (0.49 ps
 and 0.54 ps at tt in the sign-off run of commit 1085f70).
+
+Benches
+-------
+
+Edge bench
+~~~~~~~~~~
+
+``tia_edge`` feeds the TIA alone from ``vtia``, with 20 uA drawn out of
+``ibias``, 0.5 pF from ``in`` to ground and 50 fF on ``out``, as the other TIA
+benches do. The transient starts from the operating point and carries no input
+for 5 ns. A current into ``in`` then rises linearly to 13 mA in 1.5625 ns,
+which is the 1.25 ns 10-90 % rise of the avalanche edge in Section III-C of the
+paper, holds 13 mA for 10 ns and falls linearly to zero in ``tfall`` (the
+quench). The run ends 200 ns after the start of the quench, with time steps of
+at most 10 ps. The deck sets ``tfall`` to 0.1 ns, and a row that sets it
+overrides that value, because the sign-off places its parameters after the
+deck's own and ngspice keeps the last definition.
+
+The bench is a command bench. ``benches/tia_edge.py`` reads the netlist that
+the sign-off gives it, finds the devices of every transistor of the netlist
+writer's wiring table by their gate, drain and source nets, writes their probes
+for the deck ``benches/tia_edge.sp``, runs it and prints the figures. The list
+of transistors therefore follows the wiring table, and an extracted netlist,
+whose devices are renumbered, is read the same way. There every inner net of
+the table must carry its schematic name as a label in the top cell. Fingers
+listed source first are read in the table's sense, and the pieces ``NET__*`` of
+an extraction with resistance count as ``NET``. A transistor of the table with
+no device, or one that lies inside a subcell of ``tia``, fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``i_rest_ua``
+     - current from the ``vtia`` supply at the start of the edge, which
+       includes the bias reference, as ``itia_ua`` counts it
+   * - ``i_peak_ua``
+     - greatest supply current from the start of the edge to the end of the run
+   * - ``surge_ua``
+     - ``i_peak_ua`` less ``i_rest_ua``
+   * - ``i_least_ua``
+     - least supply current over the same span (below zero, the TIA returns
+       current into its supply)
+   * - ``in_peak_v``
+     - highest ``in`` over the same span
+   * - ``in_margin_mv``
+     - ``vtia`` less ``in_peak_v``
+   * - ``in_fall_mv``
+     - greatest fall of ``in`` below its value at the start of the edge, after
+       the start of the quench
+   * - ``recover_ns``
+     - time from the start of the quench until ``in`` and ``out`` both stay
+       within 10 mV of their values at the start of the edge
+   * - ``sat_NAME_mv``
+     - for each transistor of the wiring table, the least drain-source voltage
+       less the model's saturation voltage ``vdss``, in the sense of the
+       device's polarity, from the start of the edge to the start of the quench
+
+The bench prints no figure when ``in`` leaves 0.2 V to ``vtia`` - 0.05 V before
+the edge, when ``in`` or ``out`` moves by more than 1 mV in the 5 ns before the
+edge, when ``in`` rises above ``vtia`` (M6 would then conduct backwards), and
+when ``in`` or ``out`` is outside the 10 mV band later than 50 ns before the end
+of the run, which limits ``recover_ns`` to 150 ns.
+
+ngspice 45 gives ``vdss`` of the kit's PSP devices in a transient. The bench's
+tests hold it at rest within 10 uV of the operating point on every transistor
+of the TIA at tt. On a 1 um nMOS whose drain slews at 0.6 V/ns it trails the
+operating point by 34 uV, and the tests allow 50 uV there. The model reports ``vds`` and ``vdss`` with
+source and drain swapped when a device conducts in reverse, so the bench takes
+the drain-source voltage from the node voltages, and a reversed device reads a
+negative margin.
+
+Figures on the schematic, 0.1 ns / 1 ns quench where they differ, from
+``signoff sim signoff/frontend.toml tia_edge --schematic --at tfall=0.1n,1n``
+at commit d6b637a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``i_rest_ua``
+     - 412
+     - 393
+     - 430
+     - 340
+   * - ``i_peak_ua``
+     - 1750 / 1625
+     - 1460 / 1245
+     - 2189 / 2108
+     - 1476 / 1286
+   * - ``surge_ua``
+     - 1338 / 1213
+     - 1068 / 852
+     - 1759 / 1679
+     - 1136 / 946
+   * - ``i_least_ua``
+     - 365
+     - 339
+     - 379 / 388
+     - 261 / 276
+   * - ``in_peak_v``
+     - 0.871
+     - 0.928
+     - 0.834
+     - 1.029
+   * - ``in_margin_mv``
+     - 329
+     - 212
+     - 426
+     - 111
+   * - ``in_fall_mv``
+     - 302 / 177
+     - 314 / 192
+     - 311 / 161
+     - 383 / 167
+   * - ``recover_ns``
+     - 7.26 / 7.92
+     - 9.80 / 10.52
+     - 4.77 / 5.40
+     - 6.58 / 7.49
+   * - ``sat_mb_mv``
+     - 330
+     - 327
+     - 330
+     - 425
+   * - ``sat_m6_mv``
+     - 168
+     - 29
+     - 289
+     - -22
+   * - ``sat_m9_mv``
+     - 715
+     - 630
+     - 792
+     - 578
+   * - ``sat_m1_mv``
+     - 533
+     - 570
+     - 500
+     - 685
+   * - ``sat_m2_mv``
+     - -174
+     - -197
+     - -141
+     - -44
+   * - ``sat_m3_mv``
+     - 349
+     - 359
+     - 346
+     - 458
+   * - ``sat_m4_mv``
+     - 162
+     - 158
+     - 192
+     - 310
+   * - ``sat_m5_mv``
+     - -233
+     - -273
+     - -172
+     - -242
+   * - ``sat_m7_mv``
+     - 352
+     - 368
+     - 346
+     - 461
+   * - ``sat_m8_mv``
+     - 415
+     - 452
+     - 398
+     - 499
+
+With this output stage the edge adds 0.85 mA to 1.76 mA to the supply current,
+and the faster quench gives the larger surge at every corner. M2 and M5 leave
+saturation on the edge at every corner and M6 at ss_cold. The deck that this
+run wrote at tt with the 0.1 ns quench, run again by ``ngspice -b`` with a step
+of at most 2 ps, gives a surge of 1337.5 uA and a recovery of 7.27 ns, so the
+10 ps step costs less than 0.1 % of the surge and 20 ps of the recovery.
