@@ -98,6 +98,20 @@ def test_bench_on_a_stand_in(tmp_path):
     assert figures["rin_1khz_ohm"] == pytest.approx(50, rel=1e-4)
 
 
+def test_gate_bench_on_a_stand_in(tmp_path):
+    at_out = attempts.run_bench("tia_ac", CASES / "standin.spice", SIZES, "tt", TT, tmp_path / "out")
+    at_g = attempts.run_bench("tia_ac_g", CASES / "standin.spice", SIZES, "tt", TT, tmp_path / "g")
+    assert at_g["bw_g_ghz"] == pytest.approx(at_out["bw_ghz"], rel=1e-6)
+
+
+def test_gate_bench_of_a_changed_deck_fails(tmp_path, monkeypatch):
+    text = (ROOT / "benches" / "tia_ac.sp").read_text()
+    (tmp_path / "tia_ac.sp").write_text(text.replace("v(out)", "v(o)"))
+    monkeypatch.setattr(attempts, "BENCHES", tmp_path)
+    with pytest.raises(attempts.AttemptError, match="no longer holds v.out."):
+        attempts.deck_body("tia_ac_g")
+
+
 def test_bench_that_prints_no_figure_fails(tmp_path):
     with pytest.raises(attempts.AttemptError, match="no transimpedance"):
         attempts.run_bench("tia_ac", CASES / "dead.spice", SIZES, "tt", TT, tmp_path)
@@ -142,6 +156,7 @@ def results_of(bandwidths, impedances):
         for index, corner in enumerate(("tt", "ss_hot")):
             figures = json.loads(json.dumps(good))
             figures["tia_ac"] = {"bw_ghz": bandwidths[variant][index], "zt_ohm": 40.0}
+            figures["tia_ac_g"] = {"bw_g_ghz": 2.0}
             figures["tia_zin"]["zin_max_ohm"] = impedances[variant][index]
             results[variant][corner] = figures
     return results

@@ -29,10 +29,15 @@ ROWS = ("tia_bw", "tia_loop_pm", "tia_zin", "tia_zin_alone", "tia_rin_lf", "tia_
 FIGURES = {
     "tia_op": ("itia_ua",),
     "tia_ac": ("bw_ghz", "zt_ohm"),
+    "tia_ac_g": ("bw_g_ghz",),
     "tia_zin": ("zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm"),
     "tia_loop": ("pm_deg", "fc_ghz"),
 }
 VARIANTS = ("with", "without")
+
+# tia_ac read at the gate of M1, whose voltage carries M1's current, to tell the output stage's share
+# of the bandwidth; it is derived from the deck so that it keeps whatever that deck places on the TIA
+GATE_BENCH = {"v(out)": "v(xdut.g)", "bw_ghz": "bw_g_ghz", "zt_ohm": "zt_g_ohm", "tia_ac:": "tia_ac_g:"}
 
 # rows whose failure without C1 means it works as in the paper
 PAPER_ROWS = ("tia_bw", "tia_zin")
@@ -257,8 +262,19 @@ def figures_of(output, bench, where):
     return found
 
 
+def deck_body(bench):
+    if bench != "tia_ac_g":
+        return (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    body = deck_body("tia_ac")
+    for old, new in GATE_BENCH.items():
+        if old not in body:
+            raise AttemptError(f"tia_ac no longer holds {old}, so it cannot be read at g")
+        body = body.replace(old, new)
+    return body
+
+
 def run_deck(bench, netlist, name, corner, folder):
-    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    body = deck_body(bench)
     deck = f"* {bench} at {name}\n{header(name, corner)}.include {netlist}\n{body}"
     try:
         run = spice.run(deck, folder, bench, timeout=300)
