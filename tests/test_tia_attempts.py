@@ -1,4 +1,5 @@
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -122,6 +123,46 @@ def test_loop_bench_that_fails_fails(tmp_path):
         attempts.run_bench("tia_loop", LOOP_CASES / "m1_missing.spice", SIZES, "tt", TT, tmp_path)
 
 
+# hand estimate
+
+def operating_point(**set_values):
+    keys = ("gm", "gds", "cgg", "cgsol", "cgdol", "cdd", "cjd", "css")
+    op = {name: {key: 0.0 for key in keys} for name in tia.WIRING}
+    for text, value in set_values.items():
+        name, key = text.split("_", 1)
+        op[name][key] = value
+    return op
+
+
+def test_estimate_of_a_diode_through_c1():
+    sizes = tia.load(SIZES)
+    c1 = sizes["parts"]["C1"]["farad"]
+    op = operating_point(M1_gm=5e-3, M1_gds=0.3e-3, M1_cgg=60e-15, M1_cgdol=20e-15, M1_cdd=10e-15,
+                         M2_gm=0.2e-3, M2_css=10e-15, M3_cgg=30e-15, M6_cjd=40e-15)
+    found = attempts.estimate(op, sizes)
+    c_1, c_g, c_in, g_in = c1 + 20e-15, 90e-15, 0.5e-12 + 50e-15 + 10e-15, 0.5e-3
+    k = c_1 / (c_1 + c_g)
+    t_mid = 5e-3 * k / g_in
+    pole = (5e-3 * k + g_in) / (2 * math.pi * (c_in + k * c_g))
+    shelf = t_mid / (1 + t_mid)
+    assert found["k"] == pytest.approx(k)
+    assert found["c_in_ff"] == pytest.approx(c_in * 1e15)
+    assert found["t_mid"] == pytest.approx(t_mid)
+    assert found["ceiling_ghz"] == pytest.approx(5e-3 / (2 * math.pi * (c_in + c_g)) / 1e9)
+    assert found["bw_hand_ghz"] == pytest.approx(pole * math.sqrt(2 * shelf ** 2 - 1) / 1e9)
+    assert found["bw_hand_ghz"] < found["ceiling_ghz"]
+
+
+def test_estimate_with_a_weak_shelf_gives_no_bandwidth():
+    op = operating_point(M1_gm=1e-3, M2_gm=2e-3, M1_cgg=500e-15)
+    assert attempts.estimate(op, tia.load(SIZES))["bw_hand_ghz"] is None
+
+
+def test_estimate_without_m1_fails():
+    with pytest.raises(attempts.AttemptError, match="sinks current from in"):
+        attempts.estimate(operating_point(M2_gm=1e-3), tia.load(SIZES))
+
+
 # worst corner
 
 @pytest.mark.parametrize("values, bound, expected", [
@@ -193,7 +234,12 @@ def test_table_picks_the_worst_corner_with_and_without(order):
 def test_table_names_a_miss_with_c1():
     results = results_of({"with": (1.2, 0.97), "without": (1.5, 1.4)},
                          {"with": (250.0, 180.0), "without": (200.0, 240.0)})
-    text = attempts.table("case", attempts.Attempt("a case"), tia.load(SIZES), results, LIMITS, ["tt", "ss_hot"])
+    estimate = {"gm1_ms": 4.0, "c_in_ff": 600.0, "c_g_ff": 180.0, "k": 0.5, "t_mid": 0.9, "ceiling_ghz": 0.8}
+    estimates = {"tt": {**estimate, "bw_hand_ghz": 0.75}, "ss_hot": {**estimate, "bw_hand_ghz": None}}
+    text = attempts.table("case", attempts.Attempt("a case"), tia.load(SIZES), results, LIMITS, ["tt", "ss_hot"],
+                          estimates)
+    hand = next(line for line in text.splitlines() if line.strip().startswith("bw_hand_ghz"))
+    assert hand.split()[1:] == ["0.75", "none"]
     assert "with C1, missed: tia_bw (0.97 at ss_hot)" in text
     assert "C1 does not work as in the paper" in text
 

@@ -317,6 +317,64 @@ def run_bench(bench, netlist, sizes_path, name, corner, folder):
     return figures_of(output, bench, where)
 
 
+# hand estimate
+
+def estimate(op, sizes):
+    """M1 diode-connected through the divider of C1 and the rest of g, driving the input node.
+
+    Its share of the input current is t / (1 + t) / (1 + s / wp), with t = gm1 k / g_in and
+    wp = (gm1 k + g_in) / (c_in + k c_g), and the pole can never pass gm1 / (c_in + c_g).
+    """
+    def value(device, key):
+        return op[device][key]
+
+    c_g = c_1 = 0.0
+    c_in = sizing.CIN
+    g_in = gm1 = 0.0
+    for name, (drain, gate, source, _) in tia.WIRING.items():
+        overlap = value(name, "cgdol")
+        if gate == "g" and drain == "in":
+            gm1 += value(name, "gm")
+            c_g += value(name, "cgg") + value(name, "cgsol")
+            c_1 += overlap
+        elif gate == "g":
+            c_g += value(name, "cgg") + value(name, "cgsol") + overlap
+        if drain == "in":
+            c_in += value(name, "cdd") + value(name, "cjd") + (0.0 if gate == "g" else overlap)
+            g_in += value(name, "gds")
+        elif drain == "g":
+            c_g += value(name, "cdd") + value(name, "cjd") + overlap
+        if source == "in":
+            c_in += value(name, "css")
+            g_in += value(name, "gm") + value(name, "gds")
+    if gm1 <= 0 or g_in <= 0:
+        raise AttemptError("no device with its gate on g sinks current from in")
+    c_1 += sizes["parts"]["C1"]["farad"]
+
+    k = c_1 / (c_1 + c_g)
+    t_mid = gm1 * k / g_in
+    pole = (gm1 * k + g_in) / (2 * math.pi * (c_in + k * c_g))
+    shelf = t_mid / (1 + t_mid)
+    # a shelf below 0.707 is already past the -3 dB point, so C1 alone carries no bandwidth
+    bandwidth = pole * math.sqrt(2 * shelf ** 2 - 1) / 1e9 if shelf > math.sqrt(0.5) else None
+    return {"gm1_ms": gm1 * 1e3, "c_in_ff": c_in * 1e15, "c_g_ff": c_g * 1e15, "k": k, "t_mid": t_mid,
+            "ceiling_ghz": gm1 / (2 * math.pi * (c_in + c_g)) / 1e9,
+            "bw_hand_ghz": bandwidth}
+
+
+def hand(sizes, all_corners, folder):
+    found = {}
+    for name, corner in all_corners.items():
+        point = {"process": corner["process"], "temp": corner["temp"], "vtia": corner["params"]["vtia"],
+                 "res": corner["res"], "cap": corner["cap"]}
+        try:
+            op = sizing.operating_point(sizes, point, folder, name)
+        except sizing.SizingError as error:
+            raise AttemptError(f"operating point at {name}: {error}") from None
+        found[name] = estimate(op, sizes)
+    return found
+
+
 # judging
 
 def worst(values, bound):
@@ -351,7 +409,7 @@ def describe(part):
     return f"{value} (2 x {part['units']} units of {part['w']} um x {part['l']} um)"
 
 
-def table(name, attempt, sizes, results, limits, corner_names):
+def table(name, attempt, sizes, results, limits, corner_names, estimates=None):
     lines = [f"attempt {name}: {attempt.idea}"]
     for part in attempt.overrides:
         lines.append(f"  {part:3s} {describe(sizes['parts'][part])}")
@@ -372,6 +430,12 @@ def table(name, attempt, sizes, results, limits, corner_names):
                     end = f"  {value:.4g} at {corner}" + ("" if met else "  fails")
                 label = figure if variant == "with" else ""
                 lines.append(f"  {label:16s} {limit if variant == 'with' else '':>8s} {variant:8s}{cells}{end}")
+    if estimates:
+        lines.append("  hand estimate with C1 as a feedforward path")
+        for key in ("gm1_ms", "c_in_ff", "c_g_ff", "k", "t_mid", "ceiling_ghz", "bw_hand_ghz"):
+            cells = "".join(f"{'none':>{width}s}" if estimates[corner][key] is None
+                            else f"{estimates[corner][key]:{width}.4g}" for corner in corner_names)
+            lines.append(f"  {key:16s} {'':>8s} {'':8s}{cells}")
     misses, caught = conclusion(verdict)
     if misses:
         lines.append("  with C1, missed: " + ", ".join(
@@ -471,13 +535,14 @@ def main(argv=None):
         try:
             sizes, path, netlists = prepare(name, attempt, base, typical, folder)
             results = simulate(path, netlists, all_corners, folder, args.jobs)
+            estimates = hand(sizes, all_corners, folder / "op")
         except AttemptError as error:
             print(f"attempt {name}: {error}", file=sys.stderr)
             failed = True
             continue
-        print(table(name, attempt, sizes, results, limits, list(all_corners)))
+        print(table(name, attempt, sizes, results, limits, list(all_corners), estimates))
         print()
-        summary[name] = {"sizes": sizes["parts"], "results": results}
+        summary[name] = {"sizes": sizes["parts"], "results": results, "hand": estimates}
     (run / "results.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
     return 1 if failed else 0
 
