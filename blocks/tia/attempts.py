@@ -36,7 +36,7 @@ FIGURES = {
 VARIANTS = ("with", "without")
 
 # tia_ac read at the gate of M1, whose voltage carries M1's current, to tell the output stage's share
-# of the bandwidth; it is derived from the deck so that it keeps whatever that deck places on the TIA
+# of the bandwidth. It is derived from the deck so that it keeps whatever that deck places on the TIA.
 GATE_BENCH = {"v(out)": "v(xdut.g)", "bw_ghz": "bw_g_ghz", "zt_ohm": "zt_g_ohm", "tia_ac:": "tia_ac_g:"}
 
 # rows whose failure without C1 means it works as in the paper
@@ -59,7 +59,7 @@ class Attempt:
     overrides: dict = field(default_factory=dict)
 
 
-# Each attempt changes only the parts it names; every other size comes from the sizes file.
+# each attempt names only the parts it changes
 ATTEMPTS = {
     "sized": Attempt("the sizes file as it stands, for reference"),
     "slow_m2": Attempt(
@@ -69,7 +69,7 @@ ATTEMPTS = {
          "C1": {"farad": 1.2e-12, "units": 4}}),
     "slow_m2_wide_m1": Attempt(
         "slow_m2 with the rest of the current budget in M1: M6 raised to 17.5 times MB, M1 and M5 made "
-        "1.5 times wider, and C1 doubled to keep nine tenths of the larger capacitance on g",
+        "1.5 times wider, and C1 doubled to keep at least nine tenths of the larger capacitance on g",
         {"R1": {"ohm": 60e3, "w": 0.5, "units": 4}, "M2": {"w": 10.0, "ng": 2},
          "C1": {"farad": 2.4e-12, "units": 4}, "M6": {"w": 140.0, "ng": 35},
          "M1": {"w": 135.0, "ng": 27}, "M5": {"w": 15.0, "ng": 3}}),
