@@ -370,6 +370,538 @@ degrees, the bandwidth rises to 1.54 GHz to 1.88 GHz and ``zin_max_ohm`` falls
 to 127 ohm to 206 ohm. Only ``tia_loop_pm`` catches the fault, so
 ``c1_deleted_bw`` and ``c1_deleted_zin`` stand in the pending list as misses.
 
+Role of C1
+----------
+
+In the paper M2 alone would hold the input stage below 1 GHz, and C1 bypasses
+it. Above the singularities of C1 the main loop closes through C1 and M1 works
+as a diode, so deleting C1 lowers the bandwidth and raises the input impedance
+(Section II-A and Fig. 3 of the paper). In this design the input carries
+0.5 pF and M2 is wide and fast, and C1 is the compensation of the main loop
+instead. Deleting it raises the bandwidth and lowers the phase margin, as
+finding R4 of "Design review of the plan" showed, and here it also lowers the
+input impedance.
+
+Above the pole of ``g``, C1 and the rest of the capacitance on ``g``
+(:math:`C_g`) divide the voltage of ``in`` by :math:`k = C_1 / (C_1 + C_g)`,
+and M1 sinks :math:`g_{m1} k` times that voltage. ``in`` sees the conductance
+:math:`g_{in} = g_{m2} + g_{ds2} + g_{ds1} + g_{ds6}` and the capacitance
+:math:`C_{in}`, which is the 0.5 pF with the drains of M1 and M6 and the source
+of M2. Along this path alone, M1 takes the share
+
+.. math::
+
+   \frac{i_{M1}}{i_{in}} = \frac{t}{1 + t} \, \frac{1}{1 + s / \omega_p},
+   \qquad t = \frac{g_{m1} k}{g_{in}},
+   \qquad \omega_p = \frac{g_{m1} k + g_{in}}{C_{in} + k C_g}
+
+of the input current. As sized, k is 0.56 and t is about 1, so C1 alone
+carries half of the current and its path has no -3 dB point at all (the shelf
+:math:`t / (1 + t)` lies below 0.707). The bandwidth comes from the loop
+through M2, which carries about 100 uA into R1. C1 (189 fF) more than doubles
+the 175 fF of the rest of ``g``, so it lowers the pole of ``g`` and holds the
+crossover at 0.80 GHz to 0.98 GHz. Without C1 the crossover rises to 1.04 GHz
+to 1.29 GHz, further above the pole of ``in``, and the margin falls from 62.4
+to 67.7 degrees to 49.1 to 49.9 degrees. This is the picture of the plan's study
+(checkercell architecture, TIA, Sizing).
+
+For C1 to act as in the paper, M2 must be slow and t large, so that above the
+pole of ``g`` the path through C1 carries nearly all of the current. As k
+nears one, the pole tends to the ceiling :math:`g_{m1} / 2 \pi (C_{in} + C_g)`.
+The current of M1 sets :math:`g_{m1}`, and M1 can carry no more than M6
+supplies within the 500 uA of ``tia_current``, while the 0.5 pF is most of
+:math:`C_{in}`. The shelf then moves the -3 dB point below the pole. t stays
+near 10, because the output conductance of the short M1 is most of
+:math:`g_{in}` once :math:`g_{m2}` is small. The output stage adds its own
+poles between ``g`` and ``out``. The plan's study found this ceiling too, with
+bandwidths near 1.0 GHz to 1.16 GHz with C1 against 0.56 GHz to 0.76 GHz
+without it. The slowed attempts below reach 0.81 GHz to 1.04 GHz with C1.
+
+Attempts
+~~~~~~~~
+
+Each attempt follows one idea from the analysis above. It changes only the
+parts in the table below, and every other part keeps its size from the sizes
+file.
+
+``slow_m2``
+   M2 slowed as in the paper. R1 is raised to 60 kohm, so that M2 carries
+   about 7 uA and M1 nearly all of the current of M6, and M2 is cut to 10 um,
+   so that its current density, its source-gate voltage and the headroom of M6
+   stay as sized. C1 is raised to 1.2 pF, nine tenths of the capacitance on
+   ``g``.
+
+``slow_m2_wide_m1``
+   ``slow_m2`` with the rest of the current budget in M1. M6 is raised from 16
+   to 17.5 times MB and M1 is made 1.5 times wider, for more transconductance
+   at the same current. M5 follows M1, so that the transimpedance is kept, and
+   C1 is doubled to keep k near 0.95. This leaves 8 uA of the budget at
+   ff_cold.
+
+``m2_third_current``
+   M2 biased at about a third of its current (R1 12 kohm, M2 46.4 um at the
+   same current density). The loop through M2 stays, slower, so that without C1
+   its margin falls to about 45 degrees and the impedance of ``in`` peaks near
+   1 GHz, and C1 is cut to 80 fF to keep the bandwidth. The attempt aims at the
+   other half of the paper's function, the lower input impedance with C1 of
+   Fig. 3, and C1 stays the compensation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - sized
+     - ``slow_m2``
+     - ``slow_m2_wide_m1``
+     - ``m2_third_current``
+   * - R1
+     - 4.20 kohm
+     - 60.0 kohm (2 x 4 units of 0.5 um x 14.49 um)
+     - as ``slow_m2``
+     - 12.0 kohm (2 x 4 units of 0.5 um x 2.68 um)
+   * - M2
+     - 132 um / 0.13 um, 22 fingers
+     - 10 um / 0.13 um, 2 fingers
+     - as ``slow_m2``
+     - 46.4 um / 0.13 um, 8 fingers
+   * - C1
+     - 189 fF
+     - 1.20 pF (2 x 4 units of 9.95 um x 9.95 um)
+     - 2.40 pF (2 x 4 units of 14.09 um x 14.09 um)
+     - 80.1 fF (2 x 2 units of 3.6 um x 3.6 um)
+   * - M6
+     - 128 um / 0.32 um, 32 fingers
+     - as sized
+     - 140 um / 0.32 um, 35 fingers
+     - as sized
+   * - M1
+     - 90 um / 0.13 um, 18 fingers
+     - as sized
+     - 135 um / 0.13 um, 27 fingers
+     - as sized
+   * - M5
+     - 10 um / 0.13 um, 2 fingers
+     - as sized
+     - 15 um / 0.13 um, 3 fingers
+     - as sized
+
+The hand estimate below uses the kit's operating point of each attempt at
+ss_hot, where the bandwidth is least. ``bw_g_ghz`` is ``tia_ac`` read at
+``g``, whose voltage carries the current of M1, and ``bw_ghz`` is the
+bandwidth at ``out``. The figures in this section are from
+``python3 -m blocks.tia.attempts`` at commit 361670f unless another run is
+named. For the sizes as they stand that run gives exactly the figures of the
+sign-off run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - at ss_hot
+     - ``sized``
+     - ``slow_m2``
+     - ``slow_m2_wide_m1``
+     - ``m2_third_current``
+   * - :math:`g_{m1}` (mS)
+     - 4.11
+     - 5.25
+     - 6.29
+     - 4.91
+   * - :math:`C_{in}` (fF)
+     - 605
+     - 592
+     - 609
+     - 596
+   * - :math:`C_g` (fF)
+     - 175
+     - 108
+     - 135
+     - 128
+   * - k
+     - 0.56
+     - 0.92
+     - 0.95
+     - 0.47
+   * - t
+     - 1.03
+     - 9.87
+     - 11.18
+     - 2.26
+   * - ceiling (GHz)
+     - 0.84
+     - 1.19
+     - 1.34
+     - 1.08
+   * - hand -3 dB (GHz)
+     - none
+     - 0.99
+     - 1.16
+     - none
+   * - ``bw_g_ghz``
+     - 1.183
+     - 0.953
+     - 1.109
+     - 1.106
+   * - ``bw_ghz``
+     - 1.080
+     - 0.811
+     - 0.883
+     - 1.025
+
+The hand estimate of the two slowed attempts is within 5 % of the current of
+M1 at ``g``. As sized and in ``m2_third_current`` the bandwidth at ``g`` lies
+above the ceiling of the path through C1, because the loop through M2 carries
+it.
+
+The figures of each attempt at the four corners follow, with C1 and without it
+(the netlist written with the fault patch ``c1_deleted``). ``rin_1khz_ohm``
+and ``itia_ua`` do not depend on C1.
+
+``slow_m2``, with C1 and without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - C1
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``bw_ghz``
+     - at least 1
+     - with
+     - 0.866
+     - 0.811
+     - 0.933
+     - 0.825
+   * -
+     -
+     - without
+     - 0.708
+     - 0.648
+     - 0.796
+     - 0.825
+   * - ``bw_g_ghz``
+     -
+     - with
+     - 0.997
+     - 0.953
+     - 1.058
+     - 0.991
+   * -
+     -
+     - without
+     - 0.726
+     - 0.667
+     - 0.815
+     - 0.856
+   * - ``pm_deg``
+     - at least 60
+     - with
+     - 101.2
+     - 100.9
+     - 101.4
+     - 101.6
+   * -
+     -
+     - without
+     - 61.2
+     - 62.0
+     - 59.5
+     - 56.4
+   * - ``zin_max_ohm``
+     - at most 300
+     - with
+     - 174
+     - 184
+     - 162
+     - 166
+   * -
+     -
+     - without
+     - 388
+     - 414
+     - 361
+     - 370
+   * - ``zin_tia_max_ohm``
+     - at most 300
+     - with
+     - 173
+     - 183
+     - 161
+     - 165
+   * -
+     -
+     - without
+     - 396
+     - 425
+     - 363
+     - 367
+   * - ``rin_1khz_ohm``
+     - at least 5
+     - either
+     - 18.8
+     - 19.4
+     - 17.3
+     - 11.1
+   * - ``itia_ua``
+     - at most 500
+     - either
+     - 431
+     - 409
+     - 454
+     - 357
+
+``slow_m2_wide_m1``, with C1 and without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - C1
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``bw_ghz``
+     - at least 1
+     - with
+     - 0.955
+     - 0.883
+     - 1.044
+     - 0.910
+   * -
+     -
+     - without
+     - 0.630
+     - 0.577
+     - 0.710
+     - 0.741
+   * - ``bw_g_ghz``
+     -
+     - with
+     - 1.167
+     - 1.109
+     - 1.250
+     - 1.192
+   * -
+     -
+     - without
+     - 0.651
+     - 0.600
+     - 0.732
+     - 0.780
+   * - ``pm_deg``
+     - at least 60
+     - with
+     - 100.3
+     - 100.0
+     - 100.4
+     - 100.5
+   * -
+     -
+     - without
+     - 68.8
+     - 69.5
+     - 67.2
+     - 64.3
+   * - ``zin_max_ohm``
+     - at most 300
+     - with
+     - 145
+     - 153
+     - 134
+     - 136
+   * -
+     -
+     - without
+     - 324
+     - 346
+     - 301
+     - 307
+   * - ``zin_tia_max_ohm``
+     - at most 300
+     - with
+     - 144
+     - 153
+     - 133
+     - 136
+   * -
+     -
+     - without
+     - 329
+     - 351
+     - 304
+     - 309
+   * - ``rin_1khz_ohm``
+     - at least 5
+     - either
+     - 16.1
+     - 16.7
+     - 14.6
+     - 9.3
+   * - ``itia_ua``
+     - at most 500
+     - either
+     - 468
+     - 444
+     - 492
+     - 386
+
+``m2_third_current``, with C1 and without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - C1
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``bw_ghz``
+     - at least 1
+     - with
+     - 1.136
+     - 1.025
+     - 1.294
+     - 1.255
+   * -
+     -
+     - without
+     - 1.406
+     - 1.288
+     - 1.575
+     - 1.603
+   * - ``bw_g_ghz``
+     -
+     - with
+     - 1.213
+     - 1.106
+     - 1.373
+     - 1.382
+   * -
+     -
+     - without
+     - 1.485
+     - 1.369
+     - 1.658
+     - 1.750
+   * - ``pm_deg``
+     - at least 60
+     - with
+     - 65.7
+     - 68.6
+     - 61.9
+     - 61.6
+   * -
+     -
+     - without
+     - 45.5
+     - 45.9
+     - 44.6
+     - 42.7
+   * - ``zin_max_ohm``
+     - at most 300
+     - with
+     - 234
+     - 245
+     - 220
+     - 217
+   * -
+     -
+     - without
+     - 298
+     - 320
+     - 258
+     - 241
+   * - ``zin_tia_max_ohm``
+     - at most 300
+     - with
+     - 228
+     - 247
+     - 200
+     - 196
+   * -
+     -
+     - without
+     - 222
+     - 257
+     - 183
+     - 168
+   * - ``rin_1khz_ohm``
+     - at least 5
+     - either
+     - 20.4
+     - 21.1
+     - 18.7
+     - 12.4
+   * - ``itia_ua``
+     - at most 500
+     - either
+     - 425
+     - 404
+     - 446
+     - 351
+
+Conclusion
+~~~~~~~~~~
+
+With M2 slowed, C1 works as in the paper. Without it ``tia_bw`` fails at every
+corner (0.577 GHz to 0.825 GHz) and ``tia_zin`` at every corner (301 ohm to
+414 ohm). With it the bandwidth reaches at best 0.883 GHz at ss_hot
+(``slow_m2_wide_m1``) and stays below the limit at three corners. The current
+of M1 reaches 1.109 GHz there, and the output stage takes the rest. The margin
+of 100 degrees cannot be traded for bandwidth, because a smaller C1 lowers k
+and with it the pole. With 0.5 pF at the input and 500 uA, the paper's role for
+C1 and the bandwidth exclude each other.
+
+``m2_third_current`` meets every row of the TIA at the four corners, and
+without C1 ``tia_zin`` fails at ss_hot (320 ohm). Its bandwidth still rises
+without C1 (1.29 GHz to 1.60 GHz), so ``c1_deleted_bw`` is missed in this attempt
+as well. The attempt gives up margin for the layout. Its bandwidth at ss_hot is
+2.5 % above the limit (8.0 % as sized), and its margin at ss_cold 1.6 degrees
+(2.4 degrees as sized). At the crossings it misses ``tia_bw`` at ff_hot_low
+(0.941 GHz) and fs_hot_low (0.978 GHz) and ``tia_loop_pm`` at ss_cold_high
+(58.6 degrees), where the sizes as they stand hold 1.027 GHz, 1.058 GHz and
+60.4 degrees. Those figures are from ``python3 -m blocks.tia.attempts sized
+m2_third_current --limits FILE`` at commit 361670f, where FILE is a copy of the
+specification's limits file whose corners are tt and the eight crossings of
+the project's own configuration (the copy is not committed). The impedance
+peak without C1 and the bandwidth with C1 come from the same loop, so a faster
+loop lowers the one and raises the other, and the attempt sits where both just
+pass.
+
+The sizes file is unchanged by the attempts. C1 stays the compensation of the
+main loop, whose margin without it (49.1 to 49.9 degrees) shows its function,
+and ``c1_deleted_bw`` and ``c1_deleted_zin`` stay listed with these figures.
+
+The bandwidth at ``out`` of every attempt includes the output stage, which
+takes 9 % of the bandwidth at ``g`` at ss_hot as sized, 15 % in ``slow_m2``,
+20 % in ``slow_m2_wide_m1`` and 7 % in ``m2_third_current``. The conclusion on
+the slowed attempts therefore holds for this output stage and its current.
+``slow_m2_wide_m1`` holds at least 1.109 GHz at ``g`` at every corner, so an
+output stage that took less than 9 % at ss_hot and no more current would let
+it meet ``tia_bw``. The figures without C1 of ``tia_zin`` and ``tia_loop_pm``
+do not involve the output stage. The mismatch twins of the rows were not run
+for the attempts.
+
+``python3 -m blocks.tia.attempts [NAME ...]`` runs the named attempts, or all
+of them. It realizes the changed resistors and capacitors from the kit's models
+at tt as the sizing does, writes the netlist with the TIA generator of a copy
+of the checkout, and writes the netlist without C1 by applying the fault patch
+``c1_deleted`` to a second copy. It fails unless the two netlists differ by
+exactly C1. It runs ``tia_op``, ``tia_ac`` (also read at ``g``), ``tia_zin``
+and the command bench ``tia_loop`` at every corner of the specification
+(``--limits`` names another limits file), prints a table for each attempt with
+the worst corner of each row with and without C1, and the hand estimate. A
+failed run, a missing or unreadable figure or a patch that no longer applies
+fails the command. The attempts are kept as changes to the sizes file, so the
+same command runs them on any later sizing.
+
 Loop probe
 ----------
 
