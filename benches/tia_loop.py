@@ -32,6 +32,7 @@ SWEEP = np.geomspace(START_HZ, STOP_HZ, POINTS)
 FREQUENCY_TOLERANCE = 1e-6
 VOLTAGE_COLUMNS = ["frequency", "v(g)", "v(g)", f"v({LOOP_NODE})", f"v({LOOP_NODE})"]
 CURRENT_COLUMNS = ["frequency", "i(vprobe)", "i(vprobe)"]
+ESTIMATE = Path(__file__).resolve().parents[1] / "blocks" / "tia" / "estimate.sp"
 
 
 class ProbeError(Exception):
@@ -197,6 +198,8 @@ def rewrite(netlist, m1_width_um):
 
 def testbench(header, cells, vtia):
     supply = vtia if vtia is not None else "{vtia}"
+    # g is a port of the probed copy, so its share of the layout estimate sits on the top-level net
+    estimate = layout_estimate().replace(" xdut.g ", " g ")
     points = f"dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
     return f"""* tia_loop: main loop of the tia broken at the gate of M1
 .include "{header}"
@@ -209,7 +212,7 @@ Ibias ibias vss 20u
 Vsub sub! vss 0
 Cin in vss 0.5p
 Cout out vss 50f
-
+{estimate}
 * the probe lives in the testbench, so the copy of tia brings out g and g_loop as two extra ports
 Xdut in out vdd vss ibias g {LOOP_NODE} tia
 Vprobe {LOOP_NODE} g dc 0 ac 1
@@ -228,6 +231,13 @@ wrdata current.txt i(vprobe)
 .endc
 .end
 """
+
+
+def layout_estimate():
+    try:
+        return ESTIMATE.read_text()
+    except OSError as error:
+        raise ProbeError(f"no layout estimate: {error}") from None
 
 
 def read_columns(path, names):

@@ -1,26 +1,31 @@
 import argparse
 import cmath
+import importlib.util
 import json
 import math
 import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from checkercell import spice
+from checkercell import ranges, spice, tech
 
-from . import tia
+from . import placement, tia
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
+CROSSINGS = ROOT / "signoff" / "frontend_own.limits.toml"
+BENCHES = ROOT / "benches"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 IBIAS = 20e-6
 CIN = 0.5e-12
 COUT = 50e-15
+JOBS = 2
 
 
 class SizingError(RuntimeError):
@@ -39,14 +44,12 @@ def limit(row, bound, path=LIMITS):
 
 
 # model error against the schematic benches
-# The model leaves out the dynamics of the positive loop around its C2 pole, so its margin
-# reads below tia_loop and its bandwidth above tia_ac. Over the four corners, bench margin
-# less model margin was 8.8 to 10.1 deg and model bandwidth over bench bandwidth less one
-# 2.2 % to 7.6 % (make sizing and signoff run signoff/frontend.toml -j 2 at commit 1085f70,
-# C1 = 189 fF), and 8.8 to 10.2 deg and 1.9 % to 8.6 % with C1 = 208 fF (signoff sim of
-# each bench at each corner, commit c5ad025).
-# The tests hold every corner inside the bands below, and the targets take the worst edge
-# of each, so the benches clear the specification even with the worst error.
+# The model leaves out the dynamics of the positive loop around its C2 pole and of the bias
+# node, so its margin reads below tia_loop and its bandwidth above tia_ac. With the layout
+# estimate in both, bench margin less model margin and model bandwidth over bench bandwidth
+# less one stay inside the bands below at the four corners (tests/test_tia.py). The targets
+# take the worst edge of each band, so the benches clear the specification even with the
+# worst error.
 MARGIN_ERROR = (8.5, 10.5)
 BANDWIDTH_ERROR = (0.015, 0.09)
 
@@ -57,24 +60,62 @@ TARGET_RIN = 8.0
 HEADROOM = 0.05
 R2_DROP = 0.15
 
+# the sizing's own benches at every corner and crossing, held with a margin inside each row
+BENCH_BW = limit("tia_bw", "min") * 1.02
+BENCH_PM = limit("tia_loop_pm", "min") + 1.0
+BENCH_ZIN = limit("tia_zin", "max") * 0.95
+BENCH_RIN = limit("tia_rin_lf", "min") + 2.0
+BENCH_CURRENT = limit("tia_current", "max") - 10.0
+
+# Peak supply current above rest on the avalanche edge. The LDO must hold 30 mV for a 450 uA
+# step, and the TIA's own edge is held to the same 30 mV, so the edge may load the LDO with
+# no larger step than the one it is already held to.
+SURGE_BOUND_UA = 450.0
+
+# avalanche edge of the paper: 13 mA reached with a 1.25 ns 10-90 % rise, held 10 ns, then
+# the quench in either fall time of the front end's rows
+EDGE_CURRENT = 13e-3
+EDGE_RAMP_NS = 1.5625
+EDGE_HOLD_NS = 10.0
+EDGE_START_NS = 2.0
+QUENCH_NS = (0.1, 1.0)
+
+# The bound holds for the edge and the 1 ns quench. The 0.1 ns quench adds a spike of a few
+# hundred ps, the input node's fall through its capacitance to vdd and the bias node, which the
+# LDO's output capacitor carries before its loop can answer; it is printed, not bounded.
+BOUNDED_QUENCH_NS = 1.0
+
+# The comparator's threshold is the output at 1.65 mA, so the clamp must stand clear above it,
+# and the output is still rising where the comparator fires.
+THRESHOLD = 1.65e-3
+CLAMP_ABOVE = 1.05
+
+# M1 takes the avalanche, less what M2 passes into R1 while g rises towards vtia
+M1_SHARE = 0.97
+
 TRANSISTORS = {
     "MB": ("sg13_lv_pmos", 8.0, 0.32, 2),
-    "M6": ("sg13_lv_pmos", 128.0, 0.32, 32),
-    "M9": ("sg13_lv_pmos", 2.0, 0.32, 1),
-    "M1": ("sg13_lv_nmos", 90.0, 0.13, 18),
-    "M2": ("sg13_lv_pmos", 132.0, 0.13, 22),
+    "M6": ("sg13_lv_pmos", 152.0, 0.32, 38),
+    "M9": ("sg13_lv_pmos", 1.0, 0.32, 2),
+    "M1": ("sg13_lv_nmos", 72.0, 0.13, 18),
+    "M2": ("sg13_lv_pmos", 168.0, 0.13, 28),
     "M3": ("sg13_lv_pmos", 40.0, 0.13, 8),
-    "M4": ("sg13_lv_nmos", 200.0, 0.13, 40),
-    "M5": ("sg13_lv_nmos", 10.0, 0.13, 2),
-    "M7": ("sg13_lv_pmos", 4.0, 0.13, 1),
-    "M8": ("sg13_lv_pmos", 4.0, 0.13, 1),
+    "M4": ("sg13_lv_nmos", 300.0, 0.13, 60),
+    "M5": ("sg13_lv_nmos", 5.0, 0.13, 2),
+    "M7": ("sg13_lv_pmos", 1.5, 0.13, 2),
+    "M8": ("sg13_lv_pmos", 2.8, 0.13, 2),
+    "M10": ("sg13_lv_pmos", 120.0, 0.32, 30),
 }
 
 # ohm, with the unit width and the units of each half of the array
-RESISTORS = {"R1": (4200.0, 1.0, 2), "R2": (40000.0, 0.5, 4), "RL": (361.0, 2.0, 1), "R3": (30.0, 12.0, 1)}
+RESISTORS = {"R1": (2500.0, 1.0, 2), "R2": (80000.0, 0.5, 4), "RL": (400.0, 2.0, 1),
+             "R3": (200.0, 2.0, 1), "RF": (40000.0, 0.5, 4)}
 
 # farad, with the units of each half of the array
-CAPACITORS = {"C1": (189e-15, 2), "C2": (1.25e-12, 4), "C3": (30e-15, 2)}
+CAPACITORS = {"C1": (175e-15, 2), "C2": (1.25e-12, 4), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
+
+# finger width that the library's rows draw, as for its mirrors and pairs
+FINGER = ranges.Size("finger width", 0.5, 10.0, "finger width")
 
 GENERATED = ("generated by make sizing (python3 -m blocks.tia.sizing); "
              "change the sizing and run it again rather than editing this file")
@@ -85,18 +126,38 @@ ITERATIONS = 12
 
 OP_PARAMETERS = ("gm", "gds", "gmb", "ids", "vds", "vgs", "vdss", "cgg", "cgsol", "cgdol",
                  "cdd", "css", "cjd", "cjs")
+OP_NODES = ("in", "out", "xdut.g", "xdut.p", "xdut.s3", "xdut.o5", "xdut.o1", "xdut.s78")
 
 
 def corners(path=LIMITS):
-    spec = tomllib.loads(Path(path).read_text())
+    try:
+        spec = tomllib.loads(Path(path).read_text())
+        found = spec["corner"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as exc:
+        raise SizingError(f"cannot read the corners of {path}: {exc!r}") from None
     result = {}
-    for corner in spec["corner"]:
-        result[corner["name"]] = {
-            "process": corner["process"], "temp": corner["temp"],
-            "vtia": corner["params"]["vtia"],
-            "res": {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ"),
-            "cap": {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ"),
-        }
+    for corner in found:
+        try:
+            result[corner["name"]] = {
+                "process": corner["process"], "temp": corner["temp"],
+                "vdd": corner["vdd"], "vtia": corner["params"]["vtia"],
+                "res": {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ"),
+                "cap": {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ"),
+            }
+        except (KeyError, TypeError) as exc:
+            raise SizingError(f"{path}: corner {corner.get('name')} lacks {exc}") from None
+    return result
+
+
+def all_corners(crossings=CROSSINGS):
+    """The specification's corners, then the crossings of the own configuration that are not among them."""
+    result = corners()
+    for name, corner in corners(crossings).items():
+        if name in result:
+            if result[name] != corner:
+                raise SizingError(f"{crossings} gives corner {name} other values than the specification")
+            continue
+        result[name] = corner
     return result
 
 
@@ -122,6 +183,11 @@ def values(output, tag):
         except ValueError as exc:
             raise SizingError(f"unreadable value {value} for {key}") from exc
     return found
+
+
+def estimate_lines(estimate):
+    return "".join(f"Cest_{node} {placement.bench_node(node)} 0 {estimate[node]}\n"
+                   for node in placement.NODES)
 
 
 # passives
@@ -183,30 +249,61 @@ def sizes_for(passives):
             "m1_w_um": TRANSISTORS["M1"][1], "parts": parts}
 
 
+def drawable(parts):
+    """Faults of sizes that the library cannot draw: fingers in rows of even units, arrays in their ranges."""
+    faults = []
+    for name, part in parts.items():
+        try:
+            if "device" in part:
+                voltage, _ = tech.flavour(part["device"])
+                if part["ng"] % 2:
+                    raise ValueError(f"{part['ng']} fingers, not an even count")
+                FINGER.check(round(part["w"] / part["ng"], 6))
+                ranges.Size("length", tech.LMIN, ranges.LENGTH_MAX, "length").check(part["l"], voltage)
+            elif name.startswith("R"):
+                tia.resistor_params(name, part)
+            else:
+                tia.capacitor_params(name, part)
+        except (ValueError, KeyError) as exc:
+            faults.append(f"{name}: {exc}")
+    return faults
+
+
 # operating points
 
-def op_deck(sizes, corner):
+def op_deck(sizes, corner, estimate, store="op.values"):
     lines = [f"* tia operating point\n{header(corner)}", tia.schematic(sizes),
              f"Vdd vdd 0 {corner['vtia']}\nIbias ibias 0 {IBIAS}\nVsub sub! 0 0\n",
              f"Cin in 0 {CIN}\nCout out 0 {COUT}\nIin 0 in 0\n",
-             "Xdut in out vdd 0 ibias tia\n.control\nop\n"]
+             "Xdut in out vdd 0 ibias tia\n", estimate_lines(estimate), ".control\nop\n"]
     for name in tia.WIRING:
         device = f"@n.xdut.x{name.lower()}.n{sizes['parts'][name]['device']}"
         for parameter in OP_PARAMETERS:
-            lines.append(f"let q = {device}[{parameter}]\necho \"OP {name}.{parameter} = $&q\"\n")
-    for node in ("in", "out", "xdut.g", "xdut.p", "xdut.s3", "xdut.o5", "xdut.o1"):
-        lines.append(f"let q = v({node})\necho \"OP v.{node.split('.')[-1]} = $&q\"\n")
-    lines.append("let q = -i(Vdd)\necho \"OP i.vdd = $&q\"\n")
+            lines.append(f"let q = {device}[{parameter}]\necho \"OP {name}.{parameter} = $&q\" >> {store}\n")
+    for node in OP_NODES:
+        lines.append(f"let q = v({node})\necho \"OP v.{node.split('.')[-1]} = $&q\" >> {store}\n")
+    lines.append(f"let q = -i(Vdd)\necho \"OP i.vdd = $&q\" >> {store}\n")
     # low-frequency input resistance from two operating points
     lines.append("dc Iin 0 1e-6 1e-6\nlet q = (v(in)[1] - v(in)[0]) / 1e-6\n"
-                 "echo \"OP rin.op = $&q\"\n.endc\n.end\n")
+                 f"echo \"OP rin.op = $&q\" >> {store}\n.endc\n.end\n")
     return "".join(lines)
 
 
-def operating_point(sizes, corner, run_dir, name):
-    out = ngspice(op_deck(sizes, corner), run_dir, name)
+def stored(run_dir, name, deck):
+    """Runs a deck that echoes its values into NAME.values, since ngspice's warnings can split its log lines."""
+    store = Path(run_dir) / f"{name}.values"
+    store.unlink(missing_ok=True)
+    ngspice(deck, run_dir, name)
+    try:
+        return store.read_text()
+    except OSError as exc:
+        raise SizingError(f"{name}: no values written: {exc}") from None
+
+
+def operating_point(sizes, corner, run_dir, name, estimate):
+    out = stored(run_dir, name, op_deck(sizes, corner, estimate, f"{name}.values"))
     found = values(out, "OP")
-    expected = len(tia.WIRING) * len(OP_PARAMETERS) + 9
+    expected = len(tia.WIRING) * len(OP_PARAMETERS) + len(OP_NODES) + 2
     if len(found) != expected:
         raise SizingError(f"{name}: read {len(found)} operating-point values, expected {expected}")
     op = {}
@@ -221,11 +318,13 @@ def operating_point(sizes, corner, run_dir, name):
 @dataclass
 class Model:
     """Equations (1) and (5) of the TIA paper, with the in and g node poles, the C1 zero,
-    the output conductance of M1 and M6, and the output stage, from kit operating points.
-    Resistors and capacitors keep their tt values at every corner."""
+    the output conductance of M1 and M6, the degenerated M3 and the output stage, from kit
+    operating points, with the layout estimate on every node. Resistors and capacitors keep
+    their tt values at every corner, and the sources of M7 and M8 are taken as ground."""
 
     op: dict
     sizes: dict
+    estimate: dict
     c1: bool = True
     cin: float = CIN
 
@@ -245,15 +344,16 @@ class Model:
         return self.sizes["parts"][name]["ohm"]
 
     def nodes(self, s, cin, closed, injected):
-        d = self.dev
+        d, est = self.dev, self.estimate
         gm2, gds2 = d("M2", "gm"), d("M2", "gds")
         c_ing = (self.capacitor("C1") if self.c1 else 0.0) + d("M1", "cgdol")
-        c_in = cin + self.drain("M1") + self.drain("M6") + d("M2", "css")
+        c_in = cin + self.drain("M1") + self.drain("M6") + d("M2", "css") + est["in"]
         c_g = (d("M1", "cgg") + d("M1", "cgsol") + self.gate("M5") + self.gate("M3")
-               + self.drain("M2"))
+               + self.drain("M2") + est["g"])
         c_p = (self.capacitor("C2") + self.gate("M2") + self.drain("M3") + self.gate("M4")
-               + self.drain("M4") + self.drain("M9"))
-        gm3e = d("M3", "gm") / (1 + (d("M3", "gm") + d("M3", "gmb")) * self.resistor("R2"))
+               + self.drain("M4") + self.drain("M9") + est["p"])
+        z_s3 = 1 / (1 / self.resistor("R2") + s * (d("M3", "css") + est["s3"]))
+        gm3e = d("M3", "gm") / (1 + (d("M3", "gm") + d("M3", "gmb")) * z_s3)
         y_p = d("M4", "gm") + d("M4", "gds") + d("M9", "gds") + s * c_p
         a_p = -gm3e / y_p
         g1 = 1 / self.resistor("R1")
@@ -282,15 +382,15 @@ class Model:
 
     def zt(self, f):
         s = 2j * math.pi * f
-        d = self.dev
+        d, est = self.dev, self.estimate
         _, v_g = self.nodes(s, self.cin, closed=True, injected=1.0)
         i5 = d("M5", "gm") * v_g
         y_o5 = d("M7", "gm") + d("M7", "gds") + d("M5", "gds") + s * (
-            self.drain("M5") + self.gate("M7") + self.drain("M7") + self.gate("M8"))
+            self.drain("M5") + self.gate("M7") + self.drain("M7") + self.gate("M8") + est["o5"])
         i8 = d("M8", "gm") * i5 / y_o5
-        c_out = self.capacitor("C3") + COUT
+        c_out = self.capacitor("C3") + COUT + est["out"]
         r3 = self.resistor("R3")
-        y_o1 = (1 / self.resistor("RL") + d("M8", "gds") + s * self.drain("M8")
+        y_o1 = (1 / self.resistor("RL") + d("M8", "gds") + s * (self.drain("M8") + est["o1"])
                 + 1 / (r3 + 1 / (s * c_out)))
         return i8 / y_o1 / (1 + s * r3 * c_out)
 
@@ -324,8 +424,8 @@ def margins(loop_values, frequencies):
     return found
 
 
-def predict(op, sizes, c1=True):
-    model = Model(op, sizes, c1=c1)
+def predict(op, sizes, estimate, c1=True):
+    model = Model(op, sizes, estimate, c1=c1)
     frequencies = sweep(1e3, 100e9)
     crossings = margins([model.loop(f) for f in frequencies], frequencies)
     if not crossings:
@@ -344,7 +444,7 @@ def predict(op, sizes, c1=True):
 
 
 def checks(ops, table):
-    """The design's own targets at every corner; returns the faults."""
+    """The model's targets at every corner given; returns the faults."""
     faults = []
     for corner, figures in table.items():
         if figures["pm_deg"] < TARGET_PM:
@@ -377,10 +477,155 @@ def room_faults(rooms):
     return faults
 
 
-def run(run_dir, out, quiet=False):
+# the sizing's own benches
+
+def bench_deck(bench, netlist, corner):
+    """A bench of benches/ with the kit's models at one corner, as the sign-off assembles it."""
+    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    if "$ROOT/" not in body:
+        raise SizingError(f"{bench}.sp does not include the layout estimate")
+    return (f"* {bench} at {corner['process']}, {corner['temp']} C\n{header(corner)}"
+            f".param vdd={corner['vdd']}\n.param vtia={corner['vtia']}\n.include {netlist}\n"
+            + body.replace("$ROOT/", f"{ROOT}/"))
+
+
+def edge_deck(netlist, corner, quench_ns, estimate, store):
+    start, top = EDGE_START_NS, EDGE_START_NS + EDGE_RAMP_NS
+    end = top + EDGE_HOLD_NS
+    stop = end + quench_ns + 40.0
+    return f"""* tia edge for the sizing, quench in {quench_ns} ns
+{header(corner)}.include {netlist}
+Vtia vdd 0 {corner['vtia']}
+Ibias ibias 0 {IBIAS}
+Vsub sub! 0 0
+Cin in 0 {CIN}
+Cout out 0 {COUT}
+Iin 0 in dc 0 pwl(0 0 {start}n 0 {top}n {EDGE_CURRENT} {end}n {EDGE_CURRENT} {end + quench_ns}n 0)
+Xdut in out vdd 0 ibias tia
+{estimate_lines(estimate)}.control
+op
+let rest = -i(Vtia)
+echo "EDGE rest = $&rest" >> {store}
+dc Iin 0 {THRESHOLD} {THRESHOLD}
+let swing = v(out)[1] - v(out)[0]
+echo "EDGE swing = $&swing" >> {store}
+dc Iin 0 {EDGE_CURRENT} {EDGE_CURRENT}
+let clamp = v(out)[1] - v(out)[0]
+echo "EDGE clamp = $&clamp" >> {store}
+alter Iin dc = {EDGE_CURRENT}
+op
+let q = @n.xdut.xm1.nsg13_lv_nmos[ids]
+echo "EDGE m1_13ma = $&q" >> {store}
+echo "EDGE g_13ma = $&v(xdut.g)" >> {store}
+echo "EDGE in_13ma = $&v(in)" >> {store}
+alter Iin dc = 0
+tran 5p {stop}n 0 5p
+let supply = -i(Vtia)
+meas tran before find supply at={start * 0.95}n
+meas tran peak max supply from={start}n to={stop}n
+meas tran rise max supply from={start}n to={end}n
+echo "EDGE rise = $&rise" >> {store}
+meas tran in_peak max v(in) from={start}n to={stop}n
+meas tran g_peak max v(xdut.g) from={start}n to={stop}n
+echo "EDGE before = $&before" >> {store}
+echo "EDGE peak = $&peak" >> {store}
+echo "EDGE in_peak = $&in_peak" >> {store}
+echo "EDGE g_peak = $&g_peak" >> {store}
+.endc
+.end
+"""
+
+
+def load_probe():
+    spec = importlib.util.spec_from_file_location("tia_loop_probe", BENCHES / "tia_loop.py")
+    probe = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(probe)
+    return probe
+
+
+def simulate(netlist, sizes, name, corner, run_dir, estimate):
+    """The rows of the TIA at one corner from its benches, the loop probe and the edge."""
+    run_dir = Path(run_dir) / name
+    figures = {}
+    for bench, keys in (("tia_op", ("itia_ua",)), ("tia_ac", ("bw_ghz", "zt_ohm")),
+                        ("tia_zin", ("zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm"))):
+        out = ngspice(bench_deck(bench, netlist, corner), run_dir, bench)
+        found = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+        for key in keys:
+            try:
+                figures[key] = float(found[key])
+            except (KeyError, ValueError):
+                raise SizingError(f"{name}: {bench} printed no {key}") from None
+
+    probe = load_probe()
+    header_file = run_dir / "header.sp"
+    header_file.write_text(header(corner))
+    try:
+        cells, _ = probe.rewrite(Path(netlist).read_text(), sizes["m1_w_um"])
+        loop = probe.measure(cells, header_file, run_dir / "loop", f"{corner['vtia']}")
+    except probe.ProbeError as error:
+        raise SizingError(f"{name}: loop probe: {error}") from None
+    figures["pm_deg"] = loop["pm_deg"]
+    figures["fc_ghz"] = loop["fc_ghz"]
+
+    for quench in QUENCH_NS:
+        out = stored(run_dir, f"edge_{quench}", edge_deck(netlist, corner, quench, estimate, f"edge_{quench}.values"))
+        edge = values(out, "EDGE")
+        needed = ("rest", "swing", "clamp", "m1_13ma", "g_13ma", "in_13ma", "before", "peak", "in_peak",
+                  "g_peak")
+        if any(key not in edge for key in needed):
+            raise SizingError(f"{name}: the edge with a {quench} ns quench printed {sorted(edge)}")
+        figures[f"surge_{quench:g}ns_ua"] = (edge["peak"] - edge["before"]) * 1e6
+        figures["surge_edge_ua"] = (edge.get("rise", math.nan) - edge["before"]) * 1e6
+        figures["in_peak_v"] = max(figures.get("in_peak_v", 0.0), edge["in_peak"])
+        figures["g_peak_v"] = max(figures.get("g_peak_v", 0.0), edge["g_peak"])
+        for key in ("swing", "clamp", "m1_13ma", "g_13ma", "in_13ma"):
+            figures[key] = edge[key]
+    figures["swing_mv"] = figures.pop("swing") * 1e3
+    figures["clamp_mv"] = figures.pop("clamp") * 1e3
+    figures["m1_13ma_ma"] = figures.pop("m1_13ma") * 1e3
+    figures["g_13ma_v"] = figures.pop("g_13ma")
+    figures["in_13ma_v"] = figures.pop("in_13ma")
+    return figures
+
+
+def bench_faults(table, vtias):
+    """The rows with their margins at every corner, the surge bound, the clamp and M1 at 13 mA."""
+    faults = []
+    for corner, f in table.items():
+        vtia = vtias[corner]
+        if f["bw_ghz"] < BENCH_BW:
+            faults.append(f"{corner}: tia_ac bandwidth {f['bw_ghz']:.3f} GHz")
+        if f["pm_deg"] < BENCH_PM:
+            faults.append(f"{corner}: tia_loop margin {f['pm_deg']:.1f} deg")
+        for key in ("zin_max_ohm", "zin_tia_max_ohm"):
+            if f[key] > BENCH_ZIN:
+                faults.append(f"{corner}: tia_zin {key} {f[key]:.0f} ohm")
+        if f["rin_1khz_ohm"] < BENCH_RIN:
+            faults.append(f"{corner}: tia_zin rin {f['rin_1khz_ohm']:.1f} ohm")
+        if f["itia_ua"] > BENCH_CURRENT:
+            faults.append(f"{corner}: tia_op current {f['itia_ua']:.1f} uA")
+        surge = f[f"surge_{BOUNDED_QUENCH_NS:g}ns_ua"]
+        if surge > SURGE_BOUND_UA:
+            faults.append(f"{corner}: surge {surge:.0f} uA with a {BOUNDED_QUENCH_NS:g} ns quench")
+        if f["clamp_mv"] < CLAMP_ABOVE * f["swing_mv"]:
+            faults.append(f"{corner}: the output clamps at {f['clamp_mv']:.1f} mV, too close to "
+                          f"{f['swing_mv']:.1f} mV at {THRESHOLD * 1e3:g} mA")
+        if f["m1_13ma_ma"] < M1_SHARE * EDGE_CURRENT * 1e3 or f["g_13ma_v"] >= vtia or f["in_13ma_v"] >= vtia:
+            faults.append(f"{corner}: at {EDGE_CURRENT * 1e3:g} mA M1 sinks {f['m1_13ma_ma']:.2f} mA with g at "
+                          f"{f['g_13ma_v']:.3f} V and in at {f['in_13ma_v']:.3f} V")
+    return faults
+
+
+def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.ESTIMATE):
     run_dir = Path(run_dir)
-    all_corners = corners()
-    typical = all_corners["tt"]
+    everywhere = all_corners(crossings)
+    main = corners()
+    typical = main["tt"]
+    try:
+        estimate = placement.load(estimate_path)
+    except placement.PlacementError as exc:
+        raise SizingError(str(exc)) from None
 
     passives = {}
     for name, (target, w, units) in RESISTORS.items():
@@ -389,13 +634,13 @@ def run(run_dir, out, quiet=False):
         passives[name] = realize_capacitor(name, target, units, typical, run_dir / "passives")
     sizes = sizes_for(passives)
 
-    ops = {name: operating_point(sizes, corner, run_dir / "op", name)
-           for name, corner in all_corners.items()}
+    ops = {name: operating_point(sizes, corner, run_dir / "op", name, estimate)
+           for name, corner in everywhere.items()}
 
     # C1 trades margin against bandwidth; its operating point does not depend on it
     history = []
     for _ in range(ITERATIONS):
-        table = {name: predict(op, sizes) for name, op in ops.items()}
+        table = {name: predict(ops[name], sizes, estimate) for name in main}
         faults = checks(ops, table)
         history.append((sizes["parts"]["C1"]["farad"], faults))
         if not faults:
@@ -409,25 +654,41 @@ def run(run_dir, out, quiet=False):
             break
         sizes["parts"]["C1"] = realize_capacitor("C1", target, CAPACITORS["C1"][1], typical,
                                                  run_dir / "passives")
-    without = {name: predict(op, sizes, c1=False) for name, op in ops.items()}
-    rooms = {name: headroom(op, all_corners[name]["vtia"]) for name, op in ops.items()}
+    without = {name: predict(ops[name], sizes, estimate, c1=False) for name in main}
+    rooms = {name: headroom(op, everywhere[name]["vtia"]) for name, op in ops.items()}
 
-    report(sizes, ops, table, without, rooms, history, quiet)
+    # the benches on the sized netlist at every corner and crossing
+    netlist = (run_dir / "tia.spice").resolve()
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(tia.schematic(sizes))
+    with ThreadPoolExecutor(JOBS) as pool:
+        jobs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate)
+                for name, corner in everywhere.items()}
+        benched = {name: job.result() for name, job in jobs.items()}
+
+    report(sizes, ops, table, without, rooms, benched, history, quiet)
+    lacking = drawable(sizes["parts"])
+    if lacking:
+        raise SizingError("sizes the library cannot draw: " + "; ".join(lacking))
     if faults:
         raise SizingError("targets not met after sizing: " + "; ".join(faults))
     lacking = room_faults(rooms)
     if lacking:
         raise SizingError("headroom short: " + "; ".join(lacking))
+    lacking = bench_faults(benched, {name: corner["vtia"] for name, corner in everywhere.items()})
+    if lacking:
+        raise SizingError("benches short: " + "; ".join(lacking))
 
-    sizes["predicted"] = {name: {"with_c1": table[name], "without_c1": without[name],
-                                 "headroom": rooms[name]} for name in table}
+    sizes["surge_bound_ua"] = SURGE_BOUND_UA
+    sizes["predicted"] = {name: {"with_c1": table[name], "without_c1": without[name]} for name in table}
+    sizes["corners"] = {name: {"headroom": rooms[name], "benches": benched[name]} for name in everywhere}
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sizes, indent=1, sort_keys=True) + "\n")
     return sizes, ops
 
 
-def report(sizes, ops, table, without, rooms, history, quiet):
+def report(sizes, ops, table, without, rooms, benched, history, quiet):
     if quiet:
         return
     print("sizes")
@@ -445,26 +706,33 @@ def report(sizes, ops, table, without, rooms, history, quiet):
     keys = ("pm_deg", "fc_ghz", "bw_ghz", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm", "zt_ohm")
     for title, data in (("predicted with C1", table), ("predicted without C1", without)):
         print(title)
-        print("  corner   " + " ".join(f"{k:>15s}" for k in keys))
+        print("  corner       " + " ".join(f"{k:>15s}" for k in keys))
         for corner, figures in data.items():
-            print(f"  {corner:8s} " + " ".join(
+            print(f"  {corner:12s} " + " ".join(
                 f"{figures[k]:15.3f}" if figures[k] is not None else f"{'none':>15s}" for k in keys))
     print("operating points")
     for corner, op in ops.items():
         room = rooms[corner]
-        print(f"  {corner:8s} itia {op['i']['vdd'] * 1e6:6.1f} uA  in {op['v']['in']:.3f} V  "
+        print(f"  {corner:12s} itia {op['i']['vdd'] * 1e6:6.1f} uA  in {op['v']['in']:.3f} V  "
               f"g {op['v']['g']:.3f} V  p {op['v']['p']:.3f} V  M6 margin "
               f"{room['m6_margin_v'] * 1000:.0f} mV  R2 drop {room['r2_drop_v'] * 1000:.0f} mV  "
               f"rin (op) {op['rin']['op']:.1f} ohm")
+    print(f"benches with the layout estimate (surge bound {SURGE_BOUND_UA:g} uA)")
+    keys = ("itia_ua", "bw_ghz", "zt_ohm", "pm_deg", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm",
+            "surge_edge_ua", "surge_0.1ns_ua", "surge_1ns_ua", "swing_mv", "clamp_mv", "in_peak_v", "g_13ma_v", "m1_13ma_ma")
+    print("  corner       " + " ".join(f"{k:>15s}" for k in keys))
+    for corner, figures in benched.items():
+        print(f"  {corner:12s} " + " ".join(f"{figures[k]:15.3f}" for k in keys))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m blocks.tia.sizing")
     parser.add_argument("--out", default=str(tia.SIZES))
     parser.add_argument("--run", default=str(ROOT / "build" / "tia" / "sizing"))
+    parser.add_argument("--crossings", default=str(CROSSINGS))
     args = parser.parse_args(argv)
     try:
-        run(args.run, args.out)
+        run(args.run, args.out, crossings=args.crossings)
     except SizingError as exc:
         print(f"sizing: {exc}", file=sys.stderr)
         return 1

@@ -20,8 +20,9 @@ WIRING = {
     "M3": ("p", "g", "s3", "s3"),
     "M4": ("p", "p", "vss", "vss"),
     "M5": ("o5", "g", "vss", "vss"),
-    "M7": ("o5", "o5", "vdd", "vdd"),
-    "M8": ("o1", "o5", "vdd", "vdd"),
+    "M7": ("o5", "o5", "s78", "vdd"),
+    "M8": ("o1", "o5", "s78", "vdd"),
+    "M10": ("s78", "bc", "vdd", "vdd"),
 }
 
 # ends of every passive: a single resistor is the array's A and B in series,
@@ -34,6 +35,8 @@ PASSIVES = {
     "C1": ("in", "g"),
     "C2": ("p", "vss"),
     "C3": ("out", "vss"),
+    "RF": ("ibias", "bc"),
+    "CF": ("bc", "vdd"),
 }
 
 
