@@ -10,6 +10,7 @@ BENCHES = REPO / "benches"
 CASES = REPO / "tests/cases/tia_benches"
 IDEAL = CASES / "ideal.spice"
 INDUCTIVE = CASES / "inductive.spice"
+NO_ESTIMATE_ROOT = REPO / "tests/cases/no_estimate"
 
 CIN = 0.5e-12
 COUT = 50e-15
@@ -30,6 +31,12 @@ FIGURES = {
 
 STANDIN = {"cell_vin": 0.8, "cell_rin": 50.0, "cell_gain": 1.0, "cell_irest": 0.5e-3,
            "cell_rload": 100.0, "cell_cpole": 0.5e-12, "cell_isupply": 300e-6}
+
+
+@pytest.fixture(autouse=True)
+def no_layout_estimate(monkeypatch):
+    # the benches include $ROOT/blocks/tia/estimate.sp, which names inner nodes that a stand-in lacks
+    monkeypatch.setenv("ROOT", str(NO_ESTIMATE_ROOT))
 
 
 def run_tia(bench, folder, cell=IDEAL, vtia=1.2, **values):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from blocks.tia import sizing, tia
+from blocks.tia import placement, sizing, tia
 from checkercell import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,11 +19,16 @@ COMMITTED = ROOT / "blocks" / "tia" / "sizes.json"
 C1_DELETED = ROOT / "tests" / "faults" / "c1_deleted.patch"
 CORNERS = list(sizing.corners())
 
+# the corner list of signoff/frontend_own.limits.toml, copied until that file is merged
+CROSSINGS = ROOT / "tests" / "cases" / "tia_sizing" / "frontend_own_corners.toml"
+CROSSING_NAMES = ["ff_hot_low", "ss_cold_high", "sf_hot_low", "sf_cold_high", "fs_hot_low", "fs_cold_high",
+                  "ff_cold_wcs", "ss_hot_bcs"]
+
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sizing")
-    sizes, ops = sizing.run(folder / "run", folder / "sizes.json", quiet=True)
+    sizes, ops = sizing.run(folder / "run", folder / "sizes.json", quiet=True, crossings=CROSSINGS)
     return sizes, ops, folder
 
 
@@ -55,7 +60,7 @@ def spice_init(folder):
 def run_bench(bench, netlist_path, corner, folder):
     """A bench deck with the kit's models at one corner, as the sign-off assembles it."""
     folder.mkdir(parents=True, exist_ok=True)
-    body = Path(bench).read_text().split("\n", 1)[1]
+    body = Path(bench).read_text().split("\n", 1)[1].replace("$ROOT/", f"{ROOT}/")
     deck = (f"* {Path(bench).stem} at {corner['process']}\n{sizing.header(corner)}"
             f".param vdd=3.3\n.param vtia={corner['vtia']}\n.include {netlist_path}\n{body}")
     output = spice.run(deck, folder, "bench").check().output
@@ -104,9 +109,9 @@ def test_committed_sizes_say_they_are_generated():
 
 def test_sizing_writes_the_committed_file_by_default(monkeypatch):
     calls = []
-    monkeypatch.setattr(sizing, "run", lambda run_dir, out: calls.append(Path(out)))
+    monkeypatch.setattr(sizing, "run", lambda run_dir, out, crossings: calls.append((Path(out), Path(crossings))))
     assert sizing.main([]) == 0
-    assert calls == [COMMITTED]
+    assert calls == [(COMMITTED, sizing.CROSSINGS)]
 
 
 def test_sizing_closes_every_corner(sized):
@@ -116,16 +121,48 @@ def test_sizing_closes_every_corner(sized):
         assert with_c1["pm_deg"] >= sizing.TARGET_PM, corner
         assert with_c1["bw_ghz"] * 1e9 >= sizing.TARGET_BW, corner
         assert with_c1["rin_1khz_ohm"] >= sizing.TARGET_RIN, corner
+    assert set(sizes["predicted"]) == set(CORNERS)
+
+
+def test_sizing_holds_every_row_at_every_corner_and_crossing(sized):
+    sizes, _, _ = sized
+    assert set(sizes["corners"]) == set(CORNERS) | set(CROSSING_NAMES)
+    vtias = {name: corner["vtia"] for name, corner in sizing.all_corners(CROSSINGS).items()}
+    benched = {name: figures["benches"] for name, figures in sizes["corners"].items()}
+    assert sizing.bench_faults(benched, vtias) == []
+    for corner, figures in sizes["corners"].items():
         assert figures["headroom"]["m6_margin_v"] >= sizing.HEADROOM, corner
         assert figures["headroom"]["r2_drop_v"] >= sizing.R2_DROP, corner
-    assert set(sizes["predicted"]) == set(CORNERS)
+        assert figures["benches"]["surge_1ns_ua"] <= sizes["surge_bound_ua"], corner
+    assert sizes["surge_bound_ua"] == sizing.SURGE_BOUND_UA
+
+
+def test_sizing_asserts_m1_takes_the_edge_at_ss_hot(sized):
+    sizes, _, _ = sized
+    figures = sizes["corners"]["ss_hot"]["benches"]
+    vtia = sizing.corners()["ss_hot"]["vtia"]
+    assert figures["m1_13ma_ma"] >= sizing.M1_SHARE * 13
+    assert figures["g_13ma_v"] < vtia and figures["in_13ma_v"] < vtia
+
+
+def test_sizes_are_drawable(sized):
+    sizes, _, _ = sized
+    assert sizing.drawable(sizes["parts"]) == []
+    assert sizing.drawable(tia.load()["parts"]) == []
 
 
 def test_c1_trades_margin_for_bandwidth(sized):
     sizes, _, _ = sized
     for figures in sizes["predicted"].values():
-        assert figures["without_c1"]["pm_deg"] < figures["with_c1"]["pm_deg"] - 10
+        assert figures["without_c1"]["pm_deg"] < figures["with_c1"]["pm_deg"] - 2
         assert figures["without_c1"]["bw_ghz"] > figures["with_c1"]["bw_ghz"]
+
+
+def test_margin_without_c1_misses_the_row_even_with_the_worst_error(sized):
+    # c1_deleted_pm stays caught: the least margin without C1 fails tia_loop_pm at one corner at least
+    sizes, _, _ = sized
+    least = min(figures["without_c1"]["pm_deg"] for figures in sizes["predicted"].values())
+    assert least + sizing.MARGIN_ERROR[1] < spec_row("tia_loop_pm")["min"]
 
 
 # targets against the model error
@@ -192,7 +229,7 @@ def test_bandwidth_error_inside_band(sized, bench_figures, corner):
 
 PASSIVES_AT_TT = pytest.mark.xfail(
     strict=True, reason="the model takes every resistor and capacitor at its tt value at 27 C, "
-    "so its transimpedance follows RL at tt and reads 8 % to 9 % off tia_ac at the other corners")
+    "so its transimpedance follows RL at tt and reads 7 % to 11 % off tia_ac at the other corners")
 
 
 @pytest.mark.parametrize("corner", [
@@ -227,7 +264,7 @@ def test_headroom_against_bench_operating_point(sized, netlist, tmp_path):
     figures = run_bench(ROOT / "benches" / "tia_op.sp", netlist, corner, tmp_path)
     assert figures["vin_v"] == pytest.approx(ops["ss_cold"]["v"]["in"], abs=0.002)
     margin = corner["vtia"] - figures["vin_v"] - ops["ss_cold"]["M6"]["vdss"]
-    assert margin == pytest.approx(sizes["predicted"]["ss_cold"]["headroom"]["m6_margin_v"], abs=0.002)
+    assert margin == pytest.approx(sizes["corners"]["ss_cold"]["headroom"]["m6_margin_v"], abs=0.002)
     assert margin >= sizing.HEADROOM
 
 
@@ -344,7 +381,7 @@ class TwoCrossings:
     phases = (-100.0, -140.0)
     crossings = (2e6, 500e6)
 
-    def __init__(self, op, sizes, c1=True):
+    def __init__(self, op, sizes, estimate, c1=True):
         pass
 
     def loop(self, f):
@@ -363,7 +400,7 @@ class TwoCrossings:
 def test_predict_takes_the_least_margin(monkeypatch, phases):
     model = type("Model", (TwoCrossings,), {"phases": phases})
     monkeypatch.setattr(sizing, "Model", model)
-    predicted = sizing.predict({}, {})
+    predicted = sizing.predict({}, {}, {})
     assert predicted["pm_deg"] == pytest.approx(40.0)
     at = TwoCrossings.crossings[phases.index(-140.0)]
     assert predicted["fc_ghz"] * 1e9 == pytest.approx(at, rel=0.025)
@@ -374,7 +411,7 @@ def test_predict_without_crossing_fails(monkeypatch):
     model = type("Model", (TwoCrossings,), {"loop": lambda self, f: phasor(0.5, -100.0)})
     monkeypatch.setattr(sizing, "Model", model)
     with pytest.raises(sizing.SizingError):
-        sizing.predict({}, {})
+        sizing.predict({}, {}, {})
 
 
 # run, with operating points, passives and predictions stubbed
@@ -382,9 +419,17 @@ def test_predict_without_crossing_fails(monkeypatch):
 VDSS = 0.2
 
 
-def stub_run(monkeypatch, margins, drops):
-    """Stub every simulation of run so that each corner has the M6 margin and R2 drop given."""
-    vtia = {name: corner["vtia"] for name, corner in sizing.corners().items()}
+GOOD_BENCH = {"itia_ua": 450.0, "bw_ghz": 1.1, "zt_ohm": 40.0, "pm_deg": 63.0, "fc_ghz": 0.9,
+              "zin_max_ohm": 200.0, "zin_tia_max_ohm": 200.0, "rin_1khz_ohm": 20.0,
+              "surge_edge_ua": 300.0, "surge_0.1ns_ua": 700.0, "surge_1ns_ua": 400.0, "swing_mv": 55.0,
+              "clamp_mv": 65.0, "in_peak_v": 0.9, "g_peak_v": 0.9, "m1_13ma_ma": 12.95, "g_13ma_v": 0.9,
+              "in_13ma_v": 0.92}
+
+
+def stub_run(monkeypatch, margins, drops, benches=None):
+    """Stub every simulation of run so that each corner has the M6 margin, R2 drop and bench figures given."""
+    everywhere = sizing.all_corners(CROSSINGS)
+    vtia = {name: corner["vtia"] for name, corner in everywhere.items()}
 
     def resistor(name, target, w, units, typical, run_dir):
         return {"w": w, "l": 1.0, "units": units, "ohm": target, "target_ohm": target}
@@ -392,22 +437,27 @@ def stub_run(monkeypatch, margins, drops):
     def capacitor(name, target, units, typical, run_dir):
         return {"w": 5.0, "l": 5.0, "units": units, "farad": target, "target_farad": target}
 
-    def operating_point(sizes, corner, run_dir, name):
+    def operating_point(sizes, corner, run_dir, name, estimate):
         return {"M6": {"vdss": VDSS},
                 "v": {"in": vtia[name] - VDSS - margins.get(name, 0.2), "g": 0.4, "p": 0.3,
                       "s3": vtia[name] - drops.get(name, 0.3)},
                 "i": {"vdd": 400e-6}, "rin": {"op": 20.0}}
 
-    def predict(op, sizes, c1=True):
+    def predict(op, sizes, estimate, c1=True):
         return figures(pm_deg=60.0, bw_ghz=1.2, fc_ghz=0.9, zt_ohm=40.0)
+
+    def simulate(netlist, sizes, name, corner, run_dir, estimate):
+        return dict(GOOD_BENCH, **(benches or {}).get(name, {}))
 
     monkeypatch.setattr(sizing, "realize_resistor", resistor)
     monkeypatch.setattr(sizing, "realize_capacitor", capacitor)
     monkeypatch.setattr(sizing, "operating_point", operating_point)
     monkeypatch.setattr(sizing, "predict", predict)
+    monkeypatch.setattr(sizing, "simulate", simulate)
+    monkeypatch.setattr(sizing, "drawable", lambda parts: [])
 
 
-@pytest.mark.parametrize("corner", ["ss_cold", "tt"])
+@pytest.mark.parametrize("corner", ["ss_cold", "tt", "ff_hot_low"])
 @pytest.mark.parametrize("fault", ["M6", "R2"])
 def test_run_just_past_each_headroom_limit_fails(monkeypatch, tmp_path, corner, fault):
     if fault == "M6":
@@ -416,15 +466,250 @@ def test_run_just_past_each_headroom_limit_fails(monkeypatch, tmp_path, corner, 
         stub_run(monkeypatch, {}, {corner: sizing.R2_DROP - 1e-4})
     out = tmp_path / "sizes.json"
     with pytest.raises(sizing.SizingError, match=rf"{corner}: {fault}"):
-        sizing.run(tmp_path / "run", out, quiet=True)
+        sizing.run(tmp_path / "run", out, quiet=True, crossings=CROSSINGS)
     assert not out.exists()
 
 
-@pytest.mark.parametrize("corner", ["ss_cold", "tt"])
+@pytest.mark.parametrize("corner", ["ss_cold", "tt", "ff_hot_low"])
 def test_run_just_inside_each_headroom_limit_passes(monkeypatch, tmp_path, corner):
     stub_run(monkeypatch, {corner: sizing.HEADROOM + 1e-4}, {corner: sizing.R2_DROP + 1e-4})
     out = tmp_path / "sizes.json"
-    sizing.run(tmp_path / "run", out, quiet=True)
-    room = json.loads(out.read_text())["predicted"][corner]["headroom"]
+    sizing.run(tmp_path / "run", out, quiet=True, crossings=CROSSINGS)
+    room = json.loads(out.read_text())["corners"][corner]["headroom"]
     assert room["m6_margin_v"] == pytest.approx(sizing.HEADROOM + 1e-4)
     assert room["r2_drop_v"] == pytest.approx(sizing.R2_DROP + 1e-4)
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "sf_cold_high"])
+def test_run_with_a_bench_short_at_one_corner_fails(monkeypatch, tmp_path, corner):
+    stub_run(monkeypatch, {}, {}, {corner: {"surge_1ns_ua": sizing.SURGE_BOUND_UA + 0.1}})
+    out = tmp_path / "sizes.json"
+    with pytest.raises(sizing.SizingError, match=rf"{corner}: surge"):
+        sizing.run(tmp_path / "run", out, quiet=True, crossings=CROSSINGS)
+    assert not out.exists()
+
+
+def test_run_with_undrawable_sizes_fails(monkeypatch, tmp_path):
+    stub_run(monkeypatch, {}, {})
+    monkeypatch.setattr(sizing, "drawable", lambda parts: ["M5: 3 fingers, not an even count"])
+    with pytest.raises(sizing.SizingError, match="cannot draw"):
+        sizing.run(tmp_path / "run", tmp_path / "sizes.json", quiet=True, crossings=CROSSINGS)
+
+
+# the rows the sizing holds on its own benches
+
+VTIAS = {"tt": 1.2}
+
+
+@pytest.mark.parametrize("key, value", [
+    ("bw_ghz", sizing.BENCH_BW - 0.001), ("pm_deg", sizing.BENCH_PM - 0.01),
+    ("zin_max_ohm", sizing.BENCH_ZIN + 0.1), ("zin_tia_max_ohm", sizing.BENCH_ZIN + 0.1),
+    ("rin_1khz_ohm", sizing.BENCH_RIN - 0.01), ("itia_ua", sizing.BENCH_CURRENT + 0.1),
+    ("surge_1ns_ua", sizing.SURGE_BOUND_UA + 0.1), ("clamp_mv", 55.0 * sizing.CLAMP_ABOVE - 0.01),
+    ("m1_13ma_ma", 13 * sizing.M1_SHARE - 0.001), ("g_13ma_v", 1.2), ("in_13ma_v", 1.2),
+])
+def test_bench_faults_just_past_each_limit(key, value):
+    assert len(sizing.bench_faults({"tt": dict(GOOD_BENCH, **{key: value})}, VTIAS)) == 1
+
+
+def test_bench_faults_just_inside_every_limit():
+    inside = dict(GOOD_BENCH, bw_ghz=sizing.BENCH_BW + 0.001, pm_deg=sizing.BENCH_PM + 0.01,
+                  zin_max_ohm=sizing.BENCH_ZIN - 0.1, zin_tia_max_ohm=sizing.BENCH_ZIN - 0.1,
+                  rin_1khz_ohm=sizing.BENCH_RIN + 0.01, itia_ua=sizing.BENCH_CURRENT - 0.1,
+                  surge_1ns_ua=sizing.SURGE_BOUND_UA - 0.1, clamp_mv=55.0 * sizing.CLAMP_ABOVE + 0.01,
+                  m1_13ma_ma=13 * sizing.M1_SHARE + 0.001, g_13ma_v=1.199, in_13ma_v=1.199)
+    assert sizing.bench_faults({"tt": inside}, VTIAS) == []
+
+
+def test_bench_faults_leave_the_fast_quench_unbounded():
+    assert sizing.bench_faults({"tt": dict(GOOD_BENCH, **{"surge_0.1ns_ua": 5000.0})}, VTIAS) == []
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "tt"), ("tt", "ss_hot")])
+def test_bench_faults_name_the_corner_that_misses(order):
+    table = {name: dict(GOOD_BENCH) for name in order}
+    table["ss_hot"]["bw_ghz"] = 0.9
+    faults = sizing.bench_faults(table, {"tt": 1.2, "ss_hot": 1.14})
+    assert len(faults) == 1 and faults[0].startswith("ss_hot:")
+
+
+# sizes the library can draw
+
+def parts_with(name, **change):
+    parts = json.loads(COMMITTED.read_text())["parts"]
+    parts[name].update(change)
+    return parts
+
+
+def fingers(name, width):
+    return {"w": round(width * json.loads(COMMITTED.read_text())["parts"][name]["ng"], 6)}
+
+
+@pytest.mark.parametrize("name, change", [
+    ("M5", {"ng": 3}), ("M1", fingers("M1", 0.49)), ("M6", fingers("M6", 10.01)), ("M2", {"l": 0.12}),
+    ("R1", {"w": 0.4}), ("R2", {"l": 50.01}), ("C1", {"units": 3}), ("C2", {"w": 1.99}),
+])
+def test_drawable_just_past_each_range_fails(name, change):
+    assert len(sizing.drawable(parts_with(name, **change))) == 1
+
+
+@pytest.mark.parametrize("name, change", [("M1", fingers("M1", 0.5)), ("M6", fingers("M6", 10.0)),
+                                          ("R2", {"l": 50.0})])
+def test_drawable_at_each_range_edge_passes(name, change):
+    assert sizing.drawable(parts_with(name, **change)) == []
+
+
+# corners and crossings
+
+def test_crossings_follow_the_specification_corners():
+    everywhere = sizing.all_corners(CROSSINGS)
+    assert list(everywhere) == CORNERS + CROSSING_NAMES
+    assert everywhere["ff_hot_low"] == {"process": "ff", "temp": 85, "vdd": 3.0, "vtia": 1.14,
+                                        "res": "res_typ", "cap": "cap_typ"}
+    assert everywhere["ff_cold_wcs"]["res"] == "res_wcs" and everywhere["ss_hot_bcs"]["cap"] == "cap_bcs"
+
+
+def test_crossing_file_that_changes_a_specification_corner_fails(tmp_path):
+    text = CROSSINGS.read_text().replace('name = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27',
+                                         'name = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 28')
+    assert text != CROSSINGS.read_text()
+    path = tmp_path / "own.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="corner tt"):
+        sizing.all_corners(path)
+
+
+@pytest.mark.parametrize("text", [None, "[[corner]]\nname = \n", '[[corner]]\nname = "x"\nprocess = "ff"\n'])
+def test_crossing_file_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "own.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError):
+        sizing.all_corners(path)
+
+
+# the layout estimate
+
+def test_estimate_reproduces_committed_files(tmp_path):
+    fresh = placement.estimate(tia.load(), tmp_path / "run")
+    committed = json.loads(placement.ESTIMATE.read_text())
+    assert_same(json.loads(json.dumps(fresh, sort_keys=True)), committed, "estimate")
+    assert placement.INCLUDE.read_text() == placement.include_text(committed["farad"])
+    assert committed["generated"] == placement.GENERATED
+
+
+def test_estimate_covers_the_nodes_that_move_the_poles():
+    farad = placement.load()
+    assert set(farad) == set(placement.NODES)
+    assert {"in", "g", "p", "s3", "o5", "o1", "out"} <= set(farad)
+    # the own wells of M2 and M3 sit on in and s3
+    terms = json.loads(placement.ESTIMATE.read_text())["terms"]
+    assert terms["in"]["well"] > 0 and terms["s3"]["well"] > 0
+    assert "well" not in terms["g"] and "well" not in terms["p"]
+
+
+def test_estimate_places_every_part():
+    blocks = json.loads(placement.ESTIMATE.read_text())["blocks"]
+    assert set(blocks) == set(tia.WIRING) | set(tia.PASSIVES)
+
+
+def good_estimate(**change):
+    data = json.loads(placement.ESTIMATE.read_text())
+    data["farad"].update(change)
+    return data
+
+
+@pytest.mark.parametrize("text", [
+    None, '{"farad": ', json.dumps({"farad": {"in": 1e-14}}),
+    json.dumps(good_estimate(g=-1e-15)), json.dumps(good_estimate(p=1e-12)), json.dumps(good_estimate(o5="5f")),
+])
+def test_estimate_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "estimate.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(placement.PlacementError):
+        placement.load(path)
+
+
+def test_estimate_just_inside_its_range_loads(tmp_path):
+    path = tmp_path / "estimate.json"
+    path.write_text(json.dumps(good_estimate(g=0.0, p=0.999e-12)))
+    assert placement.load(path)["p"] == pytest.approx(0.999e-12)
+
+
+def test_sizing_without_an_estimate_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="layout estimate"):
+        sizing.run(tmp_path / "run", tmp_path / "sizes.json", quiet=True, crossings=CROSSINGS,
+                   estimate_path=tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("fingers, unit", [(2, 2), (18, 6), (28, 4), (32, 8), (60, 6), (14, 2)])
+def test_unit_fingers(fingers, unit):
+    assert placement.unit_fingers(fingers) == unit
+
+
+def test_unit_fingers_odd_fails():
+    with pytest.raises(placement.PlacementError):
+        placement.unit_fingers(9)
+
+
+def test_well_capacitance_by_hand():
+    # a 10 um square well at 0.5 V reverse bias
+    area = 100 * 70.13 / (1 + 0.5 / 0.3357) ** 0.3874
+    edge = 40 * 471.3008 / (1 + 0.5 / 0.6372219) ** 0.2842892
+    assert placement.well_farad(10, 10) == pytest.approx((area + edge) * 1e-18, rel=1e-12)
+    assert placement.junction(70.13, 0.3874, 0.3357, 0.0) == pytest.approx(70.13)
+
+
+def test_wire_capacitance_by_hand():
+    # 100 um of the 0.4 um metal3 track
+    assert placement.wire_farad(100) == pytest.approx(100 * (0.4 * 11.994 + 2 * 31.352) * 1e-18)
+
+
+# every TIA bench carries the estimate, never the cell
+
+@pytest.mark.parametrize("bench", ["tia_op", "tia_ac", "tia_zin", "tia_jitter"])
+def test_bench_includes_the_estimate_once(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert text.count(".include $ROOT/blocks/tia/estimate.sp\n") == 1
+    assert "Cest" not in text
+
+
+def test_cell_netlist_has_no_estimate():
+    assert "Cest" not in tia.schematic(tia.load())
+
+
+def test_loop_probe_places_the_estimate_on_g():
+    probe = sizing.load_probe()
+    deck = probe.testbench(ROOT / "header.sp", ROOT / "cells.spice", "1.2")
+    assert "Cest_g g 0 " in deck and "xdut.g " not in deck
+    for node in ("in", "out", "ibias"):
+        assert f"Cest_{node} {node} 0 " in deck
+    for node in ("p", "s3", "o5", "o1", "s78", "bc"):
+        assert f"Cest_{node} xdut.{node} 0 " in deck
+
+
+def test_loop_probe_without_an_estimate_fails(monkeypatch, tmp_path):
+    probe = sizing.load_probe()
+    monkeypatch.setattr(probe, "ESTIMATE", tmp_path / "none.sp")
+    with pytest.raises(probe.ProbeError, match="no layout estimate"):
+        probe.testbench(ROOT / "header.sp", ROOT / "cells.spice", "1.2")
+
+
+# the edge against a second reading
+
+def test_surge_against_the_supply_current_written_out(netlist, tmp_path):
+    corner = sizing.corners()["tt"]
+    estimate = placement.load()
+    deck = sizing.edge_deck(netlist, corner, 1.0, estimate, "edge.values")
+    deck = deck.replace(".endc", "wrdata supply.txt supply\n.endc")
+    found = sizing.values(sizing.stored(tmp_path, "edge", deck), "EDGE")
+    rows = [line.split() for line in (tmp_path / "supply.txt").read_text().splitlines() if line.strip()]
+    times = [float(row[0]) for row in rows]
+    supply = [float(row[1]) for row in rows]
+    start = sizing.EDGE_START_NS * 1e-9
+    before = max(value for time, value in zip(times, supply) if time <= 0.95 * start)
+    peak = max(value for time, value in zip(times, supply) if time >= start)
+    assert found["peak"] == pytest.approx(peak, rel=1e-6)
+    assert found["before"] == pytest.approx(before, rel=1e-3)
+    assert (peak - before) * 1e6 <= sizing.SURGE_BOUND_UA

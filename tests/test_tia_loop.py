@@ -21,6 +21,13 @@ tia_loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tia_loop)
 
 FINGERS = [f"X{index}" for index in range(8)]
+NO_ESTIMATE = REPO / "tests/cases/no_estimate/blocks/tia/estimate.sp"
+
+
+@pytest.fixture(autouse=True)
+def no_layout_estimate(monkeypatch):
+    # the hand values of the stand-ins hold without the TIA's layout estimate
+    monkeypatch.setattr(tia_loop, "ESTIMATE", NO_ESTIMATE)
 
 
 def case(name):

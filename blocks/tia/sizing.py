@@ -46,12 +46,13 @@ def limit(row, bound, path=LIMITS):
 # model error against the schematic benches
 # The model leaves out the dynamics of the positive loop around its C2 pole and of the bias
 # node, so its margin reads below tia_loop and its bandwidth above tia_ac. With the layout
-# estimate in both, bench margin less model margin and model bandwidth over bench bandwidth
-# less one stay inside the bands below at the four corners (tests/test_tia.py). The targets
-# take the worst edge of each band, so the benches clear the specification even with the
+# estimate in both, bench margin less model margin was 7.2 to 8.9 deg and model bandwidth
+# over bench bandwidth less one 9.5 % to 14.4 % at the four corners, for the sizes committed
+# with these bands (make sizing). The tests hold every corner inside the bands below, and the
+# targets take the worst edge of each, so the benches clear the specification even with the
 # worst error.
-MARGIN_ERROR = (8.5, 10.5)
-BANDWIDTH_ERROR = (0.015, 0.09)
+MARGIN_ERROR = (7.0, 9.5)
+BANDWIDTH_ERROR = (0.08, 0.16)
 
 TARGET_PM = limit("tia_loop_pm", "min") - MARGIN_ERROR[0]
 TARGET_BW = limit("tia_bw", "min") * 1e9 * (1 + BANDWIDTH_ERROR[1])

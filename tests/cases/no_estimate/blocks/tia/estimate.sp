@@ -1,0 +1,1 @@
+* no layout estimate, for stand-in cells that have no inner nodes
