@@ -105,9 +105,9 @@ def test_tia_sizes_lie_inside_the_ranges():
                  for name, part in parts.items() if name.startswith("R")}
     capacitors = {name: tia.capacitor_params(name, part)
                   for name, part in parts.items() if name.startswith("C")}
-    assert sorted(resistors) == ["R1", "R2", "R3", "RL"]
-    assert sorted(capacitors) == ["C1", "C2", "C3"]
-    assert resistors["R3"].w == 24.0
+    assert sorted(resistors) == ["R1", "R2", "R3", "RF", "RL"]
+    assert sorted(capacitors) == ["C1", "C2", "C3", "CF"]
+    assert resistors["R3"].w == 2.0
     for params in list(resistors.values()) + list(capacitors.values()):
         module = rppd if isinstance(params, rppd.RppdParams) else cmim
         module.RANGES.check(params)
