@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from blocks.tia import placement, sizing, tia
+from blocks.tia import placement, sizing, study, tia
 from checkercell import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -713,3 +713,44 @@ def test_surge_against_the_supply_current_written_out(netlist, tmp_path):
     assert found["peak"] == pytest.approx(peak, rel=1e-6)
     assert found["before"] == pytest.approx(before, rel=1e-3)
     assert (peak - before) * 1e6 <= sizing.SURGE_BOUND_UA
+
+
+# output stages of the study
+
+def cell_lines(text):
+    return text.split(".subckt tia ", 1)[1].splitlines()[1:-1]
+
+
+def test_study_clamp_is_the_cell():
+    sizes = tia.load()
+    assert study.candidate(sizes, "clamp") == tia.schematic(sizes)
+
+
+@pytest.mark.parametrize("name", ["follower", "steering"])
+def test_study_changes_only_the_output_stage(name):
+    sizes = tia.load()
+    clamp, other = cell_lines(tia.schematic(sizes)), cell_lines(study.candidate(sizes, name))
+    for line in clamp:
+        if line.split()[0] in [f"X{device}" for device in study.INPUT] + ["XR1", "XR2", "XC1", "XC2", "XR3", "XC3"]:
+            assert line in other
+    assert not any(line.startswith("XM10 ") for line in other)
+    assert "Vs78 s78 vdd 0" in other
+
+
+def test_study_follower_mirror_sits_on_vdd():
+    lines = cell_lines(study.candidate(tia.load(), "follower"))
+    assert "XM7 o5 o5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 m=1" in lines
+    assert "XM8 o1 o5 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 m=1" in lines
+
+
+def test_study_steering_feeds_o1_with_a_fixed_current():
+    lines = cell_lines(study.candidate(tia.load(), "steering"))
+    assert "XM8 o1 ibias vdd vdd sg13_lv_pmos w=20u l=0.32u ng=4 m=1" in lines
+    assert "XM5 o1 g vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1" in lines
+    assert f"RL o1 vss {study.STEERING_RL:g}" in lines
+    assert not any(line.startswith("XRL ") for line in lines)
+
+
+def test_study_unknown_stage_fails():
+    with pytest.raises(KeyError):
+        study.candidate(tia.load(), "nothing")
