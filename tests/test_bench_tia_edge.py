@@ -19,9 +19,17 @@ STANDIN = CASES / "resistive.spice"
 WIRING = CASES / "wiring.json"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
+NO_ESTIMATE_ROOT = REPO / "tests/cases/no_estimate"
+
 spec = importlib.util.spec_from_file_location("tia_edge", SCRIPT)
 tia_edge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tia_edge)
+
+@pytest.fixture(autouse=True)
+def no_layout_estimate(monkeypatch):
+    # the deck includes $ROOT/blocks/tia/estimate.sp, which names inner nodes that a stand-in lacks
+    monkeypatch.setenv("ROOT", str(NO_ESTIMATE_ROOT))
+
 
 # timeline of the deck
 START = 5e-9
