@@ -19,10 +19,10 @@ COMMITTED = ROOT / "blocks" / "tia" / "sizes.json"
 C1_DELETED = ROOT / "tests" / "faults" / "c1_deleted.patch"
 CORNERS = list(sizing.corners())
 
-# the corner list of signoff/frontend_own.limits.toml, copied until that file is merged
-CROSSINGS = ROOT / "tests" / "cases" / "tia_sizing" / "frontend_own_corners.toml"
+CROSSINGS = ROOT / "signoff" / "frontend_own.limits.toml"
 CROSSING_NAMES = ["ff_hot_low", "ss_cold_high", "sf_hot_low", "sf_cold_high", "fs_hot_low", "fs_cold_high",
-                  "ff_cold_wcs", "ss_hot_bcs"]
+                  "ff_cold_wcs", "ss_hot_bcs", "ff_hot_low_wcs", "ss_cold_high_bcs", "ff_hot_high_wcs",
+                  "fs_hot_low_wcs"]
 
 
 @pytest.fixture(scope="module")
@@ -109,9 +109,13 @@ def test_committed_sizes_say_they_are_generated():
 
 def test_sizing_writes_the_committed_file_by_default(monkeypatch):
     calls = []
-    monkeypatch.setattr(sizing, "run", lambda run_dir, out, crossings: calls.append((Path(out), Path(crossings))))
+    monkeypatch.setattr(sizing, "run", lambda run_dir, out, crossings, jobs: calls.append(
+        (Path(out), Path(crossings), jobs)))
     assert sizing.main([]) == 0
-    assert calls == [(COMMITTED, sizing.CROSSINGS)]
+    assert sizing.main(["--jobs", "6"]) == 0
+    assert calls == [(COMMITTED, CROSSINGS, 2), (COMMITTED, CROSSINGS, 6)]
+    with pytest.raises(SystemExit):
+        sizing.main(["--jobs", "0"])
 
 
 def test_sizing_closes_every_corner(sized):
@@ -562,8 +566,11 @@ def test_drawable_at_each_range_edge_passes(name, change):
 # corners and crossings
 
 def test_crossings_follow_the_specification_corners():
-    everywhere = sizing.all_corners(CROSSINGS)
+    assert sizing.CROSSINGS == CROSSINGS
+    everywhere = sizing.all_corners()
     assert list(everywhere) == CORNERS + CROSSING_NAMES
+    assert everywhere["ff_hot_high_wcs"] == {"process": "ff", "temp": 85, "vdd": 3.6, "vtia": 1.26,
+                                             "res": "res_wcs", "cap": "cap_wcs"}
     assert everywhere["ff_hot_low"] == {"process": "ff", "temp": 85, "vdd": 3.0, "vtia": 1.14,
                                         "res": "res_typ", "cap": "cap_typ"}
     assert everywhere["ff_cold_wcs"]["res"] == "res_wcs" and everywhere["ss_hot_bcs"]["cap"] == "cap_bcs"

@@ -47,9 +47,10 @@ TRACK = rows.TRACK_WIDTH
 WELL_AREA = (70.13, 0.3874, 0.3357)
 WELL_EDGE = (471.3008, 0.2842892, 0.6372219)
 
-# Each well is reverse biased by at least 0.5 V, the least resting voltage of in (ff_hot_low)
-# and s3 at every corner of the sizing, and a higher bias only lowers its capacitance.
-WELL_BIAS = 0.5
+# Each well is taken at 0.45 V of reverse bias. The sizing requires every resting voltage of in
+# and s3 to lie above it (the least is in at ff_hot_low_wcs), and a higher bias only lowers the
+# capacitance.
+WELL_BIAS = 0.45
 
 # routes between blocks run longer than the half perimeter of their pins
 DETOUR = 1.5

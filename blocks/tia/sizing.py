@@ -46,13 +46,13 @@ def limit(row, bound, path=LIMITS):
 # model error against the schematic benches
 # The model leaves out the dynamics of the positive loop around its C2 pole and of the bias
 # node, so its margin reads below tia_loop and its bandwidth above tia_ac. With the layout
-# estimate in both, bench margin less model margin was 7.2 to 8.9 deg and model bandwidth
-# over bench bandwidth less one 9.5 % to 14.4 % at the four corners, for the sizes committed
+# estimate in both, bench margin less model margin was 7.2 to 8.5 deg and model bandwidth
+# over bench bandwidth less one 7.0 % to 11.8 % at the four corners, for the sizes committed
 # with these bands (make sizing). The tests hold every corner inside the bands below, and the
 # targets take the worst edge of each, so the benches clear the specification even with the
 # worst error.
 MARGIN_ERROR = (7.0, 9.5)
-BANDWIDTH_ERROR = (0.08, 0.16)
+BANDWIDTH_ERROR = (0.06, 0.16)
 
 TARGET_PM = limit("tia_loop_pm", "min") - MARGIN_ERROR[0]
 TARGET_BW = limit("tia_bw", "min") * 1e9 * (1 + BANDWIDTH_ERROR[1])
@@ -62,7 +62,7 @@ HEADROOM = 0.05
 R2_DROP = 0.15
 
 # the sizing's own benches at every corner and crossing, held with a margin inside each row
-BENCH_BW = limit("tia_bw", "min") * 1.02
+BENCH_BW = limit("tia_bw", "min") * 1.03
 BENCH_PM = limit("tia_loop_pm", "min") + 1.0
 BENCH_ZIN = limit("tia_zin", "max") * 0.95
 BENCH_RIN = limit("tia_rin_lf", "min") + 2.0
@@ -96,10 +96,10 @@ M1_SHARE = 0.97
 
 TRANSISTORS = {
     "MB": ("sg13_lv_pmos", 8.0, 0.32, 2),
-    "M6": ("sg13_lv_pmos", 152.0, 0.32, 38),
+    "M6": ("sg13_lv_pmos", 144.0, 0.32, 36),
     "M9": ("sg13_lv_pmos", 1.0, 0.32, 2),
     "M1": ("sg13_lv_nmos", 72.0, 0.13, 18),
-    "M2": ("sg13_lv_pmos", 168.0, 0.13, 28),
+    "M2": ("sg13_lv_pmos", 120.0, 0.13, 24),
     "M3": ("sg13_lv_pmos", 40.0, 0.13, 8),
     "M4": ("sg13_lv_nmos", 300.0, 0.13, 60),
     "M5": ("sg13_lv_nmos", 5.0, 0.13, 2),
@@ -109,7 +109,7 @@ TRANSISTORS = {
 }
 
 # ohm, with the unit width and the units of each half of the array
-RESISTORS = {"R1": (2500.0, 1.0, 2), "R2": (80000.0, 0.5, 4), "RL": (400.0, 2.0, 1),
+RESISTORS = {"R1": (2500.0, 1.0, 2), "R2": (80000.0, 0.5, 4), "RL": (430.0, 2.0, 1),
              "R3": (200.0, 2.0, 1), "RF": (40000.0, 0.5, 4)}
 
 # farad, with the units of each half of the array
@@ -461,10 +461,11 @@ def checks(ops, table):
 
 
 def headroom(op, vtia):
-    """Margin of M6 above its saturation voltage, and the drop on R2."""
+    """Margin of M6 above its saturation voltage, the drop on R2 and the bias of the wells of M2 and M3."""
     return {
         "m6_margin_v": vtia - op["v"]["in"] - op["M6"]["vdss"],
         "r2_drop_v": vtia - op["v"]["s3"],
+        "well_bias_v": min(op["v"]["in"], op["v"]["s3"]),
     }
 
 
@@ -475,6 +476,9 @@ def room_faults(rooms):
             faults.append(f"{corner}: M6 has {room['m6_margin_v'] * 1000:.1f} mV above saturation")
         if room["r2_drop_v"] < R2_DROP:
             faults.append(f"{corner}: R2 drops {room['r2_drop_v'] * 1000:.1f} mV")
+        if room["well_bias_v"] < placement.WELL_BIAS:
+            faults.append(f"{corner}: wells of M2 and M3 biased by {room['well_bias_v'] * 1000:.1f} mV, below "
+                          f"the {placement.WELL_BIAS:g} V of the layout estimate")
     return faults
 
 
@@ -618,7 +622,7 @@ def bench_faults(table, vtias):
     return faults
 
 
-def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.ESTIMATE):
+def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.ESTIMATE, jobs=JOBS):
     run_dir = Path(run_dir)
     everywhere = all_corners(crossings)
     main = corners()
@@ -662,10 +666,10 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.
     netlist = (run_dir / "tia.spice").resolve()
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(tia.schematic(sizes))
-    with ThreadPoolExecutor(JOBS) as pool:
-        jobs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate)
+    with ThreadPoolExecutor(jobs) as pool:
+        runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate)
                 for name, corner in everywhere.items()}
-        benched = {name: job.result() for name, job in jobs.items()}
+        benched = {name: job.result() for name, job in runs.items()}
 
     report(sizes, ops, table, without, rooms, benched, history, quiet)
     lacking = drawable(sizes["parts"])
@@ -731,9 +735,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(tia.SIZES))
     parser.add_argument("--run", default=str(ROOT / "build" / "tia" / "sizing"))
     parser.add_argument("--crossings", default=str(CROSSINGS))
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     try:
-        run(args.run, args.out, crossings=args.crossings)
+        run(args.run, args.out, crossings=args.crossings, jobs=args.jobs)
     except SizingError as exc:
         print(f"sizing: {exc}", file=sys.stderr)
         return 1
