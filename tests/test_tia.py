@@ -484,6 +484,46 @@ def test_run_just_inside_each_headroom_limit_passes(monkeypatch, tmp_path, corne
     assert room["r2_drop_v"] == pytest.approx(sizing.R2_DROP + 1e-4)
 
 
+def below_the_wells(corner, node, step):
+    """Margins and drops that put in or s3 at the well bias of the estimate plus step."""
+    vtia = sizing.all_corners(CROSSINGS)[corner]["vtia"]
+    voltage = placement.WELL_BIAS + step
+    if node == "in":
+        return {corner: vtia - VDSS - voltage}, {}
+    return {}, {corner: vtia - voltage}
+
+
+@pytest.mark.parametrize("corner", ["ff_hot_low_wcs", "tt"])
+@pytest.mark.parametrize("node", ["in", "s3"])
+def test_run_with_a_well_biased_below_the_estimate_fails(monkeypatch, tmp_path, corner, node):
+    stub_run(monkeypatch, *below_the_wells(corner, node, -1e-4))
+    out = tmp_path / "sizes.json"
+    with pytest.raises(sizing.SizingError, match=rf"{corner}: wells of M2 and M3"):
+        sizing.run(tmp_path / "run", out, quiet=True, crossings=CROSSINGS)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("node", ["in", "s3"])
+def test_run_with_a_well_just_above_the_estimate_bias_passes(monkeypatch, tmp_path, node):
+    stub_run(monkeypatch, *below_the_wells("ff_hot_low_wcs", node, 1e-4))
+    out = tmp_path / "sizes.json"
+    sizing.run(tmp_path / "run", out, quiet=True, crossings=CROSSINGS)
+    room = json.loads(out.read_text())["corners"]["ff_hot_low_wcs"]["headroom"]
+    assert room["well_bias_v"] == pytest.approx(placement.WELL_BIAS + 1e-4)
+
+
+@pytest.mark.parametrize("voltages", [(0.5, 0.7), (0.7, 0.5)])
+def test_well_bias_is_the_lower_of_in_and_s3(voltages):
+    op = {"v": {"in": voltages[0], "s3": voltages[1]}, "M6": {"vdss": 0.15}}
+    assert sizing.headroom(op, 1.2)["well_bias_v"] == 0.5
+
+
+def test_estimate_wells_lie_below_every_resting_voltage():
+    rooms = [corner["headroom"] for corner in json.loads(COMMITTED.read_text())["corners"].values()]
+    assert len(rooms) == len(CORNERS) + len(CROSSING_NAMES)
+    assert min(room["well_bias_v"] for room in rooms) > placement.WELL_BIAS
+
+
 @pytest.mark.parametrize("corner", ["ss_hot", "sf_cold_high"])
 def test_run_with_a_bench_short_at_one_corner_fails(monkeypatch, tmp_path, corner):
     stub_run(monkeypatch, {}, {}, {corner: {"surge_1ns_ua": sizing.SURGE_BOUND_UA + 0.1}})

@@ -65,18 +65,18 @@ ATTEMPTS = {
     "slow_m2": Attempt(
         "M2 slowed as in the paper: R1 raised to 60 kohm, so that M2 carries about 7 uA, M2 cut to the same "
         "current density, and C1 raised until it is nine tenths of the capacitance on g",
-        {"R1": {"ohm": 60e3, "w": 0.5, "units": 4}, "M2": {"w": 10.0, "ng": 2},
+        {"R1": {"ohm": 60e3, "w": 0.5, "units": 4}, "M2": {"w": 5.0, "ng": 2},
          "C1": {"farad": 1.2e-12, "units": 4}}),
     "slow_m2_wide_m1": Attempt(
-        "slow_m2 with the rest of the current budget in M1: M6 raised to 17.5 times MB, M1 and M5 made "
+        "slow_m2 with more of the current budget in M1: M6 raised from 18 to 19.5 times MB, M1 and M5 made "
         "1.5 times wider, and C1 doubled to keep at least nine tenths of the larger capacitance on g",
-        {"R1": {"ohm": 60e3, "w": 0.5, "units": 4}, "M2": {"w": 10.0, "ng": 2},
-         "C1": {"farad": 2.4e-12, "units": 4}, "M6": {"w": 140.0, "ng": 35},
-         "M1": {"w": 135.0, "ng": 27}, "M5": {"w": 15.0, "ng": 3}}),
+        {"R1": {"ohm": 60e3, "w": 0.5, "units": 4}, "M2": {"w": 5.0, "ng": 2},
+         "C1": {"farad": 2.4e-12, "units": 4}, "M6": {"w": 156.0, "ng": 40},
+         "M1": {"w": 108.0, "ng": 18}, "M5": {"w": 7.5, "ng": 2}}),
     "m2_third_current": Attempt(
-        "M2 biased at about a third of its current: R1 raised to 12 kohm, M2 cut to the same current "
+        "M2 biased at about a third of its current: R1 raised to 7.5 kohm, M2 cut to the same current "
         "density, and C1 lowered to 80 fF to give back the bandwidth",
-        {"R1": {"ohm": 12e3, "w": 0.5, "units": 4}, "M2": {"w": 46.4, "ng": 8},
+        {"R1": {"ohm": 7.5e3, "w": 0.5, "units": 4}, "M2": {"w": 40.0, "ng": 8},
          "C1": {"farad": 80e-15}}),
 }
 
