@@ -52,7 +52,7 @@ def test_passive_override_keeps_the_unit_layout():
 
 
 @pytest.mark.parametrize("overrides, message", [
-    ({"M10": {"w": 1.0}}, "no part M10"),
+    ({"M11": {"w": 1.0}}, "no part M11"),
     ({"C4": {"farad": 1e-13}}, "no part C4"),
     ({"M1": {"nf": 2}}, "M1 has no size nf"),
     ({"R1": {"farad": 1e-13}}, "R1 has no size farad"),
@@ -92,6 +92,27 @@ def test_missing_or_garbled_figure_fails(output, message):
         attempts.figures_of(output, "tia_ac", "here")
 
 
+@pytest.fixture
+def no_layout_estimate(monkeypatch):
+    # the stand-in cells have none of the inner nodes that the layout estimate names
+    monkeypatch.setattr(attempts, "ESTIMATE_ROOT", ROOT / "tests" / "cases" / "no_estimate")
+
+
+def test_bench_decks_include_the_layout_estimate():
+    for bench in ("tia_op", "tia_ac", "tia_ac_g", "tia_zin"):
+        body = attempts.deck_body(bench)
+        assert f".include {ROOT}/blocks/tia/estimate.sp" in body and "$ROOT" not in body, bench
+
+
+def test_bench_deck_without_the_estimate_fails(tmp_path, monkeypatch):
+    text = (ROOT / "benches" / "tia_op.sp").read_text()
+    (tmp_path / "tia_op.sp").write_text(text.replace(".include $ROOT/blocks/tia/estimate.sp\n", ""))
+    monkeypatch.setattr(attempts, "BENCHES", tmp_path)
+    with pytest.raises(attempts.AttemptError, match="does not include the layout estimate"):
+        attempts.deck_body("tia_op")
+
+
+@pytest.mark.usefixtures("no_layout_estimate")
 def test_bench_on_a_stand_in(tmp_path):
     figures = attempts.run_bench("tia_op", CASES / "standin.spice", SIZES, "tt", TT, tmp_path / "op")
     assert figures["itia_ua"] == pytest.approx(320, rel=1e-6)
@@ -99,6 +120,7 @@ def test_bench_on_a_stand_in(tmp_path):
     assert figures["rin_1khz_ohm"] == pytest.approx(50, rel=1e-4)
 
 
+@pytest.mark.usefixtures("no_layout_estimate")
 def test_gate_bench_on_a_stand_in(tmp_path):
     at_out = attempts.run_bench("tia_ac", CASES / "standin.spice", SIZES, "tt", TT, tmp_path / "out")
     at_g = attempts.run_bench("tia_ac_g", CASES / "standin.spice", SIZES, "tt", TT, tmp_path / "g")
@@ -113,6 +135,7 @@ def test_gate_bench_of_a_changed_deck_fails(tmp_path, monkeypatch):
         attempts.deck_body("tia_ac_g")
 
 
+@pytest.mark.usefixtures("no_layout_estimate")
 def test_bench_that_prints_no_figure_fails(tmp_path):
     with pytest.raises(attempts.AttemptError, match="no transimpedance"):
         attempts.run_bench("tia_ac", CASES / "dead.spice", SIZES, "tt", TT, tmp_path)

@@ -20,6 +20,9 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 PATCH = ROOT / "tests" / "faults" / "c1_deleted.patch"
 BENCHES = ROOT / "benches"
+
+# The benches include the layout estimate from $ROOT, which the sign-off sets to the checkout.
+ESTIMATE_ROOT = ROOT
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
@@ -264,7 +267,10 @@ def figures_of(output, bench, where):
 
 def deck_body(bench):
     if bench != "tia_ac_g":
-        return (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+        body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+        if "$ROOT/" not in body:
+            raise AttemptError(f"{bench}.sp does not include the layout estimate")
+        return body.replace("$ROOT/", f"{ESTIMATE_ROOT}/")
     body = deck_body("tia_ac")
     for old, new in GATE_BENCH.items():
         if old not in body:
