@@ -181,6 +181,29 @@ def test_estimate_with_a_weak_shelf_gives_no_bandwidth():
     assert attempts.estimate(op, tia.load(SIZES))["bw_hand_ghz"] is None
 
 
+def test_estimate_takes_the_layout_estimate_of_in_and_g():
+    op = operating_point(M1_gm=4e-3, M2_gm=3e-3, M1_cgg=10e-15)
+    sizes = tia.load(SIZES)
+    bare = attempts.estimate(op, sizes)
+    placed = attempts.estimate(op, sizes, {"in": 60e-15, "g": 20e-15, "p": 1e-12})
+    assert placed["c_in_ff"] == pytest.approx(bare["c_in_ff"] + 60)
+    assert placed["c_g_ff"] == pytest.approx(bare["c_g_ff"] + 20)
+
+
+def test_hand_estimate_reads_the_operating_point_with_the_layout_estimate(monkeypatch, tmp_path):
+    seen = []
+
+    def point(sizes, corner, folder, name, layout):
+        seen.append((name, corner["vtia"], layout["in"]))
+        return operating_point(M1_gm=4e-3, M2_gm=3e-3)
+
+    monkeypatch.setattr(attempts.sizing, "operating_point", point)
+    found = attempts.hand(tia.load(SIZES), {"tt": TT}, tmp_path)
+    layout = attempts.placement.load()
+    assert seen == [("tt", TT["params"]["vtia"], layout["in"])]
+    assert found["tt"]["c_in_ff"] == pytest.approx((0.5e-12 + layout["in"]) * 1e15)
+
+
 def test_estimate_without_m1_fails():
     with pytest.raises(attempts.AttemptError, match="sinks current from in"):
         attempts.estimate(operating_point(M2_gm=1e-3), tia.load(SIZES))

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from checkercell import spice
 
-from . import sizing, tia
+from . import placement, sizing, tia
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
@@ -325,17 +325,20 @@ def run_bench(bench, netlist, sizes_path, name, corner, folder):
 
 # hand estimate
 
-def estimate(op, sizes):
+def estimate(op, sizes, layout=None):
     """M1 diode-connected through the divider of C1 and the rest of g, driving the input node.
 
     Its share of the input current is t / (1 + t) / (1 + s / wp), with t = gm1 k / g_in and
     wp = (gm1 k + g_in) / (c_in + k c_g), and the pole can never pass gm1 / (c_in + c_g).
+    The layout estimate, when given, adds its capacitance of in and g.
     """
     def value(device, key):
         return op[device][key]
 
-    c_g = c_1 = 0.0
-    c_in = sizing.CIN
+    layout = layout or {}
+    c_g = layout.get("g", 0.0)
+    c_1 = 0.0
+    c_in = sizing.CIN + layout.get("in", 0.0)
     g_in = gm1 = 0.0
     for name, (drain, gate, source, _) in tia.WIRING.items():
         overlap = value(name, "cgdol")
@@ -369,15 +372,19 @@ def estimate(op, sizes):
 
 
 def hand(sizes, all_corners, folder):
+    try:
+        layout = placement.load()
+    except placement.PlacementError as error:
+        raise AttemptError(str(error)) from None
     found = {}
     for name, corner in all_corners.items():
         point = {"process": corner["process"], "temp": corner["temp"], "vtia": corner["params"]["vtia"],
                  "res": corner["res"], "cap": corner["cap"]}
         try:
-            op = sizing.operating_point(sizes, point, folder, name)
+            op = sizing.operating_point(sizes, point, folder, name, layout)
         except sizing.SizingError as error:
             raise AttemptError(f"operating point at {name}: {error}") from None
-        found[name] = estimate(op, sizes)
+        found[name] = estimate(op, sizes, layout)
     return found
 
 

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 CROSSINGS = ROOT / "signoff" / "frontend_own.limits.toml"
 BENCHES = ROOT / "benches"
+ESTIMATE_INCLUDE = "$ROOT/blocks/tia/estimate.sp"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -484,14 +485,14 @@ def room_faults(rooms):
 
 # the sizing's own benches
 
-def bench_deck(bench, netlist, corner):
+def bench_deck(bench, netlist, corner, include=placement.INCLUDE):
     """A bench of benches/ with the kit's models at one corner, as the sign-off assembles it."""
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-    if "$ROOT/" not in body:
+    if ESTIMATE_INCLUDE not in body:
         raise SizingError(f"{bench}.sp does not include the layout estimate")
     return (f"* {bench} at {corner['process']}, {corner['temp']} C\n{header(corner)}"
             f".param vdd={corner['vdd']}\n.param vtia={corner['vtia']}\n.include {netlist}\n"
-            + body.replace("$ROOT/", f"{ROOT}/"))
+            + body.replace(ESTIMATE_INCLUDE, str(include)).replace("$ROOT/", f"{ROOT}/"))
 
 
 def edge_deck(netlist, corner, quench_ns, estimate, store):
@@ -548,13 +549,14 @@ def load_probe():
     return probe
 
 
-def simulate(netlist, sizes, name, corner, run_dir, estimate):
-    """The rows of the TIA at one corner from its benches, the loop probe and the edge."""
+def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.INCLUDE):
+    """The rows of the TIA at one corner from its benches, the loop probe and the edge, with the
+    layout estimate both as values and as the include file of the benches."""
     run_dir = Path(run_dir) / name
     figures = {}
     for bench, keys in (("tia_op", ("itia_ua",)), ("tia_ac", ("bw_ghz", "zt_ohm")),
                         ("tia_zin", ("zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm"))):
-        out = ngspice(bench_deck(bench, netlist, corner), run_dir, bench)
+        out = ngspice(bench_deck(bench, netlist, corner, include), run_dir, bench)
         found = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
         for key in keys:
             try:
@@ -563,6 +565,7 @@ def simulate(netlist, sizes, name, corner, run_dir, estimate):
                 raise SizingError(f"{name}: {bench} printed no {key}") from None
 
     probe = load_probe()
+    probe.ESTIMATE = Path(include)
     header_file = run_dir / "header.sp"
     header_file.write_text(header(corner))
     try:

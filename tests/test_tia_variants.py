@@ -1,0 +1,120 @@
+import json
+import math
+
+import pytest
+
+from blocks.tia import sizing, tia, variants
+
+
+def stub_passives(monkeypatch, realized):
+    def resistor(name, target, w, units, typical, run_dir):
+        realized.append(name)
+        return {"w": w, "l": 1.0, "units": units, "ohm": target, "target_ohm": target}
+
+    def capacitor(name, target, units, typical, run_dir):
+        realized.append(name)
+        return {"w": 5.0, "l": 5.0, "units": units, "farad": target, "target_farad": target}
+
+    monkeypatch.setattr(sizing, "realize_resistor", resistor)
+    monkeypatch.setattr(sizing, "realize_capacitor", capacitor)
+
+
+# variants
+
+@pytest.mark.parametrize("name", list(variants.VARIANTS))
+def test_each_variant_changes_only_its_own_parts(name):
+    _, changes = variants.VARIANTS[name]
+    tables = variants.changed(changes)
+    for kind, table in variants.TABLES.items():
+        for part, entry in table.items():
+            if part in changes and part != "C1":
+                assert tables[kind][part] == changes[part] != entry, part
+            else:
+                assert tables[kind][part] == changes.get(part, entry), part
+
+
+def test_c1_variant_differs_from_the_sized_c1():
+    # the sizing steps C1 from its table entry, so the sized value is the one to differ from
+    target, _ = variants.VARIANTS["c1_175"][1]["C1"]
+    assert abs(target / tia.load()["parts"]["C1"]["farad"] - 1) > 0.05
+
+
+def test_variant_transistors_are_drawable():
+    for name, (_, changes) in variants.VARIANTS.items():
+        parts = {part: {"device": device, "w": w, "l": l, "ng": ng}
+                 for part, (device, w, l, ng) in variants.changed(changes)["transistor"].items()}
+        assert sizing.drawable(parts) == [], name
+
+
+def test_c1_keeps_its_sized_value_unless_named(monkeypatch, tmp_path):
+    realized = []
+    stub_passives(monkeypatch, realized)
+    committed = tia.load()
+    sizes = variants.sizes_of({}, committed, {}, tmp_path)
+    assert sizes["parts"]["C1"] == committed["parts"]["C1"] and "C1" not in realized
+    sizes = variants.sizes_of({"C1": (175e-15, 2)}, committed, {}, tmp_path)
+    assert sizes["parts"]["C1"]["farad"] == 175e-15 and "C1" in realized
+
+
+def test_m1_width_follows_the_variant(monkeypatch, tmp_path):
+    stub_passives(monkeypatch, [])
+    sizes = variants.sizes_of({"M1": ("sg13_lv_nmos", 80.0, 0.13, 20)}, tia.load(), {}, tmp_path)
+    assert sizes["m1_w_um"] == 80.0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"M11": ("sg13_lv_pmos", 1.0, 0.13, 2)}, "no part M11"),
+    ({"R4": (100.0, 1.0, 1)}, "no part R4"),
+    ({"M2": ("sg13_lv_pmos", 120.0, 0.13)}, "needs an entry like"),
+    ({"RL": [470.0, 2.0, 1]}, "needs an entry like"),
+    ({"RL": (-470.0, 2.0, 1)}, "positive number"),
+    ({"C1": (True, 2)}, "positive number"),
+], ids=["unknown transistor", "unknown resistor", "short entry", "list", "negative", "boolean"])
+def test_bad_change_fails(changes, message):
+    with pytest.raises(variants.VariantError, match=message):
+        variants.changed(changes)
+
+
+def test_unknown_variant_fails(tmp_path):
+    with pytest.raises(variants.VariantError, match="no variant nothing"):
+        variants.run("nothing", tmp_path, 1)
+
+
+def test_command_with_an_unknown_variant_fails(tmp_path, capsys):
+    assert variants.main(["nothing", "--run", str(tmp_path)]) == 1
+    assert "no variant nothing" in capsys.readouterr().err
+
+
+def test_command_with_no_jobs_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        variants.main(["sized", "--jobs", "0", "--run", str(tmp_path)])
+
+
+# worst corner
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_worst_picks_the_least_bandwidth_and_the_greatest_current(order):
+    figures = {"tt": {"bw_ghz": 1.2, "itia_ua": 480.0}, "ss_hot": {"bw_ghz": 1.1, "itia_ua": 490.0}}
+    benched = {corner: figures[corner] for corner in order}
+    assert variants.worst(benched, "bw_ghz") == ("ss_hot", 1.1)
+    assert variants.worst(benched, "itia_ua") == ("ss_hot", 490.0)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, "1.1"])
+def test_worst_of_a_missing_or_garbled_figure_fails(value):
+    benched = {"tt": {"bw_ghz": 1.2}, "ss_hot": {} if value is None else {"bw_ghz": value}}
+    with pytest.raises(variants.VariantError, match="ss_hot: no figure bw_ghz"):
+        variants.worst(benched, "bw_ghz")
+
+
+def test_report_names_the_worst_corners_and_the_faults():
+    benches = {corner: {key: 1.0 for key in variants.WORST} for corner in ("tt", "ss_hot")}
+    benches["ss_hot"]["bw_ghz"] = 0.9
+    result = {"sizes": tia.load(), "estimate": {"in": 60e-15}, "benches": benches,
+              "headroom": {"tt": {"m6_margin_v": 0.3}, "ss_hot": {"m6_margin_v": 0.2}},
+              "faults": ["ss_hot: tia_ac bandwidth 0.900 GHz"]}
+    text = variants.report("rl_470", result)
+    assert "bw_ghz" in text and "0.9  at ss_hot" in text
+    assert "200  at ss_hot" in text
+    assert text.endswith("short of the sizing: ss_hot: tia_ac bandwidth 0.900 GHz")
+    json.dumps(result)
