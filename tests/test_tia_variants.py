@@ -118,3 +118,28 @@ def test_report_names_the_worst_corners_and_the_faults():
     assert "200  at ss_hot" in text
     assert text.endswith("short of the sizing: ss_hot: tia_ac bandwidth 0.900 GHz")
     json.dumps(result)
+
+
+def operating_points(corners):
+    device = {"ids": -20e-6, "vds": -0.5, "vdss": -0.2, "gm": 0.2e-3}
+    return {corner: dict({name: dict(device) for name in tia.WIRING}, i={"vdd": 425e-6},
+                         v={"in": 0.7, "g": 0.4, "p": 0.3, "o5": 0.6}) for corner in corners}
+
+
+def test_points_print_every_transistor_at_each_corner():
+    text = variants.points({"operating_points": operating_points(["tt", "ss_hot"])}, ["tt", "ss_hot"])
+    lines = text.splitlines()
+    for device in tia.WIRING:
+        row = next(line for line in lines if line.split()[0] == device)
+        assert row.split() == [device, "20.0", "300", "0.20", "20.0", "300", "0.20"]
+    assert next(line for line in lines if line.startswith("  supply")).split() == ["supply", "425.0", "425.0"]
+
+
+def test_points_at_a_corner_not_run_fail():
+    with pytest.raises(variants.VariantError, match="no corner ff_hot_low_wcs"):
+        variants.points({"operating_points": operating_points(["tt"])}, ["tt", "ff_hot_low_wcs"])
+
+
+def test_command_with_an_unknown_corner_fails(tmp_path, capsys):
+    assert variants.main(["sized", "--points", "tt,hot", "--run", str(tmp_path)]) == 1
+    assert "no corner hot" in capsys.readouterr().err

@@ -16,6 +16,9 @@ TABLES = {"transistor": sizing.TRANSISTORS, "resistor": sizing.RESISTORS, "capac
 # value unless the variant names it, so that the change alone moves the figures.
 VARIANTS = {
     "sized": ("the sizes file as it stands", {}),
+    "former": ("the sizes of the former sizing, before the crossings were held",
+               {"M2": ("sg13_lv_pmos", 168.0, 0.13, 28), "M6": ("sg13_lv_pmos", 152.0, 0.32, 38),
+                "RL": (400.0, 2.0, 1), "C1": (175e-15, 2)}),
     "m2_168": ("M2 at the 168 um of the former sizing", {"M2": ("sg13_lv_pmos", 168.0, 0.13, 28)}),
     "m6_19": ("M6 at the 19 times MB of the former sizing", {"M6": ("sg13_lv_pmos", 152.0, 0.32, 38)}),
     "mirror_long": ("MB, M6, M9 and M10 at 0.5 um with the sized W/L, to lower the output conductance of M6",
@@ -119,7 +122,30 @@ def run(name, folder, jobs, committed_path=tia.SIZES):
         benched = {corner: job.result() for corner, job in runs.items()}
     faults = sizing.bench_faults(benched, {corner: settings["vtia"] for corner, settings in everywhere.items()})
     faults += sizing.room_faults(rooms)
-    return {"sizes": sizes, "estimate": farad, "benches": benched, "headroom": rooms, "faults": faults}
+    return {"sizes": sizes, "estimate": farad, "benches": benched, "headroom": rooms, "faults": faults,
+            "operating_points": ops}
+
+
+def points(result, corners):
+    """Current, saturation margin and gm of every transistor at the corners given."""
+    missing = [corner for corner in corners if corner not in result["operating_points"]]
+    if missing:
+        raise VariantError(f"no corner {', '.join(missing)}")
+    lines = [f"  {'device':6s}" + "".join(f"{corner:>30s}" for corner in corners),
+             f"  {'':6s}" + "".join(f"{'uA  vds-vdss mV  gm mS':>30s}" for _ in corners)]
+    for device in tia.WIRING:
+        cells = ""
+        for corner in corners:
+            op = result["operating_points"][corner][device]
+            room = (abs(op["vds"]) - abs(op["vdss"])) * 1e3
+            cells += f"{abs(op['ids']) * 1e6:14.1f}{room:9.0f}{op['gm'] * 1e3:7.2f}"
+        lines.append(f"  {device:6s}{cells}")
+    lines.append(f"  {'supply':6s}" + "".join(
+        f"{result['operating_points'][corner]['i']['vdd'] * 1e6:14.1f}{'':16s}" for corner in corners))
+    for node in ("in", "g", "p", "o5"):
+        lines.append(f"  v({node:3s})" + "".join(
+            f"{result['operating_points'][corner]['v'][node]:14.3f}{'':16s}" for corner in corners))
+    return "\n".join(lines)
 
 
 def report(name, result):
@@ -155,14 +181,22 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "tia" / "variants"))
     parser.add_argument("--out", help="a json file for every figure of every variant")
     parser.add_argument("-j", "--jobs", type=int, default=sizing.JOBS)
+    parser.add_argument("--points", help="corners, comma separated, at which to print the operating point "
+                                         "of every transistor")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    corners = args.points.split(",") if args.points else []
     results = {}
     try:
+        unknown = [corner for corner in corners if corner not in sizing.all_corners()]
+        if unknown:
+            raise VariantError(f"no corner {', '.join(unknown)}")
         for name in args.names or VARIANTS:
             results[name] = run(name, args.run, args.jobs)
             print(report(name, results[name]), flush=True)
+            if corners:
+                print(points(results[name], corners), flush=True)
     except (VariantError, sizing.SizingError, placement.PlacementError, magic.MagicError) as exc:
         print(f"variants: {exc}", file=sys.stderr)
         return 1
