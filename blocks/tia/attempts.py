@@ -71,10 +71,10 @@ ATTEMPTS = {
         {"R1": {"ohm": 60e3, "w": 0.5, "units": 4}, "M2": {"w": 5.0, "ng": 2},
          "C1": {"farad": 1.2e-12, "units": 4}}),
     "slow_m2_wide_m1": Attempt(
-        "slow_m2 with more of the current budget in M1: M6 raised from 18 to 19.5 times MB, M1 and M5 made "
+        "slow_m2 with more of the current budget in M1: M6 raised from 18 to 18.5 times MB, M1 and M5 made "
         "1.5 times wider, and C1 doubled to keep at least nine tenths of the larger capacitance on g",
         {"R1": {"ohm": 60e3, "w": 0.5, "units": 4}, "M2": {"w": 5.0, "ng": 2},
-         "C1": {"farad": 2.4e-12, "units": 4}, "M6": {"w": 156.0, "ng": 40},
+         "C1": {"farad": 2.4e-12, "units": 4}, "M6": {"w": 148.2, "ng": 38},
          "M1": {"w": 108.0, "ng": 18}, "M5": {"w": 7.5, "ng": 2}}),
     "m2_third_current": Attempt(
         "M2 biased at about a third of its current: R1 raised to 7.5 kohm, M2 cut to the same current "
