@@ -60,7 +60,7 @@ Sizes
 command. The netlist writer, the Makefile, the placement and the ``tia_loop``
 command bench of the sign-off read that one file, and a test runs the sizing
 again and requires the same file. The table is from that file at commit
-aec8cba. Every transistor has an even number of fingers and a finger width of
+8b98afa. Every transistor has an even number of fingers and a finger width of
 0.5 um to 10 um, so it can be drawn as rows of units of two to eight fingers,
 and every array lies within the ranges of the library's generators. The sizing
 checks both.
@@ -76,7 +76,7 @@ checks both.
      - 8 um / 0.32 um, 2 fingers
    * - M6
      - sg13_lv_pmos
-     - 152 um / 0.32 um, 38 fingers (19 times MB)
+     - 144 um / 0.32 um, 36 fingers (18 times MB)
    * - M9
      - sg13_lv_pmos
      - 1 um / 0.32 um, 2 fingers
@@ -85,7 +85,7 @@ checks both.
      - 72 um / 0.13 um, 18 fingers
    * - M2
      - sg13_lv_pmos
-     - 168 um / 0.13 um, 28 fingers, own well
+     - 120 um / 0.13 um, 24 fingers, own well
    * - M3
      - sg13_lv_pmos
      - 40 um / 0.13 um, 8 fingers, own well
@@ -112,7 +112,7 @@ checks both.
      - 80.0 kohm (2 x 4 units of 0.5 um x 19.42 um)
    * - RL
      - rppd
-     - 401 ohm (2 x 1 unit of 2 um x 1.28 um)
+     - 429 ohm (2 x 1 unit of 2 um x 1.39 um)
    * - R3
      - rppd
      - 199 ohm (2 x 1 unit of 2 um x 0.5 um)
@@ -121,7 +121,7 @@ checks both.
      - 40.0 kohm (2 x 4 units of 0.5 um x 9.57 um)
    * - C1
      - cap_cmim
-     - 175 fF (2 x 2 units of 5.35 um x 5.35 um)
+     - 159 fF (2 x 2 units of 5.1 um x 5.1 um)
    * - C2
      - cap_cmim
      - 1.25 pF (2 x 4 units of 10.15 um x 10.15 um)
@@ -134,10 +134,11 @@ checks both.
 
 Every resistance and capacitance in the table is the kit model's value at tt
 and 27 C, as the sizing realizes it. The current budget is set by M6
-(380 uA), the output stage and the small positive-loop branch. It closes at
-the crossing ff_hot_low (fast transistors at 85 C and 1.14 V), where the sizing
-reads 490 uA, 10 uA inside the specification's 500 uA. M9 carries about
-2.5 uA, and the input resistance at 1 kHz depends on it. Its current follows
+(360 uA), the output stage and the small positive-loop branch. It closes at
+the crossing ff_hot_high_wcs (fast transistors and slow passives at 85 C and
+1.26 V), where the sizing reads 482 uA, 18 uA inside the specification's
+500 uA. M9 carries about 3 uA, and the input resistance at 1 kHz depends on
+it. Its current follows
 the bias reference, so the bias generator of the next release must hold it.
 
 Output stage
@@ -158,7 +159,7 @@ with the sized input stage and the layout estimate in place:
 
 The study also runs the first sizing's stage without a clamp ("follower", the
 mirror on ``vdd``) on the same input stage. ``python3 -m blocks.tia.study`` at
-commit 9b7120f gave, with ``tia_op`` for the current, an ac sweep of ``out``
+commit 7e62793 (the sizes of commit 8b98afa) gave, with ``tia_op`` for the current, an ac sweep of ``out``
 for the transimpedance and bandwidth, and the sizing's edge (below) for the
 surge with the 1 ns quench and for the swing of ``out`` at a 1.65 mA input:
 
@@ -174,46 +175,47 @@ surge with the 1 ns quench and for the swing of ``out`` at a 1.65 mA input:
      - swing at 1.65 mA (mV)
    * - clamp
      - tt / ss_hot / ff_cold / ss_cold
-     - 450 / 434 / 466 / 380
-     - 43.1 / 39.9 / 45.6 / 37.4
-     - 1.142 / 1.027 / 1.290 / 1.090
-     - 422 / 411 / 444 / 342
-     - 53.2 / 51.4 / 52.4 / 53.2
+     - 425 / 409 / 440 / 357
+     - 46.2 / 42.8 / 49.1 / 39.9
+     - 1.169 / 1.051 / 1.320 / 1.086
+     - 408 / 395 / 430 / 336
+     - 57.2 / 55.3 / 56.7 / 57.0
    * - follower
      - tt / ss_hot / ff_cold / ss_cold
-     - 451 / 434 / 467 / 380
-     - 44.4 / 41.2 / 47.0 / 38.0
-     - 1.169 / 1.050 / 1.323 / 1.118
-     - 718 / 550 / 1020 / 555
-     - 62.1 / 59.4 / 64.3 / 59.2
+     - 426 / 410 / 441 / 357
+     - 47.6 / 44.0 / 50.4 / 40.5
+     - 1.195 / 1.073 / 1.352 / 1.112
+     - 717 / 544 / 1023 / 550
+     - 66.2 / 63.5 / 68.5 / 63.1
    * - steering
      - tt / ss_hot / ff_cold / ss_cold
-     - 462 / 451 / 473 / 412
-     - 9.8 / 8.9 / 11.3 / 6.8
-     - 1.880 / 1.821 / 1.935 / 2.346
-     - 211 / 235 / 196 / 157
-     - 20.6 / 19.4 / 22.4 / 20.0
+     - 441 / 430 / 452 / 392
+     - 9.2 / 8.4 / 10.7 / 6.2
+     - 1.990 / 1.932 / 2.046 / 2.546
+     - 190 / 215 / 173 / 146
+     - 20.4 / 19.3 / 22.2 / 19.8
 
 The steering stage meets the surge bound with the most room, but its fixed
 current must exceed M5's share at the threshold, so within the 500 uA budget
-M5 stays small and the transimpedance falls to 7 to 11 ohm. Its resting output
-also sits at 78 mV to 82 mV (``vout_v`` of ``tia_op`` in the same study), near
-the saturation voltage of M5, so a larger RL would be needed, which costs the
-bandwidth. Its surge of 157 uA to
-235 uA is the input stage's own share of the edge (M6, the bias node and the
-fall of ``in`` at the quench), the floor for any output stage. The clamp keeps
-the transimpedance of the follower within 4 % and cuts the surge to 342 uA to
-444 uA. The clamp is chosen.
+M5 stays small and the transimpedance falls to 6 to 11 ohm. Its resting output
+also sat at 78 mV to 82 mV in the study of commit 9b7120f (``vout_v`` of
+``tia_op``), near the saturation voltage of M5, so a larger RL would be needed,
+which costs the bandwidth. Its surge of 146 uA to 215 uA is the input stage's
+own share of the edge (M6, the bias node and the fall of ``in`` at the quench),
+the floor for any output stage. The clamp keeps the transimpedance of the
+follower within 3 % and cuts the surge to 336 uA to 430 uA. The clamp is
+chosen.
 
 The clamp is set from the comparator's threshold. The comparator fires where
 ``out`` is at its level for a 1.65 mA input, so ``out`` must still rise there
 and the clamp must stand clear above it. The sizing requires the output at
 13 mA to be at least 5 % above the output at 1.65 mA at every corner and
-crossing (the clamp levels of 56 mV to 66 mV against threshold levels of 44 mV
-to 60 mV, in the table of the sizing below). A clamp set higher buys threshold
+crossing (the clamp levels of 60 mV to 72 mV against threshold levels of 47 mV
+to 66 mV, in the table of the sizing below). A clamp set higher buys threshold
 swing only with surge, and a larger RL or mirror gain buys it only with
-bandwidth or current, so the surge bound, ``tia_bw`` at the hot corners and
-``tia_current`` at ff_hot_low together set the transimpedance.
+bandwidth or current, so the surge bound, ``tia_bw`` at the hot crossings and
+``tia_current`` at ff_hot_high_wcs together set the transimpedance (Sizing,
+Resizing for the crossings).
 
 Supply surge
 ~~~~~~~~~~~~
@@ -234,14 +236,16 @@ in 1 ns or 0.1 ns, the two fall times of the front end's rows, with 0.5 pF at
 ``in``, 50 fF at ``out``, 20 uA out of ``ibias`` and the layout estimate. The
 surge is the greatest supply current during the edge and the quench less the
 current before the edge. The bound holds for the edge and for the 1 ns quench.
-The 0.1 ns quench adds a spike of 145 ps to 200 ps at half height, the fall of
-``in`` through its capacitance to ``vdd`` (M6's drain and its gate overlap) and
-through the bias node, which reaches 704 uA to 779 uA above rest. Its charge
-above the current just before the quench is 66 fC to 110 fC, no more than the
-65 fC to 140 fC of the slower bump of the 1 ns quench, so the LDO's output
-capacitor carries it before the LDO's loop can answer, and it is printed, not
-bounded (a script integrating the supply current of the sizing's edge at tt,
-ss_hot, ff_cold and ss_cold, at commit 9b7120f). ``frontend_edge`` measures the
+The 0.1 ns quench adds a spike, the fall of ``in`` through its capacitance to
+``vdd`` (M6's drain and its gate overlap) and through the bias node, which
+reaches 648 uA to 767 uA above rest at the corners and crossings of the sizing
+(``make sizing`` at commit 8b98afa). For the sizes of commit 9b7120f it lasted
+145 ps to 200 ps at half height, and its charge above the current just before
+the quench was 66 fC to 110 fC, no more than the 65 fC to 140 fC of the slower
+bump of the 1 ns quench (a script integrating the supply current of the
+sizing's edge at tt, ss_hot, ff_cold and ss_cold at that commit, which was not
+run again). The LDO's output capacitor carries the spike before the LDO's loop
+can answer, so it is printed, not bounded. ``frontend_edge`` measures the
 droop that both quenches cause.
 
 The row that the project's own front-end configuration gains for the edge bench
@@ -252,7 +256,7 @@ Transimpedance
 ~~~~~~~~~~~~~~
 
 ``zt_ohm`` of ``tia_ac`` is the transimpedance at rest, from ``signoff run
-signoff/frontend.toml -j 2`` at commit 9b7120f. The paper's output moves about
+signoff/frontend.toml -j 6`` at commit 8b98afa. The paper's output moves about
 280 ohm per mA of threshold current (Table IV, 1.7 V at 0.035 mA to 1.0 V at
 2.54 mA).
 
@@ -263,22 +267,23 @@ signoff/frontend.toml -j 2`` at commit 9b7120f. The paper's output moves about
      - ``zt_ohm`` (ohm)
      - paper (ohm)
    * - tt
-     - 43.1
+     - 46.2
      - 280
    * - ss_hot
-     - 39.9
+     - 42.8
      - 280
    * - ff_cold
-     - 45.6
+     - 49.1
      - 280
    * - ss_cold
-     - 37.4
+     - 39.9
      - 280
 
 The first sizing gave 36 ohm to 45 ohm with the output pole near 5 GHz and no
-layout estimate. The present stage holds the same range with the layout
-estimate in place and the surge bounded, because the bandwidth at ss_hot and
-the current at ff_hot_low have no room left and the surge bound sets the clamp.
+layout estimate. The present sizing raises it by 7 % through RL (401 ohm to
+429 ohm) with the layout estimate in place and the surge bounded, and the
+crossings read 35.7 ohm (ss_hot_bcs) to 62.9 ohm (ff_hot_high_wcs). The
+bandwidth at ff_hot_low_wcs binds it (Sizing, Resizing for the crossings).
 
 Layout estimate
 ---------------
@@ -310,9 +315,10 @@ devices. A node's capacitance is the sum of:
   1.5 um for the n-tap ring.
 
 Wires count over substrate with the area and edge capacitances of the kit's
-Magic extraction rules. The wells take the kit's ddnwpsub junction at 0.5 V of
-reverse bias, below every resting voltage of ``in`` and ``s3`` at every corner
-and crossing of the sizing. The rppd models carry their own body capacitance
+Magic extraction rules. The wells take the kit's ddnwpsub junction at 0.45 V of
+reverse bias, and the sizing fails unless every resting voltage of ``in`` and
+``s3`` lies above it at every corner and crossing (the least is ``in`` at
+0.489 V at ff_hot_low_wcs). The rppd models carry their own body capacitance
 and the transistor models their junctions, so neither is counted again.
 
 .. list-table::
@@ -322,20 +328,20 @@ and the transistor models their junctions, so neither is counted again.
      - estimate (fF)
      - largest terms
    * - ``in``
-     - 75.8
-     - M2's well 49.3, C1's top-plate wiring 15.1
+     - 58.7
+     - M2's well 36.5, C1's top-plate wiring 14.7
    * - ``g``
-     - 22.0
-     - C1's Metal5 sheet 12.2
+     - 20.0
+     - C1's Metal5 sheet 11.6
    * - ``p``
-     - 44.6
+     - 44.0
      - C2's top-plate wiring 31.8
    * - ``s3``
-     - 25.7
-     - M3's well 20.5
+     - 25.2
+     - M3's well 20.8
    * - ``o5``
-     - 4.0
-     - route 3.5
+     - 3.1
+     - route 2.7
    * - ``o1``
      - 6.5
      - route 5.0
@@ -343,17 +349,17 @@ and the transistor models their junctions, so neither is counted again.
      - 16.3
      - C3's top-plate wiring 10.3
    * - ``s78``
-     - 6.3
-     - route 4.2
+     - 6.7
+     - route 4.5
    * - ``bc``
-     - 29.0
+     - 28.5
      - CF's top-plate wiring 20.8
    * - ``ibias``
-     - 14.5
-     - route 8.3
+     - 11.4
+     - route 8.0
 
-The values are from the files of commit aec8cba. The placement spans about
-105 um by 81 um, over the stretch rows' 60 um by 70 um. In the loop probe's
+The values are from the files of commit 8b98afa. The placement spans about
+102 um by 80 um, over the stretch rows' 60 um by 70 um. In the loop probe's
 testbench ``g`` is a port of the probed copy, so its share sits on the
 top-level net there. After the first extraction the extracted values take the
 place of the estimate, and the include must then be emptied so that nothing
@@ -374,23 +380,26 @@ conductance of M1 and M6, the positive loop through M3 with its degeneration,
 the output stage and the estimate on every node. C1 starts at 175 fF and is
 stepped by 10 % until the model meets its targets at the four corners. C1
 holds up the phase margin and costs bandwidth, so it is the knob. At commit
-aec8cba the first value meets every target.
+8b98afa one step, to 159 fF, meets every target.
 
 The sizing then runs its own benches on the sized netlist at the four corners
-and the eight crossings: ``tia_op``, ``tia_ac`` and ``tia_zin`` from
+and the twelve crossings: ``tia_op``, ``tia_ac`` and ``tia_zin`` from
 ``benches/``, the loop probe of ``tia_loop`` and the edge above. It fails
-unless every figure clears its row with a margin (bandwidth at least 1.02 GHz,
+unless every figure clears its row with a margin (bandwidth at least 1.03 GHz,
 margin at least 61 degrees, both input impedances at most 285 ohm, input
 resistance at 1 kHz at least 7 ohm, current at most 490 uA), the surge stays
 within its bound, the clamp stands above the threshold, M6 keeps at least
-50 mV above its saturation voltage and R2 drops at least 0.15 V. It also
-requires that at a 13 mA input M1 sinks at least 97 % of it with ``g`` and
-``in`` below vtia (the rest reaches ground through M2 and R1), which at ss_hot
-reads 12.97 mA with ``g`` at 0.969 V and ``in`` at 0.982 V against 1.14 V.
+50 mV above its saturation voltage, R2 drops at least 0.15 V and ``in`` and
+``s3`` stay above the well bias of the layout estimate. The bandwidth margin of
+3 % equals the spread of the bandwidth under mismatch at tt (Schematic figures).
+It also requires that at a 13 mA input M1 sinks at least 97 % of it with ``g``
+and ``in`` below vtia (the rest reaches ground through M2 and R1), which at
+ss_hot reads 12.95 mA with ``g`` at 0.968 V and ``in`` at 0.987 V against
+1.14 V.
 
-The figures below are from ``make sizing`` at commit aec8cba, stored in the
+The figures below are from ``make sizing`` at commit 8b98afa, stored in the
 sizes file. The crossing corners are read from the own configuration's limits
-file, and until that file is merged the tests pass a copy of its corner list.
+file, and the tests read the same file.
 
 .. list-table::
    :header-rows: 1
@@ -407,142 +416,351 @@ file, and until that file is merged the tests pass a copy of its corner list.
      - surge, 0.1 ns quench (uA)
      - out at 1.65 mA / 13 mA (mV)
    * - tt
-     - 450
-     - 1.142
-     - 43.1
-     - 63.7
-     - 171
-     - 163
-     - 28.1
-     - 422
-     - 704
-     - 53.2 / 61.1
-   * - ss_hot
-     - 434
-     - 1.027
-     - 39.9
-     - 64.3
-     - 186
-     - 188
-     - 28.9
-     - 411
-     - 715
-     - 51.4 / 64.4
-   * - ff_cold
-     - 466
-     - 1.290
-     - 45.6
-     - 62.9
-     - 148
-     - 133
-     - 26.2
-     - 444
-     - 741
-     - 52.4 / 57.0
-   * - ss_cold
-     - 380
-     - 1.090
-     - 37.4
-     - 62.8
-     - 156
-     - 143
-     - 19.7
-     - 342
-     - 779
-     - 53.2 / 66.5
-   * - ff_hot_low
-     - 490
-     - 1.031
-     - 48.6
-     - 70.3
-     - 176
-     - 186
-     - 50.3
      - 425
-     - 648
-     - 52.4 / 57.3
-   * - ss_cold_high
-     - 405
-     - 1.182
-     - 39.6
-     - 62.0
-     - 147
-     - 132
-     - 21.4
-     - 366
-     - 782
-     - 53.5 / 63.9
-   * - sf_hot_low
-     - 462
-     - 1.051
-     - 44.5
-     - 66.7
-     - 181
-     - 185
-     - 38.3
-     - 442
-     - 683
-     - 52.6 / 60.7
-   * - sf_cold_high
-     - 440
-     - 1.229
-     - 46.3
-     - 62.0
-     - 150
-     - 135
-     - 23.8
-     - 433
-     - 769
-     - 57.0 / 64.1
-   * - fs_hot_low
-     - 458
-     - 1.049
-     - 40.8
-     - 66.3
-     - 184
-     - 189
-     - 34.4
-     - 404
-     - 661
-     - 48.9 / 58.0
-   * - fs_cold_high
-     - 436
-     - 1.249
-     - 42.7
-     - 61.6
-     - 151
-     - 135
-     - 22.3
-     - 378
-     - 757
-     - 54.2 / 61.7
-   * - ff_cold_wcs
-     - 471
-     - 1.226
-     - 53.5
-     - 62.1
-     - 157
-     - 144
-     - 23.9
-     - 440
-     - 732
-     - 60.4 / 65.2
-   * - ss_hot_bcs
-     - 429
-     - 1.055
-     - 33.5
-     - 65.7
-     - 180
+     - 1.169
+     - 46.2
+     - 63.3
      - 179
-     - 31.9
-     - 411
+     - 166
+     - 32.7
+     - 408
+     - 705
+     - 57.2 / 66.6
+   * - ss_hot
+     - 409
+     - 1.051
+     - 42.8
+     - 64.0
+     - 195
+     - 192
+     - 33.6
+     - 395
+     - 715
+     - 55.3 / 70.0
+   * - ff_cold
+     - 440
+     - 1.320
+     - 49.1
+     - 62.5
+     - 154
+     - 136
+     - 30.5
+     - 430
+     - 740
+     - 56.7 / 62.1
+   * - ss_cold
+     - 357
+     - 1.086
+     - 39.9
+     - 63.0
+     - 166
+     - 149
+     - 24.1
+     - 336
+     - 767
+     - 57.0 / 72.0
+   * - ff_hot_low
+     - 463
+     - 1.070
+     - 52.4
+     - 68.9
+     - 187
+     - 192
+     - 51.5
+     - 418
+     - 652
+     - 57.0 / 62.8
+   * - ss_cold_high
+     - 382
+     - 1.186
+     - 42.4
+     - 62.0
+     - 157
+     - 138
+     - 26.0
+     - 360
+     - 765
+     - 57.4 / 69.3
+   * - sf_hot_low
+     - 437
+     - 1.083
+     - 47.8
+     - 66.0
+     - 190
+     - 189
+     - 42.3
+     - 432
+     - 685
+     - 56.8 / 66.2
+   * - sf_cold_high
+     - 415
+     - 1.248
+     - 49.8
+     - 61.7
+     - 157
+     - 139
+     - 28.1
+     - 420
+     - 763
+     - 61.5 / 69.7
+   * - fs_hot_low
+     - 433
+     - 1.080
+     - 43.8
+     - 65.8
+     - 193
+     - 193
+     - 39.3
+     - 391
+     - 663
+     - 52.7 / 63.2
+   * - fs_cold_high
+     - 412
+     - 1.272
+     - 45.9
+     - 61.3
+     - 158
+     - 139
+     - 26.4
+     - 369
+     - 745
+     - 58.3 / 67.0
+   * - ff_cold_wcs
+     - 446
+     - 1.256
+     - 57.8
+     - 61.6
+     - 164
+     - 146
+     - 27.5
+     - 427
+     - 732
+     - 65.6 / 71.2
+   * - ss_hot_bcs
+     - 405
+     - 1.074
+     - 35.7
+     - 65.8
+     - 190
+     - 184
+     - 37.7
+     - 395
      - 720
-     - 43.8 / 55.7
+     - 47.0 / 60.5
+   * - ff_hot_low_wcs
+     - 466
+     - 1.031
+     - 56.8
+     - 69.4
+     - 188
+     - 196
+     - 51.6
+     - 415
+     - 648
+     - 61.3 / 67.2
+   * - ss_cold_high_bcs
+     - 379
+     - 1.151
+     - 38.7
+     - 64.4
+     - 154
+     - 138
+     - 28.5
+     - 362
+     - 765
+     - 52.8 / 64.4
+   * - ff_hot_high_wcs
+     - 482
+     - 1.052
+     - 62.9
+     - 68.8
+     - 188
+     - 194
+     - 50.6
+     - 425
+     - 656
+     - 63.0 / 66.5
+   * - fs_hot_low_wcs
+     - 435
+     - 1.047
+     - 47.6
+     - 66.0
+     - 196
+     - 198
+     - 37.9
+     - 390
+     - 660
+     - 56.9 / 67.8
 
-The least bandwidth is 1.027 GHz at ss_hot, the least margin 61.6 degrees at
-fs_cold_high, the largest current 490 uA at ff_hot_low and the largest surge
-444 uA at ff_cold. M6 keeps 70 mV above its saturation voltage at ss_cold and
-R2 drops 186 mV there, the tightest corner for both.
+The least bandwidth is 1.031 GHz at ff_hot_low_wcs, the least margin 61.3
+degrees at fs_cold_high, the largest current 482 uA at ff_hot_high_wcs and the
+largest surge 432 uA at sf_hot_low. M6 keeps 57 mV above its saturation
+voltage at ss_cold and R2 drops 191 mV there, the tightest corner for both.
+
+Resizing for the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes of commit 8f16e3e (M2 168 um, M6 19 times MB, RL 401 ohm, C1
+175 fF) were held at the four corners and the first eight crossings. At the
+last four crossings they draw 509 uA at ff_hot_high_wcs and give 0.995 GHz at
+ff_hot_low_wcs. ``python3 -m blocks.tia.variants`` runs the sizing's benches
+and its checks at every corner and crossing for named changes of the sizing's
+tables, each with a placement and layout estimate of its own and with C1 at its
+sized value unless the change names it. ``--points`` prints the operating point
+of every transistor. The table below is from ``python3 -m blocks.tia.variants
+former sized -j 6 --points tt,ff_hot_high_wcs,ff_hot_low_wcs,ss_cold`` at
+commit 7e62793, where ``former`` holds the sizes of commit 8f16e3e and gives
+the figures of their sizing within 0.1 % (its layout estimate takes the present
+well bias of 0.45 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - former, tt
+     - former, ff_hot_high_wcs
+     - sized, tt
+     - sized, ff_hot_high_wcs
+   * - supply current (uA)
+     - 450
+     - 509
+     - 425
+     - 482
+   * - M6 (uA)
+     - 379
+     - 403
+     - 358
+     - 381
+   * - M10, the output stage (uA)
+     - 43
+     - 75
+     - 39
+     - 70
+   * - M1 (uA)
+     - 206
+     - 270
+     - 187
+     - 250
+   * - M2 (uA)
+     - 173
+     - 134
+     - 171
+     - 131
+   * - M2 above saturation (mV)
+     - 134
+     - -47
+     - 151
+     - -28
+   * - M2 gm (mS)
+     - 3.46
+     - 2.29
+     - 3.18
+     - 2.15
+   * - ``in`` (V)
+     - 0.704
+     - 0.478
+     - 0.719
+     - 0.494
+
+Of the 59 uA that the supply current of the former sizes gains from tt to
+ff_hot_high_wcs, M6 gives 24 uA and the output stage 33 uA. M6 gains because its
+drain sits 0.78 V below ``vdd`` there against the 0.43 V of the diode MB. The
+output stage gains more, because M1 takes 63 uA more of the current of M6 and
+M5 copies M1 with its drain 0.24 V above M1's. The share of M2 is the gate
+voltage of M1 over R1, which falls at the fast, hot crossings together with the
+threshold of the nMOS. M2 then carries 23 % less than at tt and leaves
+saturation, its transconductance falls by a third, and the loop's crossover
+and the bandwidth fall with it. The margin there rises to 70 degrees, while
+the cold crossings sit near 62 degrees, so C1 cannot buy the bandwidth back.
+
+The changes below were each run alone on the present sizes with ``python3 -m
+blocks.tia.variants -j 6`` at commit 96c3286. The figures are the worst over
+the four corners and twelve crossings, and the last column names what falls
+short of the sizing's own limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - current (uA)
+     - bandwidth (GHz)
+     - margin (deg)
+     - ``zt_ohm`` at tt
+     - short of the sizing
+   * - sized
+     - 481.8 at ff_hot_high_wcs
+     - 1.031 at ff_hot_low_wcs
+     - 61.27 at fs_cold_high
+     - 46.2
+     - nothing
+   * - ``m2_168``, M2 at 168 um
+     - 483.8 at ff_hot_high_wcs
+     - 0.982 at ff_hot_low_wcs
+     - 61.51 at fs_cold_high
+     - 46.7
+     - bandwidth at ss_hot and five crossings
+   * - ``m6_19``, M6 at 19 times MB
+     - 506.9 at ff_hot_high_wcs
+     - 1.057 at ff_hot_low_wcs
+     - 60.88 at fs_cold_high
+     - 45.6
+     - current at ff_hot_high_wcs, margin at fs_cold_high
+   * - ``c1_175``, C1 at 175 fF
+     - 481.8 at ff_hot_high_wcs
+     - 1.010 at ff_hot_low_wcs
+     - 61.84 at fs_cold_high
+     - 46.2
+     - bandwidth at ss_hot, ff_hot_low_wcs and fs_hot_low_wcs
+   * - ``mirror_long``, MB, M6, M9 and M10 at 0.5 um
+     - 474.6 at ff_hot_high_wcs
+     - 1.036 at ff_hot_low_wcs
+     - 58.63 at fs_cold_high
+     - 46.3
+     - margin at eight corners and crossings, surge at three, clamp at one
+   * - ``r1_2200``, R1 at 2.2 kohm
+     - 477.5 at ff_hot_high_wcs
+     - 1.002 at ss_cold
+     - 62.71 at ff_cold_wcs
+     - 46.1
+     - bandwidth at ss_cold, ss_hot_bcs and ss_cold_high_bcs
+   * - ``rl_470``, RL at 470 ohm
+     - 481.7 at ff_hot_high_wcs
+     - 1.022 at ff_hot_low_wcs
+     - 61.27 at fs_cold_high
+     - 50.6
+     - bandwidth at ff_hot_low_wcs
+   * - ``m5_5p5``, M5 at 5.5 um
+     - 488.7 at ff_hot_high_wcs
+     - 1.033 at ff_hot_low_wcs
+     - 61.36 at fs_cold_high
+     - 50.5
+     - clamp at ff_hot_high_wcs (64.3 mV against 62.3 mV at 1.65 mA)
+
+M2 was narrowed from 168 um to 120 um. Its well and source then load ``in``
+with 18 fF less estimate and less device capacitance, and its larger
+source-gate voltage brings it 19 mV nearer saturation at the hot crossings.
+The bandwidth at ff_hot_low_wcs rises by 5 % (``m2_168``), and the headroom of
+M6 at ss_cold falls from 70 mV to 57 mV, because ``in`` rises with the
+source-gate voltage of M2. M6 was cut from 19 to 18 times MB, which takes
+25 uA off the largest current for 2.5 % of the bandwidth at ff_hot_low_wcs
+(``m6_19``). The model then asks for less C1, and the sizing steps it to
+159 fF, which gives 2 % of bandwidth for 0.6 degrees of margin at fs_cold_high
+(``c1_175``). The two other ways of cutting the current spread were not taken.
+Longer mirror devices lower the output conductance of M6 and save 7 uA, but the
+margin at the cold corners and crossings falls by up to 2.6 degrees, and the
+clamp M10, a copy of MB, lets more surge through (``mirror_long``). A lower R1 gives M2 more of the current at the hot
+crossings, but at the slow, cold corners the gate voltage of M1 is highest, M1
+is left with too little current and the bandwidth falls there
+(``r1_2200``).
+
+The transimpedance was then raised by RL from 401 ohm to 429 ohm, 7 %, until
+the bandwidth at ff_hot_low_wcs met the sizing's 1.03 GHz. The row that binds
+it is therefore ``tia_bw`` at ff_hot_low_wcs with its 3 % margin. RL at
+470 ohm (``rl_470``) gives 50.6 ohm at tt and 1.022 GHz there, which meets the
+row but not the margin. A wider M5 (``m5_5p5``) raises it as much for 7 uA
+more current, and it brings the clamp within 5 % of the output at the
+threshold at ff_hot_high_wcs, so a larger clamp and with it a larger surge
+would be needed.
 
 Model error
 ~~~~~~~~~~~
@@ -551,7 +769,7 @@ The model's margin reads below ``tia_loop``, because it leaves out the dynamics
 of the positive loop around its C2 pole and of the bias node, and its bandwidth
 reads above ``tia_ac``. The errors below are the bench margin less the model
 margin and the model bandwidth over the bench bandwidth less one, from ``make
-sizing`` at commit aec8cba (the benches with the estimate, as above).
+sizing`` at commit 8b98afa (the benches with the estimate, as above).
 
 .. list-table::
    :header-rows: 1
@@ -564,61 +782,62 @@ sizing`` at commit aec8cba (the benches with the estimate, as above).
      - ``tia_ac`` bandwidth (GHz)
      - bandwidth error
    * - tt
-     - 55.13
-     - 63.67
-     - 8.54
-     - 1.259
-     - 1.142
-     - 10.3 %
+     - 55.20
+     - 63.33
+     - 8.12
+     - 1.288
+     - 1.169
+     - 10.2 %
    * - ss_hot
-     - 56.13
-     - 64.30
-     - 8.17
+     - 56.33
+     - 63.99
+     - 7.66
      - 1.175
-     - 1.027
-     - 14.4 %
+     - 1.051
+     - 11.8 %
    * - ff_cold
-     - 54.02
-     - 62.86
-     - 8.85
+     - 53.95
+     - 62.48
+     - 8.54
      - 1.413
-     - 1.290
-     - 9.5 %
+     - 1.320
+     - 7.0 %
    * - ss_cold
-     - 55.55
-     - 62.76
-     - 7.21
-     - 1.230
-     - 1.090
-     - 12.9 %
+     - 55.82
+     - 63.00
+     - 7.18
+     - 1.202
+     - 1.086
+     - 10.7 %
 
-The tests hold every corner inside a band of 7.0 to 9.5 degrees and 8 % to
+The tests hold every corner inside a band of 7.0 to 9.5 degrees and 6 % to
 16 %, and the model's targets take the worst edge of each band: a margin of
-53 degrees and a bandwidth of 1.16 GHz. With the first sizing and no estimate
-the bands were 8.5 to 10.5 degrees and 1.5 % to 9 %. The bandwidth error grew
-because the model takes the sources of M7 and M8 as ground, while the clamp
-M10 sits there in triode, and leaves out the bias node. The tests also hold the
-predicted crossover within 20 % of ``tia_loop``, the predicted
-``zin_max_ohm``, ``zin_tia_max_ohm`` and ``rin_1khz_ohm`` within 20 % of
-``tia_zin`` at every corner, and the predicted input resistance at 1 kHz
-within 20 % of the one from two operating points at tt. The predicted
-transimpedance is within 5 % of ``tia_ac`` at tt only and reads 7 % to 11 %
-off at the other corners, because the model takes every resistor and capacitor
-at its tt value at 27 C, while the transimpedance follows RL. Those three cases
-stand in the tests as expected failures.
+53 degrees and a bandwidth of 1.16 GHz. The low edge of the bandwidth band was
+8 % for the sizes of commit aec8cba and was lowered for ff_cold, where the error
+is now 7.0 %. With the first sizing and no estimate the bands were 8.5 to 10.5
+degrees and 1.5 % to 9 %. The bandwidth error grew because the model takes the
+sources of M7 and M8 as ground, while the clamp M10 sits there in triode, and
+leaves out the bias node. The tests also hold the predicted crossover within
+20 % of ``tia_loop``, the predicted ``zin_max_ohm``, ``zin_tia_max_ohm`` and
+``rin_1khz_ohm`` within 20 % of ``tia_zin`` at every corner, and the predicted
+input resistance at 1 kHz within 20 % of the one from two operating points at
+tt. The predicted transimpedance is within 5 % of ``tia_ac`` at tt only and
+reads 7 % to 11 % off at the other corners, because the model takes every
+resistor and capacitor at its tt value at 27 C, while the transimpedance
+follows RL. Those three cases stand in the tests as expected failures.
 
 Without C1 the model gives, at tt, ss_hot, ff_cold and ss_cold, a margin of
-49.2, 49.3, 49.4 and 53.4 degrees and a bandwidth of 1.62, 1.51, 1.78 and
-1.45 GHz (``make sizing`` at commit aec8cba). The least margin plus the worst
+49.3, 49.7, 49.3 and 53.7 degrees and a bandwidth of 1.62, 1.51, 1.78 and
+1.41 GHz (``make sizing`` at commit 8b98afa). The least margin plus the worst
 model error stays below 60 degrees, which a test requires, so
 ``c1_deleted_pm`` stays caught.
 
 Schematic figures
 -----------------
 
-The figures below are from ``signoff run signoff/frontend.toml -j 2`` at commit
-9b7120f, which runs every TIA row on the schematic with the layout estimate in
-every bench (58 s). Mismatch rows are 16 samples at tt. Every TIA bench places
+The figures below are from ``signoff run signoff/frontend.toml -j 6`` at commit
+8b98afa, which runs every TIA row on the schematic with the layout estimate in
+every bench (48 s). Mismatch rows are 16 samples at tt. Every TIA bench places
 0.5 pF at ``in`` (``tia_zin`` also without it) and 50 fF at ``out``.
 
 .. list-table::
@@ -633,63 +852,65 @@ every bench (58 s). Mismatch rows are 16 samples at tt. Every TIA bench places
      - mismatch
    * - ``bw_ghz``
      - at least 1
-     - 1.142
-     - 1.027
-     - 1.290
-     - 1.090
-     - 1.108 to 1.186
+     - 1.169
+     - 1.051
+     - 1.320
+     - 1.086
+     - 1.134 to 1.216
    * - ``pm_deg``
      - at least 60
-     - 63.7
-     - 64.3
-     - 62.9
-     - 62.8
-     - 63.3 to 63.9
+     - 63.3
+     - 64.0
+     - 62.5
+     - 63.0
+     - 63.0 to 63.6
    * - ``zin_max_ohm``
      - at most 300
-     - 171
-     - 186
-     - 148
-     - 156
-     - 168 to 174
+     - 179
+     - 195
+     - 154
+     - 166
+     - 176 to 183
    * - ``zin_tia_max_ohm``
      - at most 300
-     - 163
-     - 188
-     - 133
-     - 143
+     - 166
+     - 192
+     - 136
+     - 149
      -
    * - ``rin_1khz_ohm``
      - at least 5
-     - 28.1
-     - 28.9
-     - 26.2
-     - 19.7
-     - 26.9 to 28.7
+     - 32.7
+     - 33.6
+     - 30.5
+     - 24.1
+     - 31.2 to 33.4
    * - ``itia_ua``
      - at most 500
-     - 450
-     - 434
-     - 466
-     - 380
+     - 425
+     - 409
+     - 440
+     - 357
      -
    * - ``jitter_ps`` (stretch)
      - at most 1
-     - 0.61
-     - 0.79
-     - 0.51
-     - 0.60
+     - 0.59
+     - 0.76
+     - 0.50
+     - 0.59
      -
 
-The bandwidth at ss_hot is 2.7 % above its limit with the layout estimate in
-place. Under mismatch the bandwidth at tt spreads 3.0 % below its value without
-mismatch, and the specification runs its mismatch twin at tt only, so at ss_hot
-the bandwidth has no margin left for mismatch on top of the estimate.
+Under mismatch the bandwidth at tt spreads 3.0 % below its value without
+mismatch, and the specification runs its mismatch twin at tt only. The sizing
+holds every corner and crossing at least 3 % above the row for that reason,
+and the least, 1.031 GHz at ff_hot_low_wcs, is 3.1 % above it. The mismatch
+twins at tt keep 13 % of bandwidth, 3.0 degrees of margin, 117 ohm of input
+impedance and 26 ohm of input resistance.
 
 Without C1 (the fault patch ``c1_deleted``, run by the same sign-off run on a
-patched copy whose only difference is C1), the margin falls to 55.7 to 58.5
-degrees, the bandwidth rises to 1.28 GHz to 1.60 GHz and ``zin_max_ohm`` falls
-to 102 ohm to 149 ohm. Only ``tia_loop_pm`` catches the fault, so
+patched copy whose only difference is C1), the margin falls to 55.5 to 58.8
+degrees, the bandwidth rises to 1.26 GHz to 1.64 GHz and ``zin_max_ohm`` falls
+to 106 ohm to 149 ohm. Only ``tia_loop_pm`` catches the fault, so
 ``c1_deleted_bw`` and ``c1_deleted_zin`` stand in the pending list as misses.
 
 Crossings
@@ -789,9 +1010,10 @@ configuration that the project does not keep). Each of the four is the worst
 case of at least one row in that sweep. The worst case of ``tia_rin_lf`` there
 is ss_cold itself, and no other case of the sweep missed a row.
 
-The figures below are from ``signoff run signoff/frontend_own.toml -j 2`` at
-commit 6541485, on the schematic with the sizes of commit 1085f70. The run took
-16 s.
+The figures below are from ``signoff run signoff/frontend_own.toml -j 6`` at
+commit 8b98afa, on the schematic with the layout estimate in every bench, the
+sizes of the same commit. The run took 64 s with the edge bench, whose figures
+are given under Benches.
 
 .. list-table::
    :header-rows: 1
@@ -815,125 +1037,124 @@ commit 6541485, on the schematic with the sizes of commit 1085f70. The run took
      - at least 5
      - at most 500
    * - ff_hot_low
-     - 1.027
-     - 48.9
-     - 73.0
-     - 0.740
-     - 209
-     - 221
-     - 39.4
-     - 454
+     - 1.070
+     - 52.4
+     - 68.9
+     - 0.826
+     - 187
+     - 192
+     - 51.5
+     - 463
    * - ss_cold_high
-     - 1.404
-     - 38.2
-     - 60.4
-     - 1.040
-     - 177
-     - 153
-     - 16.7
-     - 367
+     - 1.186
+     - 42.4
+     - 62.0
+     - 1.025
+     - 157
+     - 138
+     - 26.0
+     - 382
    * - sf_hot_low
-     - 1.091
-     - 44.3
-     - 68.6
-     - 0.790
-     - 211
-     - 217
-     - 31.5
-     - 425
+     - 1.083
+     - 47.8
+     - 66.0
+     - 0.851
+     - 190
+     - 189
+     - 42.3
+     - 437
    * - sf_cold_high
-     - 1.378
-     - 44.9
-     - 61.9
-     - 1.005
-     - 180
-     - 160
-     - 19.3
-     - 403
+     - 1.248
+     - 49.8
+     - 61.7
+     - 1.028
+     - 157
+     - 139
+     - 28.1
+     - 415
    * - fs_hot_low
-     - 1.058
-     - 40.2
-     - 70.0
-     - 0.767
-     - 214
-     - 222
-     - 31.0
-     - 418
-   * - fs_cold_high
-     - 1.363
-     - 41.0
-     - 62.4
-     - 0.992
-     - 182
-     - 163
-     - 18.8
-     - 396
-   * - ff_cold_wcs
-     - 1.274
-     - 52.1
-     - 65.9
-     - 0.932
-     - 183
-     - 173
-     - 20.8
+     - 1.080
+     - 43.8
+     - 65.8
+     - 0.846
+     - 193
+     - 193
+     - 39.3
      - 433
+   * - fs_cold_high
+     - 1.272
+     - 45.9
+     - 61.3
+     - 1.039
+     - 158
+     - 139
+     - 26.4
+     - 412
+   * - ff_cold_wcs
+     - 1.256
+     - 57.8
+     - 61.6
+     - 1.014
+     - 164
+     - 146
+     - 27.5
+     - 446
    * - ss_hot_bcs
-     - 1.159
-     - 33.1
-     - 65.0
-     - 0.841
-     - 211
-     - 209
-     - 26.5
-     - 389
+     - 1.074
+     - 35.7
+     - 65.8
+     - 0.866
+     - 190
+     - 184
+     - 37.7
+     - 405
    * - ff_hot_low_wcs
-     - 0.985
-     - 53.0
-     - 75.0
-     - 0.723
-     - 209
-     - 222
-     - 39.4
-     - 455
+     - 1.031
+     - 56.8
+     - 69.4
+     - 0.811
+     - 188
+     - 196
+     - 51.6
+     - 466
    * - ss_cold_high_bcs
-     - 1.443
-     - 35.2
-     - 59.8
-     - 1.058
-     - 172
-     - 148
-     - 17.5
-     - 365
+     - 1.151
+     - 38.7
+     - 64.3
+     - 1.000
+     - 154
+     - 138
+     - 28.5
+     - 379
    * - ff_hot_high_wcs
-     - 1.002
-     - 58.8
-     - 74.8
-     - 0.733
-     - 208
-     - 220
-     - 39.1
-     - 475
+     - 1.052
+     - 62.9
+     - 68.8
+     - 0.824
+     - 188
+     - 194
+     - 50.6
+     - 482
    * - fs_hot_low_wcs
-     - 1.016
-     - 43.6
-     - 71.8
-     - 0.749
-     - 214
-     - 224
-     - 30.3
-     - 420
+     - 1.047
+     - 47.6
+     - 66.0
+     - 0.832
+     - 196
+     - 198
+     - 37.9
+     - 435
 
-Two rows are missed on the schematic. The bandwidth is 0.985 GHz at
-ff_hot_low_wcs, 1.5 % below the limit, and the margin is 59.8 degrees at
-ss_cold_high_bcs, 0.2 degrees below it. Both stand in the pending list as
-misses of the schematic items. The least bandwidth comes with a fast nMOS at
-85 C, not with slow transistors, and five crossings read below the 1.080 GHz of
-ss_hot. The least margin comes with slow transistors at -40 C and
-the high supply, where ss_cold_high reads 60.4 degrees against the 62.4 degrees
-of ss_cold. The current reaches 475 uA at ff_hot_high_wcs, 45 uA above the
-430 uA of ff_cold. Wiring and well capacitance will lower the bandwidth and the
-margin further, so the layout estimate must be held at these crossings as well
-as at the four corners.
+Every row is met at every crossing. The least bandwidth comes with a fast nMOS
+at 85 C and slow passives, 1.031 GHz at ff_hot_low_wcs, and fs_hot_low_wcs
+(1.047 GHz) also reads below the 1.051 GHz of ss_hot (Sizing, Resizing for the
+crossings). The least margin comes with a fast nMOS and a slow
+pMOS at -40 C and the high supply, 61.3 degrees at fs_cold_high against the
+62.5 degrees of ff_cold. The current reaches 482 uA at ff_hot_high_wcs, 42 uA
+above the 440 uA of ff_cold. For the sizes of commit 1085f70 the same run at
+commit 6541485, without the layout estimate, missed ``tia_bw`` at
+ff_hot_low_wcs (0.985 GHz) and ``tia_loop_pm`` at ss_cold_high_bcs
+(59.8 degrees).
 
 Role of C1
 ----------
