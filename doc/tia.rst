@@ -1172,8 +1172,9 @@ Above the pole of ``g``, C1 and the rest of the capacitance on ``g``
 (:math:`C_g`) divide the voltage of ``in`` by :math:`k = C_1 / (C_1 + C_g)`,
 and M1 sinks :math:`g_{m1} k` times that voltage. ``in`` sees the conductance
 :math:`g_{in} = g_{m2} + g_{ds2} + g_{ds1} + g_{ds6}` and the capacitance
-:math:`C_{in}`, which is the 0.5 pF with the drains of M1 and M6 and the source
-of M2. Along this path alone, M1 takes the share
+:math:`C_{in}`, which is the 0.5 pF with the drains of M1 and M6, the source
+of M2 and the layout estimate of ``in``. Along this path alone, M1 takes the
+share
 
 .. math::
 
@@ -1181,15 +1182,16 @@ of M2. Along this path alone, M1 takes the share
    \qquad t = \frac{g_{m1} k}{g_{in}},
    \qquad \omega_p = \frac{g_{m1} k + g_{in}}{C_{in} + k C_g}
 
-of the input current. As sized, k is 0.56 and t is about 1, so C1 alone
-carries half of the current and its path has no -3 dB point at all (the shelf
-:math:`t / (1 + t)` lies below 0.707). The bandwidth comes from the loop
-through M2, which carries about 100 uA into R1. C1 (189 fF) more than doubles
-the 175 fF of the rest of ``g``, so it lowers the pole of ``g`` and holds the
-crossover at 0.80 GHz to 0.98 GHz. Without C1 the crossover rises to 1.04 GHz
-to 1.29 GHz, further above the pole of ``in``, and the margin falls from 62.4
-to 67.7 degrees to 49.1 to 49.9 degrees. This is the picture of the plan's study
-(checkercell architecture, TIA, Sizing).
+of the input current. As sized, k is 0.51 to 0.52 and t is 0.35 to 0.56, so
+C1 alone carries about a third of the current and its path has no -3 dB point
+at all (the shelf :math:`t / (1 + t)` lies below 0.707). The bandwidth comes
+from the loop through M2, which carries 131 uA to 186 uA into R1. C1 (159 fF)
+nearly doubles the 172 fF to 183 fF of the rest of ``g``, so it lowers the pole
+of ``g`` and holds the crossover at 0.86 GHz to 1.04 GHz. Without C1 the
+crossover rises to 1.11 GHz to 1.27 GHz, further above the pole of ``in``, and
+the margin of ``tia_loop`` falls from 62.5 to 64.0 degrees to 55.5 to 58.8
+degrees. This is the picture of the plan's study (checkercell architecture,
+TIA, Sizing).
 
 For C1 to act as in the paper, M2 must be slow and t large, so that above the
 pole of ``g`` the path through C1 carries nearly all of the current. As k
@@ -1201,36 +1203,36 @@ near 10, because the output conductance of the short M1 is most of
 :math:`g_{in}` once :math:`g_{m2}` is small. The output stage adds its own
 poles between ``g`` and ``out``. The plan's study found this ceiling too, with
 bandwidths near 1.0 GHz to 1.16 GHz with C1 against 0.56 GHz to 0.76 GHz
-without it. The slowed attempts below reach 0.81 GHz to 1.04 GHz with C1.
+without it. The slowed attempts below reach 0.61 GHz to 0.80 GHz with C1.
 
 Attempts
 ~~~~~~~~
 
 Each attempt follows one idea from the analysis above. It changes only the
 parts in the table below, and every other part keeps its size from the sizes
-file.
+file. The attempts were first made on the sizes of commit 361670f and were
+carried over to the present sizes with the same ideas.
 
 ``slow_m2``
    M2 slowed as in the paper. R1 is raised to 60 kohm, so that M2 carries
-   about 7 uA and M1 nearly all of the current of M6, and M2 is cut to 10 um,
+   about 7 uA and M1 nearly all of the current of M6, and M2 is cut to 5 um,
    so that its current density, its source-gate voltage and the headroom of M6
    stay as sized. C1 is raised to 1.2 pF, nine tenths of the capacitance on
    ``g``.
 
 ``slow_m2_wide_m1``
-   ``slow_m2`` with the rest of the current budget in M1. M6 is raised from 16
-   to 17.5 times MB and M1 is made 1.5 times wider, for more transconductance
-   at the same current. M5 follows M1, so that the transimpedance is kept, and
-   C1 is doubled to keep k near 0.95. This leaves 8 uA of the budget at
+   ``slow_m2`` with more of the current budget in M1. M6 is raised from 18 to
+   18.5 times MB and M1 is made 1.5 times wider, for more transconductance at
+   the same current. M5 follows M1, so that the transimpedance is kept, and C1
+   is doubled to keep k near 0.95. This leaves 17 uA of the budget at
    ff_cold.
 
 ``m2_third_current``
-   M2 biased at about a third of its current (R1 12 kohm, M2 46.4 um at the
-   same current density). The loop through M2 stays, slower, so that without C1
-   its margin falls to about 45 degrees and the impedance of ``in`` peaks near
-   1 GHz, and C1 is cut to 80 fF to keep the bandwidth. The attempt aims at the
-   other half of the paper's function, the lower input impedance with C1 of
-   Fig. 3, and C1 stays the compensation.
+   M2 biased at about a third of its current (R1 7.5 kohm, M2 40 um at the
+   same current density). The loop through M2 stays, slower, so that without
+   C1 its margin falls to about 42 degrees, and C1 is cut to 80 fF to keep the
+   bandwidth. The attempt aims at the other half of the paper's function, the
+   lower input impedance with C1 of Fig. 3, and C1 stays the compensation.
 
 .. list-table::
    :header-rows: 1
@@ -1241,43 +1243,44 @@ file.
      - ``slow_m2_wide_m1``
      - ``m2_third_current``
    * - R1
-     - 4.20 kohm
+     - 2.50 kohm
      - 60.0 kohm (2 x 4 units of 0.5 um x 14.49 um)
      - as ``slow_m2``
-     - 12.0 kohm (2 x 4 units of 0.5 um x 2.68 um)
+     - 7.50 kohm (2 x 4 units of 0.5 um x 1.57 um)
    * - M2
-     - 132 um / 0.13 um, 22 fingers
-     - 10 um / 0.13 um, 2 fingers
+     - 120 um / 0.13 um, 24 fingers
+     - 5 um / 0.13 um, 2 fingers
      - as ``slow_m2``
-     - 46.4 um / 0.13 um, 8 fingers
+     - 40 um / 0.13 um, 8 fingers
    * - C1
-     - 189 fF
+     - 159 fF
      - 1.20 pF (2 x 4 units of 9.95 um x 9.95 um)
      - 2.40 pF (2 x 4 units of 14.09 um x 14.09 um)
      - 80.1 fF (2 x 2 units of 3.6 um x 3.6 um)
    * - M6
-     - 128 um / 0.32 um, 32 fingers
+     - 144 um / 0.32 um, 36 fingers
      - as sized
-     - 140 um / 0.32 um, 35 fingers
+     - 148.2 um / 0.32 um, 38 fingers
      - as sized
    * - M1
-     - 90 um / 0.13 um, 18 fingers
+     - 72 um / 0.13 um, 18 fingers
      - as sized
-     - 135 um / 0.13 um, 27 fingers
+     - 108 um / 0.13 um, 18 fingers
      - as sized
    * - M5
-     - 10 um / 0.13 um, 2 fingers
+     - 5 um / 0.13 um, 2 fingers
      - as sized
-     - 15 um / 0.13 um, 3 fingers
+     - 7.5 um / 0.13 um, 2 fingers
      - as sized
 
 The hand estimate below uses the kit's operating point of each attempt at
-ss_hot, where the bandwidth is least. ``bw_g_ghz`` is ``tia_ac`` read at
-``g``, whose voltage carries the current of M1, and ``bw_ghz`` is the
-bandwidth at ``out``. The figures in this section are from
-``python3 -m blocks.tia.attempts`` at commit 361670f unless another run is
-named. For the sizes as they stand that run gives exactly the figures of the
-sign-off run above.
+ss_hot, where the bandwidth of the sized TIA is least among the four corners,
+and it counts the layout estimate of ``in`` and ``g``. ``bw_g_ghz`` is
+``tia_ac`` read at ``g``, whose voltage carries the current of M1, and
+``bw_ghz`` is the bandwidth at ``out``. The figures in this section are from
+``python3 -m blocks.tia.attempts -j 6`` at commit 5ec55db unless another run
+is named. For the sizes as they stand that run gives exactly the figures of
+the sign-off run above.
 
 .. list-table::
    :header-rows: 1
@@ -1288,55 +1291,54 @@ sign-off run above.
      - ``slow_m2_wide_m1``
      - ``m2_third_current``
    * - :math:`g_{m1}` (mS)
-     - 4.11
-     - 5.25
-     - 6.29
-     - 4.91
+     - 3.47
+     - 5.29
+     - 6.18
+     - 4.74
    * - :math:`C_{in}` (fF)
-     - 605
-     - 592
-     - 609
-     - 596
+     - 672
+     - 656
+     - 665
+     - 661
    * - :math:`C_g` (fF)
-     - 175
-     - 108
-     - 135
-     - 128
+     - 172
+     - 110
+     - 131
+     - 129
    * - k
-     - 0.56
+     - 0.52
      - 0.92
      - 0.95
-     - 0.47
+     - 0.46
    * - t
-     - 1.03
-     - 9.87
-     - 11.18
-     - 2.26
+     - 0.56
+     - 9.71
+     - 11.14
+     - 1.58
    * - ceiling (GHz)
-     - 0.84
-     - 1.19
-     - 1.34
-     - 1.08
+     - 0.65
+     - 1.10
+     - 1.24
+     - 0.96
    * - hand -3 dB (GHz)
      - none
-     - 0.99
-     - 1.16
+     - 0.90
+     - 1.07
      - none
    * - ``bw_g_ghz``
-     - 1.183
-     - 0.953
-     - 1.109
-     - 1.106
+     - 1.316
+     - 0.852
+     - 1.008
+     - 1.227
    * - ``bw_ghz``
-     - 1.080
-     - 0.811
-     - 0.883
-     - 1.025
+     - 1.051
+     - 0.629
+     - 0.674
+     - 1.039
 
-The hand estimate of the two slowed attempts is within 5 % of the current of
-M1 at ``g``. As sized and in ``m2_third_current`` the bandwidth at ``g`` lies
-above the ceiling of the path through C1, because the loop through M2 carries
-it.
+The hand estimate of the two slowed attempts is within 6 % of the bandwidth at
+``g``. As sized and in ``m2_third_current`` the bandwidth at ``g`` lies above
+the ceiling of the path through C1, because the loop through M2 carries it.
 
 The figures of each attempt at the four corners follow, with C1 and without it
 (the netlist written with the fault patch ``c1_deleted``). ``rin_1khz_ohm``
@@ -1357,87 +1359,87 @@ and ``itia_ua`` do not depend on C1.
    * - ``bw_ghz``
      - at least 1
      - with
-     - 0.866
-     - 0.811
-     - 0.933
-     - 0.825
+     - 0.676
+     - 0.629
+     - 0.733
+     - 0.610
    * -
      -
      - without
-     - 0.708
-     - 0.648
-     - 0.796
-     - 0.825
+     - 0.623
+     - 0.569
+     - 0.702
+     - 0.688
    * - ``bw_g_ghz``
      -
      - with
-     - 0.997
-     - 0.953
-     - 1.058
-     - 0.991
+     - 0.892
+     - 0.852
+     - 0.949
+     - 0.855
    * -
      -
      - without
-     - 0.726
-     - 0.667
-     - 0.815
-     - 0.856
+     - 0.652
+     - 0.598
+     - 0.734
+     - 0.734
    * - ``pm_deg``
      - at least 60
      - with
-     - 101.2
-     - 100.9
-     - 101.4
-     - 101.6
+     - 101.5
+     - 101.3
+     - 101.5
+     - 102.5
    * -
      -
      - without
-     - 61.2
-     - 62.0
-     - 59.5
      - 56.4
+     - 56.9
+     - 55.1
+     - 53.4
    * - ``zin_max_ohm``
      - at most 300
      - with
-     - 174
-     - 184
-     - 162
+     - 172
+     - 182
+     - 161
+     - 167
+   * -
+     -
+     - without
+     - 434
+     - 464
+     - 402
+     - 409
+   * - ``zin_tia_max_ohm``
+     - at most 300
+     - with
+     - 172
+     - 181
+     - 160
      - 166
    * -
      -
      - without
-     - 388
-     - 414
-     - 361
-     - 370
-   * - ``zin_tia_max_ohm``
-     - at most 300
-     - with
-     - 173
-     - 183
-     - 161
-     - 165
-   * -
-     -
-     - without
-     - 396
-     - 425
-     - 363
-     - 367
+     - 442
+     - 472
+     - 410
+     - 416
    * - ``rin_1khz_ohm``
      - at least 5
      - either
-     - 18.8
-     - 19.4
-     - 17.3
-     - 11.1
+     - 22.6
+     - 23.2
+     - 20.9
+     - 14.4
    * - ``itia_ua``
      - at most 500
      - either
+     - 451
      - 431
-     - 409
-     - 454
-     - 357
+     - 471
+     - 378
 
 ``slow_m2_wide_m1``, with C1 and without it:
 
@@ -1454,87 +1456,87 @@ and ``itia_ua`` do not depend on C1.
    * - ``bw_ghz``
      - at least 1
      - with
-     - 0.955
-     - 0.883
-     - 1.044
-     - 0.910
+     - 0.731
+     - 0.674
+     - 0.798
+     - 0.662
    * -
      -
      - without
-     - 0.630
-     - 0.577
-     - 0.710
-     - 0.741
+     - 0.558
+     - 0.510
+     - 0.628
+     - 0.622
    * - ``bw_g_ghz``
      -
      - with
-     - 1.167
-     - 1.109
-     - 1.250
-     - 1.192
+     - 1.059
+     - 1.008
+     - 1.130
+     - 1.051
    * -
      -
      - without
-     - 0.651
-     - 0.600
-     - 0.732
-     - 0.780
+     - 0.593
+     - 0.545
+     - 0.666
+     - 0.679
    * - ``pm_deg``
      - at least 60
      - with
      - 100.3
-     - 100.0
-     - 100.4
-     - 100.5
+     - 100.1
+     - 100.3
+     - 100.9
    * -
      -
      - without
-     - 68.8
-     - 69.5
-     - 67.2
-     - 64.3
+     - 64.6
+     - 65.1
+     - 63.4
+     - 60.9
    * - ``zin_max_ohm``
      - at most 300
      - with
-     - 145
-     - 153
-     - 134
-     - 136
+     - 147
+     - 156
+     - 137
+     - 141
    * -
      -
      - without
-     - 324
-     - 346
-     - 301
-     - 307
+     - 363
+     - 388
+     - 336
+     - 345
    * - ``zin_tia_max_ohm``
      - at most 300
      - with
-     - 144
-     - 153
-     - 133
-     - 136
+     - 147
+     - 155
+     - 137
+     - 140
    * -
      -
      - without
-     - 329
-     - 351
-     - 304
-     - 309
+     - 367
+     - 392
+     - 341
+     - 347
    * - ``rin_1khz_ohm``
      - at least 5
      - either
-     - 16.1
-     - 16.7
-     - 14.6
-     - 9.3
+     - 19.8
+     - 20.5
+     - 18.2
+     - 12.5
    * - ``itia_ua``
      - at most 500
      - either
-     - 468
-     - 444
-     - 492
-     - 386
+     - 462
+     - 441
+     - 483
+     - 387
 
 ``m2_third_current``, with C1 and without it:
 
@@ -1551,129 +1553,129 @@ and ``itia_ua`` do not depend on C1.
    * - ``bw_ghz``
      - at least 1
      - with
-     - 1.136
-     - 1.025
-     - 1.294
-     - 1.255
+     - 1.156
+     - 1.039
+     - 1.316
+     - 1.204
    * -
      -
      - without
-     - 1.406
-     - 1.288
-     - 1.575
-     - 1.603
+     - 1.469
+     - 1.351
+     - 1.631
+     - 1.565
    * - ``bw_g_ghz``
      -
      - with
-     - 1.213
-     - 1.106
-     - 1.373
-     - 1.382
+     - 1.346
+     - 1.227
+     - 1.519
+     - 1.486
    * -
      -
      - without
-     - 1.485
-     - 1.369
-     - 1.658
-     - 1.750
+     - 1.697
+     - 1.576
+     - 1.875
+     - 1.927
    * - ``pm_deg``
      - at least 60
      - with
-     - 65.7
-     - 68.6
-     - 61.9
-     - 61.6
+     - 58.0
+     - 60.3
+     - 55.1
+     - 56.0
    * -
      -
      - without
-     - 45.5
-     - 45.9
-     - 44.6
-     - 42.7
+     - 42.0
+     - 42.3
+     - 41.3
+     - 41.1
    * - ``zin_max_ohm``
      - at most 300
      - with
+     - 223
      - 234
-     - 245
-     - 220
-     - 217
+     - 208
+     - 206
    * -
      -
      - without
-     - 298
-     - 320
-     - 258
-     - 241
+     - 245
+     - 279
+     - 200
+     - 186
    * - ``zin_tia_max_ohm``
      - at most 300
      - with
-     - 228
-     - 247
-     - 200
-     - 196
+     - 207
+     - 230
+     - 176
+     - 177
    * -
      -
      - without
-     - 222
-     - 257
-     - 183
-     - 168
+     - 175
+     - 203
+     - 144
+     - 136
    * - ``rin_1khz_ohm``
      - at least 5
      - either
-     - 20.4
-     - 21.1
-     - 18.7
-     - 12.4
+     - 24.9
+     - 25.8
+     - 23.0
+     - 16.4
    * - ``itia_ua``
      - at most 500
      - either
-     - 425
-     - 404
-     - 446
-     - 351
+     - 443
+     - 424
+     - 462
+     - 372
 
 Conclusion
 ~~~~~~~~~~
 
 With M2 slowed, C1 works as in the paper. Without it ``tia_bw`` fails at every
-corner (0.577 GHz to 0.825 GHz) and ``tia_zin`` at every corner (301 ohm to
-414 ohm). With it the bandwidth reaches at best 0.883 GHz at ss_hot
-(``slow_m2_wide_m1``) and stays below the limit at three corners. The current
-of M1 reaches 1.109 GHz there, and the output stage takes the rest. The margin
-of 100 degrees cannot be traded for bandwidth, because a smaller C1 lowers k
-and with it the pole. With 0.5 pF at the input and 500 uA, the paper's role for
-C1 and the bandwidth exclude each other.
+corner (0.510 GHz to 0.702 GHz) and ``tia_zin`` at every corner (336 ohm to
+464 ohm). With it the bandwidth reaches at best 0.674 GHz at ss_hot and
+0.798 GHz at ff_cold (``slow_m2_wide_m1``) and stays below the limit at every
+corner. The current of M1 reaches 1.008 GHz at ``g`` at ss_hot, and the
+output stage takes a third of it (a fifth as sized), because a loop with
+100 degrees of margin gives the response at ``g`` no peak that would offset the
+pole of ``o5``. The margin of
+100 degrees cannot be traded for bandwidth, because a smaller C1 lowers k and
+with it the pole. With 0.5 pF at the input and 500 uA, the paper's role for C1
+and the bandwidth exclude each other.
 
-``m2_third_current`` meets every row of the TIA at the four corners, and
-without C1 ``tia_zin`` fails at ss_hot (320 ohm). Its bandwidth still rises
-without C1 (1.29 GHz to 1.60 GHz), so ``c1_deleted_bw`` is missed in this attempt
-as well. The attempt gives up margin for the layout. Its bandwidth at ss_hot is
-2.5 % above the limit (8.0 % as sized), and its margin at ss_cold 1.6 degrees
-(2.4 degrees as sized). At the crossings it misses ``tia_bw`` at ff_hot_low
-(0.941 GHz) and fs_hot_low (0.978 GHz) and ``tia_loop_pm`` at ss_cold_high
-(58.6 degrees), where the sizes as they stand hold 1.027 GHz, 1.058 GHz and
-60.4 degrees. Those figures are from ``python3 -m blocks.tia.attempts sized
-m2_third_current --limits FILE`` at commit 361670f, where FILE is a copy of the
-specification's limits file whose corners are tt and the eight crossings of
-the project's own configuration (the copy is not committed). The impedance
-peak without C1 and the bandwidth with C1 come from the same loop, so a faster
-loop lowers the one and raises the other, and the attempt sits where both just
-pass.
+``m2_third_current`` meets ``tia_bw`` at the four corners (1.039 GHz at
+ss_hot) but misses ``tia_loop_pm`` at tt, ff_cold and ss_cold (55.1 to
+58.0 degrees), and C1 does not work as in the paper there: without it the
+bandwidth still rises (1.35 GHz to 1.63 GHz) and ``zin_max_ohm`` stays within
+its row (278.6 ohm at ss_hot). For the sizes of commit 361670f the same attempt
+met every row at the four corners with 2.5 % of bandwidth to spare and missed
+``tia_zin`` without C1 at ss_hot. The impedance peak without C1 and the
+bandwidth with C1 come from the same loop, so a faster loop lowers the one and
+raises the other, and the present sizes, whose M2 already carries more of the
+current of M6, leave no C1 at which both the margin and the bandwidth hold with
+a loop slow enough to fail ``tia_zin`` without C1.
 
 The sizes file is unchanged by the attempts. C1 stays the compensation of the
-main loop, whose margin without it (49.1 to 49.9 degrees) shows its function,
-and ``c1_deleted_bw`` and ``c1_deleted_zin`` stay listed with these figures.
+main loop, whose margin without it (55.5 to 58.8 degrees in ``tia_loop``)
+shows its function, and ``c1_deleted_bw`` and ``c1_deleted_zin`` stay listed
+with these figures.
 
 The bandwidth at ``out`` of every attempt includes the output stage, which
-takes 9 % of the bandwidth at ``g`` at ss_hot as sized, 15 % in ``slow_m2``,
-20 % in ``slow_m2_wide_m1`` and 7 % in ``m2_third_current``. The conclusion on
+takes 20 % of the bandwidth at ``g`` at ss_hot as sized, 26 % in ``slow_m2``,
+33 % in ``slow_m2_wide_m1`` and 15 % in ``m2_third_current``. The conclusion on
 the slowed attempts therefore holds for this output stage and its current.
-``slow_m2_wide_m1`` holds at least 1.109 GHz at ``g`` at every corner, so an
-output stage that took less than 9 % at ss_hot and no more current would let
-it meet ``tia_bw``. The figures without C1 of ``tia_zin`` and ``tia_loop_pm``
-do not involve the output stage. The mismatch twins of the rows were not run
-for the attempts.
+``slow_m2_wide_m1`` holds 1.008 GHz to 1.130 GHz at ``g``, so even an output
+stage that took nothing of the bandwidth would leave it 0.8 % above the
+specification's 1 GHz at ss_hot, inside the margin that the sizing holds. The figures without C1 of
+``tia_zin`` and ``tia_loop_pm`` do not involve the output stage. The mismatch
+twins of the rows and the crossings were not run for the attempts.
 
 ``python3 -m blocks.tia.attempts [NAME ...]`` runs the named attempts, or all
 of them. It realizes the changed resistors and capacitors from the kit's models
@@ -1682,11 +1684,14 @@ of the checkout, and writes the netlist without C1 by applying the fault patch
 ``c1_deleted`` to a second copy. It fails unless the two netlists differ by
 exactly C1. It runs ``tia_op``, ``tia_ac`` (also read at ``g``), ``tia_zin``
 and the command bench ``tia_loop`` at every corner of the specification
-(``--limits`` names another limits file), prints a table for each attempt with
-the worst corner of each row with and without C1, and the hand estimate. A
-failed run, a missing or unreadable figure or a patch that no longer applies
-fails the command. The attempts are kept as changes to the sizes file, so the
-same command runs them on any later sizing.
+(``--limits`` names another limits file), each with the layout estimate
+included as the sign-off includes it, prints a table for each attempt with the
+worst corner of each row with and without C1, and the hand estimate. A failed
+run, a missing or unreadable figure, a bench without the estimate or a patch
+that no longer applies fails the command. The attempts are kept as changes to
+the sizes file, so the same command runs them on any later sizing. Their sizes
+are absolute, so an attempt follows its idea only for the sizes it was set
+for, and a new sizing must carry them over as was done here.
 
 Loop probe
 ----------
@@ -1717,8 +1722,9 @@ filter that node. With the load attached the filter pole is
    f_{out} = \frac{1}{2 \pi (R_L + R_3)(C_3 + 50\,\mathrm{fF})}
 
 This pole and the pole of the mirror node ``o5`` must lie well above 1 GHz, and
-the sizing model includes both in its bandwidth. With RL at 401 ohm, R3 at
-199 ohm and C3 at 30 fF the filter pole lies near 3 GHz. The mirror node is the
+the sizing model includes both in its bandwidth. With RL at 429 ohm, R3 at
+199 ohm and C3 at 30 fF the filter pole lies near 3.2 GHz, and near 2.6 GHz
+with the 16 fF of the layout estimate on ``out``. The mirror node is the
 slower of the two at ss_cold, where M5 carries least, which is why M5, M7 and
 M8 are not made smaller.
 
