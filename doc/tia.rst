@@ -1805,8 +1805,10 @@ the drain-source voltage from the node voltages, and a reversed device reads a
 negative margin.
 
 Figures on the schematic, 0.1 ns / 1 ns quench where they differ, from
-``signoff sim signoff/frontend.toml tia_edge --schematic --at tfall=0.1n,1n``
-at commit d6b637a:
+``signoff sim signoff/frontend_own.toml tia_edge --schematic --at
+tfall=0.1n,1n -j 6`` at commit 944124b (the sizes of commit 8b98afa), which
+runs the bench at every corner and crossing of the own configuration. The
+four corners of the specification are:
 
 .. list-table::
    :header-rows: 1
@@ -1817,99 +1819,111 @@ at commit d6b637a:
      - ff_cold
      - ss_cold
    * - ``i_rest_ua``
-     - 412
-     - 393
-     - 430
-     - 340
+     - 425
+     - 409
+     - 440
+     - 357
    * - ``i_peak_ua``
-     - 1750 / 1625
-     - 1460 / 1245
-     - 2189 / 2108
-     - 1476 / 1286
+     - 1138 / 834
+     - 1136 / 805
+     - 1181 / 870
+     - 1135 / 693
    * - ``surge_ua``
-     - 1338 / 1213
-     - 1068 / 852
-     - 1759 / 1679
-     - 1136 / 946
+     - 713 / 408
+     - 727 / 395
+     - 741 / 430
+     - 778 / 336
    * - ``i_least_ua``
-     - 365
-     - 339
-     - 379 / 388
-     - 261 / 276
+     - 361
+     - 338
+     - 382
+     - 273
    * - ``in_peak_v``
-     - 0.871
-     - 0.928
-     - 0.834
-     - 1.029
+     - 0.925
+     - 0.991
+     - 0.880
+     - 1.043
    * - ``in_margin_mv``
-     - 329
-     - 212
-     - 426
-     - 111
+     - 275
+     - 149
+     - 380
+     - 97
    * - ``in_fall_mv``
-     - 302 / 177
-     - 314 / 192
-     - 311 / 161
-     - 383 / 167
+     - 224 / 117
+     - 236 / 126
+     - 233 / 106
+     - 340 / 103
    * - ``recover_ns``
-     - 7.26 / 7.92
-     - 9.80 / 10.52
-     - 4.77 / 5.40
-     - 6.58 / 7.49
+     - 11.29 / 12.10
+     - 14.50 / 15.44
+     - 7.81 / 8.50
+     - 9.53 / 10.78
    * - ``sat_mb_mv``
-     - 330
-     - 327
+     - 328
+     - 323
      - 330
      - 425
    * - ``sat_m6_mv``
-     - 168
-     - 29
-     - 289
-     - -22
+     - 111
+     - -38
+     - 242
+     - -38
    * - ``sat_m9_mv``
-     - 715
-     - 630
-     - 792
-     - 578
+     - 746
+     - 666
+     - 815
+     - 604
    * - ``sat_m1_mv``
-     - 533
-     - 570
-     - 500
-     - 685
+     - 543
+     - 578
+     - 521
+     - 696
    * - ``sat_m2_mv``
-     - -174
-     - -197
-     - -141
-     - -44
+     - -217
+     - -245
+     - -180
+     - -88
    * - ``sat_m3_mv``
-     - 349
-     - 359
-     - 346
-     - 458
+     - 369
+     - 380
+     - 362
+     - 470
    * - ``sat_m4_mv``
-     - 162
-     - 158
-     - 192
-     - 310
+     - 135
+     - 132
+     - 167
+     - 291
    * - ``sat_m5_mv``
-     - -233
-     - -273
-     - -172
-     - -242
+     - -325
+     - -336
+     - -316
+     - -303
    * - ``sat_m7_mv``
-     - 352
-     - 368
-     - 346
-     - 461
+     - 363
+     - 380
+     - 354
+     - 467
    * - ``sat_m8_mv``
-     - 415
-     - 452
-     - 398
-     - 499
+     - 447
+     - 467
+     - 437
+     - 534
+   * - ``sat_m10_mv``
+     - -156
+     - -179
+     - -131
+     - -135
 
-With this output stage the edge adds 0.85 mA to 1.76 mA to the supply current,
-and the faster quench gives the larger surge at every corner. M2 and M5 leave
-saturation on the edge at every corner and M6 at ss_cold. The deck that this
-run wrote at tt with the 0.1 ns quench, run again by ``ngspice -b`` with a step
-of at most 2 ps, gives a surge of 1337.5 uA and a recovery of 7.27 ns, so the
-10 ps step costs less than 0.1 % of the surge and 20 ps of the recovery.
+With the clamped output stage the edge adds 336 uA to 430 uA to the supply
+current with the 1 ns quench and 713 uA to 778 uA with the 0.1 ns quench at
+these corners. At the twelve crossings the same run gives 360 uA to 432 uA
+and 650 uA to 777 uA, so ``tia_edge_surge`` holds at the 1 ns quench and
+misses at the 0.1 ns quench (Output stage, Supply surge). M2, M5 and the clamp
+M10 leave saturation on the edge at every corner, M10 by design, and M6 does
+at ss_hot and ss_cold, where ``in`` rises to within 149 mV and 97 mV of
+``vtia``. The recovery after the quench takes 7.8 ns to 15.4 ns. For the
+unclamped stage of commit d6b637a the same bench gave a surge of 0.85 mA to
+1.76 mA, and the deck that run wrote at tt with the 0.1 ns quench, run again by
+``ngspice -b`` with a step of at most 2 ps, gave a surge of 1337.5 uA and a
+recovery of 7.27 ns, so the 10 ps step cost less than 0.1 % of the surge and
+20 ps of the recovery.
