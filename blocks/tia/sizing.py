@@ -62,7 +62,9 @@ TARGET_RIN = 8.0
 HEADROOM = 0.05
 R2_DROP = 0.15
 
-# the sizing's own benches at every corner and crossing, held with a margin inside each row
+# The sizing's own benches at every corner and crossing are held with a margin inside each row.
+# The bandwidth keeps 3 %, the spread of tia_bw_mc below tia_bw at tt, because the mismatch
+# twin runs at tt only.
 BENCH_BW = limit("tia_bw", "min") * 1.03
 BENCH_PM = limit("tia_loop_pm", "min") + 1.0
 BENCH_ZIN = limit("tia_zin", "max") * 0.95
