@@ -743,19 +743,21 @@ The bandwidth at ff_hot_low_wcs rises by 5 % (``m2_168``), and the headroom of
 M6 at ss_cold falls from 70 mV to 57 mV, because ``in`` rises with the
 source-gate voltage of M2. M6 was cut from 19 to 18 times MB, which takes
 25 uA off the largest current for 2.5 % of the bandwidth at ff_hot_low_wcs
-(``m6_19``). The model then asks for less C1, and the sizing steps it to
-159 fF, which gives 2 % of bandwidth for 0.6 degrees of margin at fs_cold_high
-(``c1_175``). The two other ways of cutting the current spread were not taken.
-Longer mirror devices lower the output conductance of M6 and save 7 uA, but the
-margin at the cold corners and crossings falls by up to 2.6 degrees, and the
-clamp M10, a copy of MB, lets more surge through (``mirror_long``). A lower R1 gives M2 more of the current at the hot
-crossings, but at the slow, cold corners the gate voltage of M1 is highest, M1
-is left with too little current and the bandwidth falls there
-(``r1_2200``).
+(``m6_19``). With these sizes the model's bandwidth at ss_hot falls short of its
+target at 175 fF, and the sizing steps C1 to 159 fF, which gives 2 % of
+bandwidth for 0.6 degrees of margin at fs_cold_high (``c1_175``). The two
+other ways of cutting the current spread were not taken. Longer mirror devices
+lower the output conductance of M6 and save 7 uA, but the margin at the cold
+corners and crossings falls by up to 2.6 degrees, and the clamp M10, a copy of
+MB, lets more surge through (``mirror_long``). A lower R1 gives M2 more of the
+current at the hot crossings, but at the slow, cold corners the gate voltage of
+M1 is highest, M1 is left with too little current and the bandwidth falls
+there (``r1_2200``).
 
-The transimpedance was then raised by RL from 401 ohm to 429 ohm, 7 %, until
-the bandwidth at ff_hot_low_wcs met the sizing's 1.03 GHz. The row that binds
-it is therefore ``tia_bw`` at ff_hot_low_wcs with its 3 % margin. RL at
+The transimpedance was then raised by RL from 401 ohm to 429 ohm, 7 %, which
+leaves the bandwidth at ff_hot_low_wcs at 1.031 GHz, just above the sizing's
+1.03 GHz. The row that binds it is therefore ``tia_bw`` at ff_hot_low_wcs with
+its 3 % margin. RL at
 470 ohm (``rl_470``) gives 50.6 ohm at tt and 1.022 GHz there, which meets the
 row but not the margin. A wider M5 (``m5_5p5``) raises it as much for 7 uA
 more current, and it brings the clamp within 5 % of the output at the
