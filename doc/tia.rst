@@ -674,9 +674,11 @@ and the bandwidth fall with it. The margin there rises to 70 degrees, while
 the cold crossings sit near 62 degrees, so C1 cannot buy the bandwidth back.
 
 The changes below were each run alone on the present sizes with ``python3 -m
-blocks.tia.variants -j 6`` at commit 96c3286. The figures are the worst over
-the four corners and twelve crossings, and the last column names what falls
-short of the sizing's own limits.
+blocks.tia.variants -j 6`` at commit 96c3286, and the two with the shorter
+mirror with ``python3 -m blocks.tia.variants mirror_short mirror_short_c1_140
+-j 6`` at commit c4c16c5. The figures are the worst over the four corners and
+twelve crossings, and the last column names what falls short of the sizing's
+own limits.
 
 .. list-table::
    :header-rows: 1
@@ -717,6 +719,18 @@ short of the sizing's own limits.
      - 58.63 at fs_cold_high
      - 46.3
      - margin at eight corners and crossings, surge at three, clamp at one
+   * - ``mirror_short``, MB, M6 and M10 at 0.25 um
+     - 488.4 at ff_hot_high_wcs
+     - 1.024 at ff_hot_low_wcs
+     - 62.75 at fs_cold_high
+     - 46.2
+     - bandwidth at ff_hot_low_wcs
+   * - ``mirror_short_c1_140``, the same with C1 at 140 fF
+     - 488.4 at ff_hot_high_wcs
+     - 1.051 at ff_hot_low_wcs
+     - 61.99 at ff_cold_wcs
+     - 46.2
+     - nothing
    * - ``r1_2200``, R1 at 2.2 kohm
      - 477.5 at ff_hot_high_wcs
      - 1.002 at ss_cold
@@ -753,6 +767,16 @@ MB, lets more surge through (``mirror_long``). A lower R1 gives M2 more of the
 current at the hot crossings, but at the slow, cold corners the gate voltage of
 M1 is highest, M1 is left with too little current and the bandwidth falls
 there (``r1_2200``).
+
+The mirror works the other way when it is shortened. At 0.25 um the margin at
+the cold crossings rises by 1.5 degrees, and C1 at 140 fF turns that into 2 %
+more bandwidth with 0.7 degrees more margin than the sizes hold
+(``mirror_short_c1_140``). It was not taken, because the current at
+ff_hot_high_wcs then comes within 1.6 uA of the sizing's 490 uA and the
+headroom of M6 at ss_cold within 3 mV of its 50 mV, and because the sizing's
+model, which leaves out the bias node, does not see the margin gained, so C1
+would have to be set outside the model. It is the first change to try if the
+extraction takes more bandwidth or margin than the estimate.
 
 The transimpedance was then raised by RL from 401 ohm to 429 ohm, 7 %, which
 leaves the bandwidth at ff_hot_low_wcs at 1.031 GHz, just above the sizing's
