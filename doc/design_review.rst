@@ -399,10 +399,14 @@ numbered n1 to n4 here.
        because the edge is the real load step that the TIA puts on the LDO.
        ``frontend_edge`` prints the peak supply current of the TIA and prints
        no figure while ``in`` is above vtia.
-     - open: ``tia_edge`` at the four corners, printing ``i_peak_ua`` and
-       ``surge_ua``, with the row that bounds ``surge_ua``, and
-       ``frontend_edge`` with the rows ``edge_vtia_droop``,
-       ``edge_vtia_peak`` and ``edge_recovery``
+     - partly covered on the schematic: the output stage's mirror draws its
+       supply through the clamp M10, the sizing asserts the surge, and
+       ``tia_edge`` with the own row ``tia_edge_surge`` (450 uA) gives 336 uA
+       to 432 uA with a 1 ns quench at every corner and crossing (sign-off
+       run of ``frontend_own`` at commit 8b98afa). With a 0.1 ns quench a
+       spike of 145 ps to 200 ps reaches 650 uA to 778 uA and stands in the
+       pending list. Open: ``frontend_edge`` with the rows
+       ``edge_vtia_droop``, ``edge_vtia_peak`` and ``edge_recovery``
    * - S2
      - ``pass_half_fingers`` is caught by ``ldo_vout`` at 500 uA only while
        the pass array is too small for the edge current. An array sized for
@@ -446,8 +450,10 @@ numbered n1 to n4 here.
      - minor
      - ``sizing.py`` asserts that M1 sinks 13 mA at ss_hot with ``g`` below
        vtia. The sized M1 is 90/0.13.
-     - open: the assertion in the sizing, and ``tia_edge`` at ss_hot, which
-       prints ``in_margin_mv``
+     - covered on the schematic: the sizing asserts at ss_hot that M1 takes
+       at least 97 % of a 13 mA input with ``g`` and ``in`` below vtia (12.95 mA,
+       ``g`` at 0.97 V against 1.14 V in ``make sizing`` at commit 8b98afa), and
+       ``tia_edge`` prints ``in_margin_mv`` at every corner
    * - n3
      - The series-shunt LDO needs a standing current of at least the load
        step plus the surge of the TIA on the edge, and its pass array must
@@ -462,6 +468,7 @@ numbered n1 to n4 here.
      - minor
      - The clamp level is set from the threshold of the comparator at a
        1.65 mA input.
-     - open: the output stage that the sizing chooses, and, if it is a
-       clamp, ``tia_edge`` and ``tia_jitter``, whose slope is taken at the
-       1.65 mA threshold
+     - covered on the schematic: the sizing chose a clamp and asserts that
+       its level stays at least 5 % above the output at the 1.65 mA threshold
+       at every corner and crossing (1.055 at ff_hot_high_wcs, ``make sizing``
+       at commit 8b98afa); ``tia_jitter`` takes its slope at that threshold

@@ -483,7 +483,7 @@ def test_extracted_transistors_by_nets():
         found.setdefault(probe.transistor, []).append(probe)
     assert {name: [probe.device.name for probe in group] for name, group in found.items()} == {
         "MB": ["X0", "X1"], "M6": ["X2"], "M9": ["X3"], "M1": ["X4", "X5"], "M2": ["X6"], "M3": ["X7"],
-        "M4": ["X8"], "M5": ["X9"], "M7": ["X10"], "M8": ["X11"]}
+        "M4": ["X8"], "M5": ["X9"], "M7": ["X10"], "M8": ["X11"], "M10": ["X13"]}
     assert [device.name for device in left] == ["X12"]
 
     # fingers listed source first still read from the table's drain
@@ -536,6 +536,13 @@ def test_header_last_and_includes_resolved(tmp_path):
     assert deck[-2:] == [f'.include "{tmp_path / "header.spice"}"', ".end"]
     assert f'.include "{REPO / "tests/cases/tia_edge/wiring.json"}"' in deck
     assert ".include edge_probes.ctl" in deck
+    assert f"R1 a 0 {NO_ESTIMATE_ROOT}" in deck
+
+
+def test_root_defaults_to_the_checkout(tmp_path, monkeypatch):
+    monkeypatch.delenv("ROOT")
+    deck = tia_edge.testbench("* title\nR1 a 0 $ROOT\n.end\n", tmp_path / "cells.spice",
+                              tmp_path / "header.spice").splitlines()
     assert f"R1 a 0 {REPO}" in deck
 
 
@@ -559,7 +566,8 @@ def tt_header():
 def real_tia(tmp_path_factory):
     folder = tmp_path_factory.mktemp("real_tia")
     cell = tia_schematic()
-    run = run_script(folder, cell, tt_header(), wiring=None)
+    # the real tia runs with the checkout's layout estimate, as the sign-off runs it
+    run = run_script(folder, cell, tt_header(), wiring=None, environment={"ROOT": str(REPO)})
     return run, cell, folder
 
 
@@ -576,7 +584,9 @@ def test_real_tia_surge_against_a_plain_transient(real_tia):
     (folder / "plain/cells.spice").write_text(cell)
     (folder / "plain/header.spice").write_text(tt_header())
     body = (CASES / "plain_surge.sp").read_text().splitlines()
-    deck = "\n".join([body[0], ".include header.spice", ".include cells.spice", *body[1:]]) + "\n"
+    # the module's run takes the checkout's layout estimate, so the plain deck does too
+    estimate = f'.include "{REPO / "blocks/tia/estimate.sp"}"'
+    deck = "\n".join([body[0], ".include header.spice", ".include cells.spice", estimate, *body[1:]]) + "\n"
     plain = spice.run(deck, folder / "plain", "plain").check()
     values = dict(re.findall(r"^(\w+_ua) = (\S+)$", plain.output, re.M))
     assert run.figure("i_rest_ua") == pytest.approx(float(values["rest_ua"]), rel=1e-6)

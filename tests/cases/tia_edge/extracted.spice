@@ -11,10 +11,11 @@ X6 g p in in sg13_lv_pmos w=132u l=0.13u ng=22 m=1
 X7 p g s3 s3 sg13_lv_pmos w=40u l=0.13u ng=8 m=1
 X8 p p vss vss sg13_lv_nmos w=200u l=0.13u ng=40 m=1
 X9 o5 g vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-X10 o5 o5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+X10 o5 o5 s78 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 X11 o1
-+ o5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
++ o5 s78 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 X12 vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+X13 s78__3 bc vdd vdd sg13_lv_pmos w=120u l=0.32u ng=30 m=1
 R0 g g__2 2.5
 R1 in in__1 1.5
 C0 g vss 3f
