@@ -186,7 +186,10 @@ Findings from the three readings
      - The current budget closes at ff_cold with about 30 uA to spare.
      - minor
      - None. The small margin is noted in the plan.
-     - covered on the schematic: 430 uA at ff_cold
+     - covered on the schematic: 440 uA at ff_cold in the sign-off run of
+       ``frontend`` at commit 8b98afa, and 482 uA at the crossing
+       ff_hot_high_wcs in the run of ``frontend_own`` at the same commit,
+       where the budget is tightest
    * - m8
      - CI was estimated at 35 to 45 minutes on two cores, and the time of the
        extracted transients is unknown.
