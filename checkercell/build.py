@@ -24,7 +24,8 @@ CELLS = {
 }
 
 
-def build_cell(module, params, out):
+def build_cell(module, params, out, draw=None):
+    """Writes every view of a primitive; draw, if given, draws the layout in place of the module's own."""
     module.RANGES.check(params)
 
     # fresh folders
@@ -41,20 +42,39 @@ def build_cell(module, params, out):
 
     # netlist and symbol
     (out / "spice" / f"{name}.spice").write_text(module.schematic(params))
-    symbol.write_symbol(out / "xschem" / f"{name}.sym", name, module.PORTS,
+    symbol.write_symbol(out / "xschem" / f"{name}.sym", name, ports(module, params),
                         out / "spice" / f"{name}.spice")
 
-    # layout
-    script = module.layout(params, run_dir)
-    gds = (out / "gds" / f"{name}.gds").resolve()
-    magic.run(script.text(mag_dir.resolve(), gds), run_dir, name)
+    cell = (draw or module.layout)(params, run_dir)
+    if cell.name != name:
+        raise magic.MagicError(f"the layout of {name} is drawn as {cell.name}")
+    return write_layout(cell, out, run_dir)
+
+
+def ports(module, params):
+    """Port names and directions of a primitive, in the order of its subcircuit."""
+    listed = getattr(module, "ports", None)
+    return listed(params) if listed is not None else module.PORTS
+
+
+def write_layout(cell, out, run_dir):
+    """Runs the cell's script, subcells and all, in one Magic run; writes mag/NAME/ and gds/NAME.gds."""
+    out = Path(out)
+    mag_dir = out / "mag" / cell.name
+    if mag_dir.exists():
+        shutil.rmtree(mag_dir)
+    for folder in (Path(run_dir), mag_dir, out / "gds"):
+        folder.mkdir(parents=True, exist_ok=True)
+    gds = (out / "gds" / f"{cell.name}.gds").resolve()
+    if gds.exists():
+        gds.unlink()
+    magic.run(cell.script.text(mag_dir.resolve(), gds), run_dir, cell.name)
     if not gds.is_file():
         raise magic.MagicError(f"magic wrote no {gds}")
 
     # layers magic leaves out
-    finish = getattr(module, "finish_gds", None)
-    if finish is not None:
-        finish(params, gds)
+    for step in cell.script.all_finishers():
+        step(gds)
     return gds
 
 

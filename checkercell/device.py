@@ -111,3 +111,25 @@ def probe(device, params, run_dir):
         "columns": [[c.x, flat(c.metal1), flat(c.metal2)] for c in geometry.columns],
         "gates": [flat(g) for g in geometry.gates]}))
     return geometry
+
+
+def outline(device, params, run_dir):
+    """Bounding box of a kit device cell drawn alone, in its own coordinates."""
+    key = magic.device_key(device, params)
+    run_dir = Path(run_dir).resolve()
+    cache = run_dir / f"outline_{key}.json"
+    if cache.is_file():
+        return Rect(*json.loads(cache.read_text()))
+
+    script = magic.Script(f"outline_{key}")
+    script.place(script.device(device, params), 0, 0, "dev")
+    gds = run_dir / f"outline_{key}.gds"
+    magic.run(script.text(run_dir, gds), run_dir, f"outline_{key}")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    if box.empty():
+        raise magic.MagicError(f"{device}: the device cell drawn alone is empty")
+    rect = Rect(box.left, box.bottom, box.right, box.top)
+    cache.write_text(json.dumps(flat(rect)))
+    return rect

@@ -32,8 +32,8 @@ IGNORED = (
 
 # transistor, tap and cap_cmim layers
 PAINT_TYPES = {
-    "metal1", "metal2", "metal3", "metal4", "metal5", "m6",
-    "via1", "via2", "via3", "via4", "via5",
+    "metal1", "metal2", "metal3", "metal4", "metal5", "m6", "m7",
+    "via1", "via2", "via3", "via4", "via5", "via6",
     "psd", "nsd", "psc", "nsc", "hvpsd", "hvnsd", "hvpsc", "hvnsc",
     "nwell", "poly", "polycont",
 }
@@ -46,6 +46,10 @@ VIA_METALS = {
     "via4": ("metal4", "metal5"),
 }
 VIA_ENCLOSURE = 0.05
+
+# how far the GDS that Magic writes reaches past a painted type: pSD around a p+ tap,
+# ThickGateOx around hv diffusion
+BLOAT = {"psd": 0.03, "hvpsd": 0.27, "hvnsd": 0.27}
 
 
 class MagicError(RuntimeError):
@@ -128,13 +132,76 @@ def device_key(device, params):
 
 
 @dataclass
+class Port:
+    """A labelled port rectangle on a metal, in the coordinates of the cell that holds it."""
+
+    net: str
+    layer: str
+    rect: Rect
+
+
+@dataclass
+class Cell:
+    """A drawn primitive or block: its bounding box and ports in its own coordinates, and its script."""
+
+    name: str
+    bbox: Rect
+    ports: list
+    script: "Script"
+
+    def nets(self):
+        return list(dict.fromkeys(port.net for port in self.ports))
+
+    def ports_of(self, net):
+        found = [port for port in self.ports if port.net == net]
+        if not found:
+            raise MagicError(f"{self.name} has no port {net}; its ports are {', '.join(self.nets())}")
+        return found
+
+    def port(self, net):
+        return self.ports_of(net)[0]
+
+
+@dataclass
+class Placed:
+    """A cell placed as a subcell, with its bounding box and ports moved to the parent's coordinates."""
+
+    name: str
+    cell: Cell
+    x: float
+    y: float
+    mirrored: bool
+    bbox: Rect
+    ports: list
+
+    def to_parent(self, rect):
+        if self.mirrored:
+            return Rect(self.x - rect.x1, self.y + rect.y0, self.x - rect.x0, self.y + rect.y1)
+        return rect.moved(self.x, self.y)
+
+    nets = Cell.nets
+    ports_of = Cell.ports_of
+    port = Cell.port
+
+
+@dataclass
 class Script:
     top: str
     lines: list = field(default_factory=list)
     devices: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
+    children: dict = field(default_factory=dict)
+    instances: set = field(default_factory=set)
+    finishers: list = field(default_factory=list)
+    outlines: dict = field(default_factory=dict)
+    extent: Rect = None
+    unbounded: list = field(default_factory=list)
 
     def emit(self, line):
         self.lines.append(line)
+
+    def grow(self, rect):
+        self.extent = rect if self.extent is None else self.extent.union(rect)
 
     def paint(self, layer, rect):
         if layer not in PAINT_TYPES:
@@ -143,6 +210,7 @@ class Script:
             raise MagicError(f"empty {layer} rectangle {rect.tcl()} in {self.top}")
         self.emit(f"box {rect.tcl()}")
         self.emit(f"paint {layer}")
+        self.grow(rect.grown(BLOAT.get(layer, 0.0)))
 
     def via(self, kind, rect):
         """A via with both metals around it, so that each encloses it on every side."""
@@ -158,29 +226,124 @@ class Script:
             self.emit("port make")
             self.emit("port use signal")
             self.emit("port class inout")
+            self.ports.append(Port(name, layer, rect))
 
-    def device(self, device, params):
+    def pin(self, port, net=None):
+        """Labels a port of a placed cell as a port of this cell, on metal drawn in this cell."""
+        self.paint(port.layer, port.rect)
+        self.label(net or port.net, port.rect, port.layer)
+
+    def device(self, device, params, outline=None):
+        """Registers a kit device cell; outline is its bounding box in its own coordinates."""
         key = device_key(device, params)
         if key not in self.devices:
             self.devices[key] = (device, params)
+        if outline is not None:
+            self.outlines[key] = outline
         return key
 
     def place(self, key, x, y, instance):
+        if instance in self.instances:
+            raise MagicError(f"instance {instance} is placed twice in {self.top}")
+        self.instances.add(instance)
         self.emit(f"box {coordinate(x)} {coordinate(y)} {coordinate(x)} {coordinate(y)}")
         self.emit(f"getcell $dev({key}) child 0 0 parent {coordinate(x)} {coordinate(y)}")
         self.emit(f"identify {instance}")
+        if key in self.outlines:
+            self.grow(self.outlines[key].moved(x, y))
+        else:
+            self.unbounded.append(instance)
+
+    def place_cell(self, cell, x, y, instance, mirror=False):
+        """Places a built cell with its origin at (x, y), mirrored about the vertical axis through x if asked."""
+        name = cell.script.top
+        if name == self.top:
+            raise MagicError(f"{self.top} cannot hold itself")
+        known = self.children.get(name)
+        if known is not None and known is not cell.script and known.lines != cell.script.lines:
+            raise MagicError(f"two different cells are named {name} in {self.top}, "
+                             f"and Magic cell names are global in a run")
+        if instance in self.instances:
+            raise MagicError(f"instance {instance} is placed twice in {self.top}")
+        self.children[name] = known or cell.script
+        self.instances.add(instance)
+
+        orientation = " h" if mirror else ""
+        self.emit(f"box {coordinate(x)} {coordinate(y)} {coordinate(x)} {coordinate(y)}")
+        self.emit(f"getcell {name}{orientation} child 0 0 parent {coordinate(x)} {coordinate(y)}")
+        self.emit(f"identify {instance}")
+
+        placed = Placed(instance, cell, tech.snap(x), tech.snap(y), mirror, None, [])
+        placed.bbox = placed.to_parent(cell.bbox)
+        placed.ports = [Port(port.net, port.layer, placed.to_parent(port.rect)) for port in cell.ports]
+        self.grow(placed.bbox)
+        return placed
+
+    def finish(self, step):
+        """A step that the build applies to the written GDS, once however often it is asked for."""
+        if step not in self.finishers:
+            self.finishers.append(step)
+
+    def cell(self):
+        if self.unbounded:
+            raise MagicError(f"{self.top}: no outline known for {', '.join(self.unbounded)}")
+        if self.extent is None:
+            raise MagicError(f"{self.top} draws nothing")
+        if not self.ports:
+            raise MagicError(f"{self.top} labels no port")
+        return Cell(self.top, self.extent, list(self.ports), self)
+
+    def hierarchy(self):
+        """Subcell scripts below this one, each once, every child ahead of its parent."""
+        order = {}
+        for child in self.children.values():
+            for script in child.hierarchy() + [child]:
+                known = order.get(script.top)
+                if known is not None and known is not script and known.lines != script.lines:
+                    raise MagicError(f"two different cells are named {script.top} below {self.top}")
+                order.setdefault(script.top, script)
+        return list(order.values())
+
+    def all_devices(self):
+        devices = {}
+        for script in self.hierarchy() + [self]:
+            devices.update(script.devices)
+        return devices
+
+    def all_finishers(self):
+        steps = []
+        for script in self.hierarchy() + [self]:
+            steps += [step for step in script.finishers if step not in steps]
+        return steps
 
     def text(self, mag_dir, gds_path):
-        out = [f"load {self.top} -silent", "box 0 0 0 0", "snap internal"]
-        for key, (device, params) in self.devices.items():
+        subcells = self.hierarchy()
+        if any(script.top == self.top for script in subcells):
+            raise MagicError(f"{self.top} is also the name of one of its subcells")
+        devices = self.all_devices()
+
+        # a made device name that repeats means two parameter sets hashed alike in the kit's generator
+        out = [f"cellname create {self.top}", f"load {self.top} -silent", "box 0 0 0 0", "snap internal",
+               "set made {}"]
+        for key, (device, params) in devices.items():
             args = " ".join(f"{name} {value}" for name, value in params.items())
             out.append(f"set dev({key}) [magic::gencell_makecell sg13g2::{device} {args}]")
+            out.append(f"if {{[lsearch -exact $made $dev({key})] >= 0}} "
+                       f"{{error \"device cell $dev({key}) made from two parameter sets\"}}")
+            out.append(f"lappend made $dev({key})")
+
+        # cells are created before they are loaded, so that no file of the same name is read
+        for script in subcells + [self]:
+            if script is not self:
+                out.append(f"cellname create {script.top}")
+            out.append(f"load {script.top} -silent")
+            out.append("box 0 0 0 0")
+            out.append("units microns")
+            out.extend(script.lines)
         out.append(f"load {self.top} -silent")
-        out.append("box 0 0 0 0")
-        out.append("units microns")
-        out.extend(self.lines)
         out.append(f"cd {mag_dir}")
-        cells = " ".join([self.top] + [f"$dev({key})" for key in self.devices])
+        cells = " ".join([self.top] + [script.top for script in subcells]
+                         + [f"$dev({key})" for key in devices])
         out.append(f"writeall force {cells}")
         out.append(f"gds write {gds_path}")
         body = "\n".join("    " + line for line in out)

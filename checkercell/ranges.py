@@ -59,6 +59,12 @@ class Size:
         if not low - TOLERANCE <= value <= high + TOLERANCE or abs(steps - round(steps)) > 1e-6:
             raise ValueError(f"{self.name} = {number(value)} {self.unit} is outside {self.span(voltage)}")
 
+    def parse(self, text):
+        try:
+            return float(text)
+        except ValueError:
+            return text
+
     def draw(self, rng, voltage=None):
         low, high = self.limits(voltage)
         pick = rng.random()
@@ -105,6 +111,12 @@ class Count:
         if value not in self.values():
             raise ValueError(f"{self.name} = {value} is outside {self.span()}")
 
+    def parse(self, text):
+        try:
+            return int(text)
+        except ValueError:
+            return text
+
     def draw(self, rng, voltage=None):
         values = self.values()
         pick = rng.random()
@@ -125,12 +137,18 @@ class Choice:
     meaning: str
 
     def span(self):
-        return ", ".join(text(option) for option in self.options)
+        return ", ".join(option_text(option) for option in self.options)
 
     def check(self, value, voltage=None):
         # True == 1 in Python, so a flag is matched by type as well
         if not any(type(value) is type(option) and value == option for option in self.options):
             raise ValueError(f"{self.name} = {value!r} is not one of {self.span()}")
+
+    def parse(self, text):
+        for option in self.options:
+            if text == option_text(option):
+                return option
+        return text
 
     def draw(self, rng, voltage=None):
         return rng.choice(self.options)
@@ -139,7 +157,7 @@ class Choice:
         return self.span()
 
 
-def text(value):
+def option_text(value):
     if isinstance(value, bool):
         return "true" if value else "false"
     return str(value)
@@ -151,9 +169,10 @@ FLAG = (True, False)
 class Table:
     """The datasheet range of every parameter that a user can set, in the order they are checked."""
 
-    def __init__(self, primitive, *entries):
+    def __init__(self, primitive, *entries, rules=()):
         self.primitive = primitive
         self.entries = entries
+        self.rules = rules
 
     @staticmethod
     def voltage(values):
@@ -167,22 +186,32 @@ class Table:
             entry.check(value, self.voltage(values))
             values[entry.name] = value
 
+        # rules that tie parameters together
+        for rule in self.rules:
+            rule(values)
+
     def draw(self, rng):
         values = {}
         for entry in self.entries:
-            values[entry.name] = entry.draw(rng, self.voltage(values))
+            if getattr(entry, "follows", False):
+                values[entry.name] = entry.draw(rng, self.voltage(values), values)
+            else:
+                values[entry.name] = entry.draw(rng, self.voltage(values))
         return values
 
     def doc(self, params_class):
-        defaults = {item.name: item.default for item in dataclasses.fields(params_class)}
+        defaults = {item.name: item.default if item.default is not dataclasses.MISSING else item.default_factory()
+                    for item in dataclasses.fields(params_class)}
         lines = [".. list-table::", "   :header-rows: 1", "",
                  "   * - parameter", "     - default", "     - range", "     - meaning"]
         for entry in self.entries:
             default = defaults[entry.name]
             unit = getattr(entry, "unit", "")
-            shown = f"``{default}``" if isinstance(default, str) else text(default)
+            shown = f"``{default}``" if isinstance(default, str) else option_text(default)
             if unit:
                 shown = f"{number(default)} {unit}"
+            if hasattr(entry, "shown"):
+                shown = entry.shown(default)
             lines += [f"   * - ``{entry.name}``", f"     - {shown}",
                       f"     - {entry.doc_range()}", f"     - {entry.meaning}"]
         return "\n".join(lines)
@@ -203,12 +232,13 @@ def update_doc(datasheet, tables):
 
 
 def tables():
-    from .cells import cmim, diffpair, hvpass, mirror, ring, rppd
+    from .cells import cmim, diffpair, hvpass, mirror, mosrow, ring, rppd
     return {module.RANGES.primitive: (module.RANGES, params_class)
             for module, params_class in (
                 (ring, ring.RingParams), (mirror, mirror.MirrorParams),
                 (diffpair, diffpair.DiffpairParams), (rppd, rppd.RppdParams),
-                (cmim, cmim.CmimParams), (hvpass, hvpass.HvpassParams))}
+                (cmim, cmim.CmimParams), (hvpass, hvpass.HvpassParams),
+                (mosrow, mosrow.MosrowParams))}
 
 
 def main(argv=None):

@@ -99,7 +99,7 @@ class Plan:
 
     def add_row(self, row, y, x0=0.0):
         geometry = probe(row.device, row.params, self.run_dir)
-        key = self.script.device(row.device, row.params)
+        key = self.script.device(row.device, row.params, geometry.bbox)
         pitch = geometry.bbox.width + row.gap
         width = pitch * len(row.units) - row.gap
 

@@ -1,19 +1,20 @@
 import argparse
+import dataclasses
 import json
 import random
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
 from pathlib import Path
 
 from . import build, magic
-from .cells import cmim, diffpair, hvpass, mirror, rppd
+from .cells import cmim, diffpair, hvpass, mirror, mosrow, ring, rppd
 
 CHECKS = ("drc", "lvs")
 OUT = "build/sweep"
-PRIMITIVES = {"mirror": mirror, "diffpair": diffpair, "rppd": rppd, "cmim": cmim, "hvpass": hvpass}
+PRIMITIVES = {"mirror": mirror, "diffpair": diffpair, "rppd": rppd, "cmim": cmim, "hvpass": hvpass,
+              "mosrow": mosrow}
 
 
 class SweepError(RuntimeError):
@@ -29,6 +30,32 @@ def draw_sets(seed, count, names):
             params = PRIMITIVES[name].draw(rng, f"sweep_{name}_{index}")
             sets.append((name, PRIMITIVES[name], params))
     return sets
+
+
+def enclosed(module):
+    """Draws a cell that has no ring of its own inside one that the sweep draws around it, as a
+    block would, tied to the cell's body port."""
+
+    def draw(params, run_dir):
+        bare = module.layout(dataclasses.replace(params, name=f"{params.name}_bare"), run_dir)
+        block = magic.Script(params.name)
+        placed = block.place_cell(bare, 0.0, 0.0, "core")
+        ring.around(block, placed, params.device, placed.port(module.body(params)))
+        for port in placed.ports:
+            block.pin(port)
+        return block.cell()
+
+    return draw
+
+
+def drawing(module, params):
+    return enclosed(module) if getattr(params, "guard", True) is False else None
+
+
+def shown(value):
+    if isinstance(value, tuple) and value and all(hasattr(item, "text") for item in value):
+        return " ".join(item.text() for item in value)
+    return value
 
 
 def config_text(cells, out=OUT):
@@ -77,7 +104,8 @@ def summary(sets, faults, build_errors):
         lines.append(f"{name}: {len(mine) - len(bad)} of {len(mine)} clean")
         for params in bad:
             reasons = build_errors.get(params.name) or faults[params.name]
-            fields = {key: value for key, value in asdict(params).items() if key != "name"}
+            fields = {item.name: shown(getattr(params, item.name))
+                      for item in dataclasses.fields(params) if item.name != "name"}
             lines.append(f"  {params.name} {fields}")
             for reason in ([reasons] if isinstance(reasons, str) else reasons):
                 lines.append(f"    {reason.splitlines()[0][:200]}")
@@ -93,7 +121,7 @@ def run(seed, count, names, out, jobs):
     # build every set
     build_errors, built = {}, []
     with ThreadPoolExecutor(jobs) as pool:
-        futures = [(params, pool.submit(build.build_cell, module, params, out))
+        futures = [(params, pool.submit(build.build_cell, module, params, out, drawing(module, params)))
                    for _, module, params in sets]
         for params, future in futures:
             try:

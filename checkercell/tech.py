@@ -1,4 +1,5 @@
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -10,13 +11,45 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 LMIN = {"lv": 0.13, "hv": 0.45}
 WMIN = 0.15
 
-# metal rules in um: width, spacing, least area
+# metals bottom up by Magic type, m6 and m7 being TopMetal1 and TopMetal2
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "m6", "m7")
+METAL_GDS = dict(zip(METALS, ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")))
+
+# metal rules in um: width, spacing, least area (M1.a/b/d, Mn.a/b/d, TM1.a/b, TM2.a/b); the
+# top metals have no least area
 METAL = {
     "metal1": (0.16, 0.18, 0.09),
     "metal2": (0.20, 0.21, 0.144),
     "metal3": (0.20, 0.21, 0.144),
     "metal4": (0.20, 0.21, 0.144),
     "metal5": (0.20, 0.21, 0.144),
+    "m6": (1.64, 1.64, 0.0),
+    "m7": (2.00, 2.00, 0.0),
+}
+
+
+@dataclass(frozen=True)
+class ViaRule:
+    """Cut size and spacing, each metal's enclosure of a cut, and the border Magic leaves inside a via area."""
+
+    below: str
+    above: str
+    cut: float
+    space: float
+    enclosure_below: float
+    enclosure_above: float
+    border: float
+
+
+# V1.a/b/c1, Vn.a/b/c1 and Mn.c1, TV1.a/b/c/d, TV2.a/b/c/d; the end-of-line enclosure of 0.05 um
+# is taken on every side
+VIAS = {
+    "via1": ViaRule("metal1", "metal2", 0.19, 0.22, 0.05, 0.05, 0.005),
+    "via2": ViaRule("metal2", "metal3", 0.19, 0.22, 0.05, 0.05, 0.005),
+    "via3": ViaRule("metal3", "metal4", 0.19, 0.22, 0.05, 0.05, 0.005),
+    "via4": ViaRule("metal4", "metal5", 0.19, 0.22, 0.05, 0.05, 0.005),
+    "via5": ViaRule("metal5", "m6", 0.42, 0.42, 0.10, 0.42, 0.10),
+    "via6": ViaRule("m6", "m7", 0.90, 1.06, 0.50, 0.50, 0.50),
 }
 
 # spacing of metal wider than 0.3 um and longer than 1 um

@@ -31,7 +31,7 @@ def label(script, net):
 
 def layout(tmp_path_factory, **fields):
     params = diffpair.DiffpairParams(name="strap", **fields)
-    return params, diffpair.layout(params, tmp_path_factory.mktemp("run"))
+    return params, diffpair.layout(params, tmp_path_factory.mktemp("run")).script
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ import pytest
 
 from blocks.tia import tia
 from checkercell import ranges, sweep, tech
-from checkercell.cells import cmim, diffpair, hvpass, mirror, rppd
+from checkercell.cells import cmim, diffpair, hvpass, mirror, mosrow, rppd
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWS = 60
@@ -35,7 +35,7 @@ def test_each_primitive_draws_its_own_stream():
 
 def test_sweep_holds_every_primitive():
     assert sweep.PRIMITIVES == {"mirror": mirror, "diffpair": diffpair, "rppd": rppd,
-                                "cmim": cmim, "hvpass": hvpass}
+                                "cmim": cmim, "hvpass": hvpass, "mosrow": mosrow}
 
 
 def test_sweep_fails_when_a_primitive_cannot_be_imported():
@@ -77,7 +77,7 @@ def test_draws_cover_every_switch_and_both_ends(name):
     for entry in module.RANGES.entries:
         if isinstance(entry, ranges.Choice):
             assert {getattr(params, entry.name) for params in sets} == set(entry.options), entry.name
-        else:
+        elif isinstance(entry, (ranges.Size, ranges.Count)):
             for reached, limits in ends(entry, sets):
                 assert reached == pytest.approx(limits), entry.name
 

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from .. import magic, netlist, ranges, tech
+from ..device import outline
 from ..magic import Rect
 from ..rows import centroid_pattern
 
@@ -206,7 +207,8 @@ def plan(params):
 def layout(params, run_dir):
     script = magic.Script(params.name)
     drawn = plan(params)
-    key = script.device(DEVICE, device_params(params))
+    settings = device_params(params)
+    key = script.device(DEVICE, settings, outline(DEVICE, settings, run_dir))
     for unit in drawn.units:
         name = f"{unit.kind.lower()}_{unit.column}_{unit.row}"
         script.place(key, unit.x, unit.y, name)
@@ -233,7 +235,7 @@ def layout(params, run_dir):
         pad = Rect(spine.x0, spine.cy - TOP_WIDTH / 2, spine.x1, spine.cy + TOP_WIDTH / 2)
         script.label(net, pad, "m6")
     script.label("bot", drawn.bot, "metal5")
-    return script
+    return script.cell()
 
 
 def draw(rng, name):

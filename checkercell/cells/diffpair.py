@@ -110,7 +110,11 @@ def layout(params, run_dir):
         rect, layer = ports[net]
         label = magic.Rect(max(rect.x0, middle - 0.5), rect.y0, min(rect.x1, middle + 0.5), rect.y1)
         script.label(net, label, layer)
-    return script
+    return script.cell()
+
+
+def body(params):
+    return "body"
 
 
 def draw(rng, name):

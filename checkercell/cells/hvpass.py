@@ -72,7 +72,7 @@ def layout(params, run_dir):
     script = magic.Script(params.name)
     settings = magic.device_params(DEVICE, params.w, params.l, params.nf)
     geometry = probe(DEVICE, settings, run_dir)
-    key = script.device(DEVICE, settings)
+    key = script.device(DEVICE, settings, geometry.bbox)
 
     sources = geometry.columns[0::2]
     drains = geometry.columns[1::2]
@@ -149,7 +149,7 @@ def layout(params, run_dir):
     script.label("g", Rect(gate.x0, middle - 0.5, gate.x1, middle + 0.5), "metal1")
     script.label("well", Rect(outer.cx - 0.5, outer.y0, outer.cx + 0.5, outer.y0 + tech.TAP_WIDTH),
                  "metal1")
-    return script
+    return script.cell()
 
 
 def mos_count(params):

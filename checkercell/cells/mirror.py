@@ -85,7 +85,11 @@ def layout(params, run_dir):
 
     for net, _ in PORTS:
         script.label(net, plan.first_track(net).rect, "metal3")
-    return script
+    return script.cell()
+
+
+def body(params):
+    return "rail"
 
 
 def draw(rng, name):

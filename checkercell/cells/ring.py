@@ -81,14 +81,39 @@ def tie(script, outer, tap, track, side="left"):
 
 def enclose(script, plan, device, net, margin=0.8):
     """Rings the rows of a plan with the tap kind that the device's body needs, tied to net."""
-    voltage, polarity = tech.flavour(device)
-    kind = "p" if polarity == "n" else "n"
-    outer = draw(script, plan.extent.grown(margin), kind, hv=(voltage == "hv"))
+    kind, hv = kind_for(device)
+    outer = draw(script, plan.extent.grown(margin), kind, hv=hv)
     track = plan.first_track(net)
     track.rect = Rect(outer.x0, track.rect.y0, outer.x1, track.rect.y1)
     script.paint("metal3", track.rect)
     tie(script, outer, tech.TAP_WIDTH, track.rect, "left")
     tie(script, outer, tech.TAP_WIDTH, track.rect, "right")
+    return outer
+
+
+def kind_for(device):
+    """The tap that a device's body needs, and whether it takes the hv layers."""
+    voltage, polarity = tech.flavour(device)
+    return ("p" if polarity == "n" else "n"), voltage == "hv"
+
+
+def around(script, placed, device, port, margin=0.8):
+    """Rings a placed cell as a block does, and ties the ring to one of its ports on the left.
+
+    The port is reached by a wire on the port's metal, as tall as the port, that runs left to the
+    ring, where a via stack takes it down to the ring's Metal1.
+    """
+    from .. import routing
+
+    kind, hv = kind_for(device)
+    outer = draw(script, placed.bbox.grown(margin), kind, hv=hv)
+    side = tech.TAP_WIDTH
+    rect = port.rect
+    routing.wire(script, port.layer, rect, (outer.x0 + side / 2, rect.cy), rect.height)
+    if port.layer != "metal1":
+        inset = magic.VIA_ENCLOSURE
+        routing.via_stack(script, Rect(outer.x0, rect.y0 + inset, outer.x0 + side, rect.y1 - inset),
+                          "metal1", port.layer)
     return outer
 
 
@@ -103,7 +128,7 @@ def layout(params, run_dir):
     script = magic.Script(params.name)
     outer = draw(script, Rect(0, 0, params.width, params.height), params.kind, params.hv, params.tap)
     script.label("tie", Rect(outer.x0, outer.y0, outer.x1, outer.y0 + params.tap), "metal1")
-    return script
+    return script.cell()
 
 
 def mos_count(params):

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import magic, netlist, ranges, tech
-from ..device import flat, rects
+from ..device import flat, outline, rects
 from ..magic import Rect
 from ..rows import TRACK_SPACE, TRACK_WIDTH, centroid_pattern
 
@@ -198,7 +198,9 @@ def riser(script, column, side, track, width):
 def layout(params, run_dir):
     script = magic.Script(params.name)
     columns = probe(params, run_dir)
-    script.place(script.device(DEVICE, device_params(params)), 0, 0, "row")
+    settings = device_params(params)
+    script.place(script.device(DEVICE, settings, outline(DEVICE, settings, run_dir)), 0, 0, "row")
+    script.finish(add_extblock)
     width = min(RISER_MAX, min(c.top.width for c in columns))
     links, ends, shared = connections(params)
 
@@ -252,10 +254,14 @@ def layout(params, run_dir):
         script.via("via2", Rect(end.x0 + magic.VIA_ENCLOSURE, end.cy - VIA_PAIR / 2,
                                 end.x1 - magic.VIA_ENCLOSURE, end.cy + VIA_PAIR / 2))
         script.label(port, end, "metal3")
-    return script
+    return script.cell()
 
 
 def finish_gds(params, gds):
+    add_extblock(gds)
+
+
+def add_extblock(gds):
     """Adds EXTBlock over every resistor, where the kit's own rppd cell draws it: SalBlock and pSD together."""
     layout = kdb.Layout()
     layout.read(str(gds))
