@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from . import magic, symbol
-from .cells import cmim, diffpair, hvpass, mirror, rppd
+from .cells import cmim, diffpair, hvpass, mirror, mosrow, rppd
+from .cells.mosrow import Member, MosrowParams
 
 CELLS = {
     "mirror_cas": (mirror, mirror.MirrorParams()),
@@ -21,6 +22,9 @@ CELLS = {
     "rppd_array": (rppd, rppd.RppdParams()),
     "cmim_array": (cmim, cmim.CmimParams()),
     "hvpass_array": (hvpass, hvpass.HvpassParams()),
+    "mosrow_pair": (mosrow, MosrowParams(name="mosrow_pair")),
+    "mosrow_well": (mosrow, MosrowParams(name="mosrow_well", device="sg13_lv_pmos", w=5.0, l=0.13, nf=4,
+                                         devices=(Member("MP", 3, "d", "g", "s", "s"),))),
 }
 
 

@@ -54,7 +54,7 @@ class Size:
     def check(self, value, voltage=None):
         low, high = self.limits(voltage)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{self.name} = {value!r} is not a number of {self.unit}")
+            raise ValueError(f"{self.name} = {value!r} is not a number of {self.unit} in {self.span(voltage)}")
         steps = value / self.step
         if not low - TOLERANCE <= value <= high + TOLERANCE or abs(steps - round(steps)) > 1e-6:
             raise ValueError(f"{self.name} = {number(value)} {self.unit} is outside {self.span(voltage)}")
@@ -157,6 +157,16 @@ class Choice:
         return self.span()
 
 
+def plain(entry, value):
+    """A parameter's value as the command line and its help write it."""
+    if hasattr(entry, "shown"):
+        return entry.shown(value).strip("`")
+    if isinstance(value, bool):
+        return option_text(value)
+    unit = getattr(entry, "unit", "")
+    return f"{number(value)} {unit}" if unit else str(value)
+
+
 def option_text(value):
     if isinstance(value, bool):
         return "true" if value else "false"
@@ -232,13 +242,8 @@ def update_doc(datasheet, tables):
 
 
 def tables():
-    from .cells import cmim, diffpair, hvpass, mirror, mosrow, ring, rppd
-    return {module.RANGES.primitive: (module.RANGES, params_class)
-            for module, params_class in (
-                (ring, ring.RingParams), (mirror, mirror.MirrorParams),
-                (diffpair, diffpair.DiffpairParams), (rppd, rppd.RppdParams),
-                (cmim, cmim.CmimParams), (hvpass, hvpass.HvpassParams),
-                (mosrow, mosrow.MosrowParams))}
+    from .primitives import PRIMITIVES
+    return {name: (module.RANGES, params_class) for name, (module, params_class) in PRIMITIVES.items()}
 
 
 def main(argv=None):

@@ -17,6 +17,11 @@ ROW_UNITS = 16
 ROW_GAP = 0.6
 BODY_TRACK = 0.8
 
+# the ring's tie lands its Via2 on the body track 0.9 um to 1.2 um inside the ring, which a margin
+# of 1.3 um keeps clear of the spines; stacked under the body's own Via3, Magic shortens the
+# body's port label to end at that stack
+RING_MARGIN = 1.3
+
 
 @dataclass(frozen=True)
 class Member:
@@ -330,7 +335,7 @@ def layout(params, run_dir):
     # without the ring a pMOS row still gets one well, which the block's ring must tie
     _, polarity = tech.flavour(params.device)
     if params.guard:
-        ring.enclose(script, plan, params.device, body)
+        ring.enclose(script, plan, params.device, body, margin=RING_MARGIN)
     elif polarity == "p":
         script.paint("nwell", plan.extent)
 
