@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from blocks.tia import tia
-from checkercell import ranges, sweep, tech
+from checkercell import build, ranges, sweep, tech
+from checkercell.checks import rings
 from checkercell.cells import cmim, diffpair, hvpass, mirror, mosrow, rppd
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -219,3 +220,49 @@ def test_config_lists_the_cells():
     text = sweep.config_text(["sweep_mirror_0", "sweep_rppd_1"])
     assert 'cells = ["sweep_mirror_0", "sweep_rppd_1"]' in text
     assert 'include = "signoff/primitives.limits.toml"' in text
+
+
+# cells without their ring
+
+def test_cell_with_its_ring_is_drawn_as_it_is():
+    assert sweep.drawing(mirror, mirror.MirrorParams()) is None
+    assert sweep.drawing(rppd, rppd.RppdParams()) is None
+
+
+def test_cell_without_its_ring_sits_in_one_drawn_around_it(tmp_path):
+    params = mirror.MirrorParams(name="bare_mirror", guard=False)
+    cell = sweep.drawing(mirror, params)(params, tmp_path)
+    assert cell.name == "bare_mirror"
+    assert list(cell.script.children) == ["bare_mirror_bare"]
+    assert sorted(cell.nets()) == sorted(net for net, _ in mirror.PORTS)
+    assert any(line == "paint psc" for line in cell.script.lines)
+
+
+WRAPPED = {
+    "bare_abba": (diffpair, diffpair.DiffpairParams(name="bare_abba", style="abba", guard=False)),
+    "bare_hvp_mirror": (mirror, mirror.MirrorParams(name="bare_hvp_mirror", device="sg13_hv_pmos", guard=False)),
+    "bare_prow": (mosrow, mosrow.MosrowParams(name="bare_prow", device="sg13_lv_pmos", guard=False)),
+}
+
+
+@pytest.fixture(scope="module")
+def wrapped(tmp_path_factory):
+    out = tmp_path_factory.mktemp("wrapped")
+    for module, params in WRAPPED.values():
+        build.build_cell(module, params, out, sweep.drawing(module, params))
+    return out
+
+
+@pytest.mark.parametrize("name", list(WRAPPED))
+def test_wrapped_cell_passes_the_ring_check(wrapped, name):
+    module, params = WRAPPED[name]
+    assert rings.check(wrapped / "gds" / f"{name}.gds", module.mos_count(params)) == []
+
+
+def test_wrapped_cells_are_drc_and_lvs_clean(wrapped):
+    config = wrapped / "wrapped.toml"
+    config.write_text(sweep.config_text(list(WRAPPED), str(wrapped)))
+    report = wrapped / "signoff"
+    result = subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs", "--out", str(report), "-j", "2"],
+                            cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert sweep.verdicts(report / "report.json", list(WRAPPED)) == {name: [] for name in WRAPPED}, result.stdout
