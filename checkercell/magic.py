@@ -39,13 +39,9 @@ PAINT_TYPES = {
 }
 
 
-VIA_METALS = {
-    "via1": ("metal1", "metal2"),
-    "via2": ("metal2", "metal3"),
-    "via3": ("metal3", "metal4"),
-    "via4": ("metal4", "metal5"),
-}
-VIA_ENCLOSURE = 0.05
+# vias that Script.via draws, each metal enclosing it by the kit's value on every side
+VIA_METALS = {kind: (tech.VIAS[kind].below, tech.VIAS[kind].above) for kind in ("via1", "via2", "via3", "via4")}
+VIA_ENCLOSURE = tech.VIAS["via1"].enclosure_below
 
 # how far the GDS that Magic writes reaches past a painted type: pSD around a p+ tap,
 # ThickGateOx around hv diffusion

@@ -52,6 +52,9 @@ def wire(script, layer, start, end, width, bend="x"):
     least_width, _, least_area = tech.METAL[layer]
     if width < least_width - 1e-9:
         raise RoutingError(f"a {layer} wire of {width:g} um is narrower than {least_width:g} um")
+    # half the width must lie on the grid, or the edges would snap inward
+    if abs(width / (2 * tech.GRID) - round(width / (2 * tech.GRID))) > 1e-6:
+        raise RoutingError(f"a wire of {width:g} um is not a multiple of {2 * tech.GRID:g} um")
     if bend not in ("x", "y"):
         raise RoutingError(f"bend must be x or y, not {bend!r}")
     (x0, y0), (x1, y1) = centre(start), centre(end)

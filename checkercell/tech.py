@@ -55,10 +55,8 @@ VIAS = {
 # spacing of metal wider than 0.3 um and longer than 1 um
 WIDE_SPACE = 0.24
 
-# magic contact types between a metal and the one above it
-VIA_UP = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4"}
+# a via area of one cut
 VIA_SIZE = 0.2
-VIA_PITCH = 0.42
 
 # tap rules
 CONTACT = 0.16

@@ -198,6 +198,17 @@ def test_wire_as_narrow_as_the_kit_allows_passes(layer, width):
     assert rects == [Rect(-width / 2, -width / 2, 10 + width / 2, width / 2)]
 
 
+@pytest.mark.parametrize("width", [0.205, 0.333])
+def test_wire_off_the_grid_fails(width):
+    with pytest.raises(routing.RoutingError, match=f"a wire of {width:g} um is not a multiple of 0.01 um"):
+        routing.wire(Script("top"), "metal3", (0, 0), (10, 0), width)
+
+
+def test_wire_on_the_grid_keeps_its_width():
+    [rect] = routing.wire(Script("top"), "metal3", (0, 0), (10, 0), 0.21)
+    assert rect.height == pytest.approx(0.21)
+
+
 def test_wire_below_least_area_fails():
     with pytest.raises(routing.RoutingError, match="below the least area of 0.144 um2"):
         routing.wire(Script("top"), "metal2", (0, 0), (0.495, 0), 0.2)
