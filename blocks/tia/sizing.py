@@ -101,13 +101,13 @@ TRANSISTORS = {
     "MB": ("sg13_lv_pmos", 8.0, 0.32, 2),
     "M6": ("sg13_lv_pmos", 144.0, 0.32, 36),
     "M9": ("sg13_lv_pmos", 1.0, 0.32, 2),
-    "M1": ("sg13_lv_nmos", 72.0, 0.13, 18),
-    "M2": ("sg13_lv_pmos", 120.0, 0.13, 24),
+    "M1": ("sg13_lv_nmos", 72.0, 0.13, 36),
+    "M2": ("sg13_lv_pmos", 120.0, 0.13, 12),
     "M3": ("sg13_lv_pmos", 40.0, 0.13, 8),
     "M4": ("sg13_lv_nmos", 300.0, 0.13, 60),
-    "M5": ("sg13_lv_nmos", 5.0, 0.13, 2),
-    "M7": ("sg13_lv_pmos", 1.5, 0.13, 2),
-    "M8": ("sg13_lv_pmos", 2.8, 0.13, 2),
+    "M5": ("sg13_lv_nmos", 4.0, 0.13, 2),
+    "M7": ("sg13_lv_pmos", 1.0, 0.13, 2),
+    "M8": ("sg13_lv_pmos", 2.0, 0.13, 4),
     "M10": ("sg13_lv_pmos", 120.0, 0.32, 30),
 }
 
@@ -116,7 +116,7 @@ RESISTORS = {"R1": (2500.0, 1.0, 2), "R2": (80000.0, 0.5, 4), "RL": (430.0, 2.0,
              "R3": (200.0, 2.0, 1), "RF": (40000.0, 0.5, 4)}
 
 # farad, with the units of each half of the array
-CAPACITORS = {"C1": (175e-15, 2), "C2": (1.25e-12, 4), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
+CAPACITORS = {"C1": (175e-15, 2), "C2": (1.25e-12, 2), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
 
 # finger width that the library's rows draw, as for its mirrors and pairs
 FINGER = ranges.Size("finger width", 0.5, 10.0, "finger width")

@@ -58,7 +58,8 @@ def resistor_params(name, part):
 
 
 def capacitor_params(name, part):
-    return cmim.CmimParams(name=f"tia_{name.lower()}", w=part["w"], l=part["l"], units=part["units"])
+    return cmim.CmimParams(name=f"tia_{name.lower()}", w=part["w"], l=part["l"], units=part["units"],
+                           dummies=False)
 
 
 def schematic(sizes):
