@@ -8,10 +8,15 @@ SOURCES := $(shell find checkercell -name '*.py' -not -path 'checkercell/checks/
 
 .PHONY: all test pytest rings antenna signoff sweep sizing clean
 
-all: $(GDS) build/spice/tia.spice
+TIA := build/gds/tia.gds
+
+all: $(GDS) $(TIA) build/spice/tia.spice
 
 build/spice/tia.spice: blocks/tia/tia.py blocks/tia/sizes.json $(SOURCES)
 	$(PYTHON) -m blocks.tia.tia
+
+$(TIA): blocks/tia/layout.py blocks/tia/placement.py blocks/tia/tia.py blocks/tia/sizes.json $(SOURCES)
+	$(PYTHON) -m blocks.tia.layout
 
 sizing:
 	$(PYTHON) -m blocks.tia.sizing
@@ -28,13 +33,14 @@ test: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-rings: $(GDS)
-	stated=$$($(PYTHON) -m checkercell.build --devices) && $(PYTHON) -m checkercell.checks.rings $$stated
+rings: $(GDS) $(TIA)
+	cells=$$($(PYTHON) -m checkercell.build --devices) && tia=$$($(PYTHON) -m blocks.tia.layout --devices) && \
+	$(PYTHON) -m checkercell.checks.rings $$cells $$tia
 
-antenna: $(GDS)
+antenna: $(GDS) $(TIA)
 	@start=$$(date +%s); \
-	$(PYTHON) -m checkercell.checks.antenna -j $(ANTENNA_JOBS) $(GDS); status=$$?; \
-	echo "antenna check of $(words $(GDS)) cells took $$(( $$(date +%s) - start )) s"; \
+	$(PYTHON) -m checkercell.checks.antenna -j $(ANTENNA_JOBS) $(GDS) $(TIA); status=$$?; \
+	echo "antenna check of $(words $(GDS) $(TIA)) cells took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 signoff: all

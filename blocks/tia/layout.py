@@ -30,7 +30,7 @@ def band(script, inner, kind):
     return outer
 
 
-def draw(plan, guard=True):
+def draw(plan):
     script = magic.Script(NAME)
     for name, placed in plan.places.items():
         script.place_cell(plan.cells[name], placed.x, placed.y, f"x{name.lower()}")
@@ -38,9 +38,8 @@ def draw(plan, guard=True):
         script.paint(shape.layer, shape.rect)
     for cut in plan.cuts:
         script.paint(cut.layer, cut.rect)
-    if guard:
-        band(script, plan.rings["p"], "p")
-        band(script, plan.rings["n"], "n")
+    band(script, plan.rings["p"], "p")
+    band(script, plan.rings["n"], "n")
     for net, layer, rect, port in plan.labels:
         script.label(net, rect, layer, port=port)
     return script.cell()

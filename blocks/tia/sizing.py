@@ -686,15 +686,17 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.
     if lacking:
         raise SizingError("headroom short: " + "; ".join(lacking))
     lacking = bench_faults(benched, {name: corner["vtia"] for name, corner in everywhere.items()})
-    if lacking:
-        raise SizingError("benches short: " + "; ".join(lacking))
 
+    # sizes short of the benches' margins are written with the shortfall, and the run still fails
     sizes["surge_bound_ua"] = SURGE_BOUND_UA
     sizes["predicted"] = {name: {"with_c1": table[name], "without_c1": without[name]} for name in table}
     sizes["corners"] = {name: {"headroom": rooms[name], "benches": benched[name]} for name in everywhere}
+    sizes["short_of_margins"] = lacking
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sizes, indent=1, sort_keys=True) + "\n")
+    if lacking:
+        raise SizingError("benches short: " + "; ".join(lacking))
     return sizes, ops
 
 
