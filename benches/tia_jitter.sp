@@ -60,8 +60,9 @@ foreach load 50f 0
   let summed_uv = sqrt(mean(steps) * last) * 1e6
   set sums = ( $sums $&summed_uv )
 
-  * slope at the threshold crossing
-  tran 1p 12.5625n 0 1p
+  * slope at the threshold crossing, which comes within the ramp; the run stops at 4 ns, past every
+  * crossing, because the extracted netlist takes about a minute a nanosecond at this step
+  tran 1p 4n 0 1p
   let tcross = 0
   meas tran tcross when v(out) = $threshold rise=1
   if tcross le 0
