@@ -153,8 +153,7 @@ def probe_vectors(probes):
 
 def testbench(template, cells, header):
     """The deck with the cells first and the header last, so that the header's parameters win."""
-    # the tests point ROOT at a tree whose layout estimate is empty, as they do for the deck benches
-    lines = template.replace("$ROOT", os.environ.get("ROOT", str(ROOT))).splitlines()
+    lines = template.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise EdgeError("the deck has no title line")
     body = []

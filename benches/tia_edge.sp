@@ -18,9 +18,6 @@ Iin 0 in pwl(0 0 {tstart} 0 {tstart + trise} 13m {tquench} 13m {tquench + tfall}
 
 Xdut in out vdd 0 ibias tia
 
-* layout estimate of the inner nodes
-.include $ROOT/blocks/tia/estimate.sp
-
 .control
 * probes of every transistor, which benches/tia_edge.py writes from the netlist
 .include edge_probes.ctl

@@ -12,7 +12,6 @@ Cout out 0 50f
 Iin 0 in dc 0 ac 1 pwl(0 0 1n 0 2.5625n 13m 12.5625n 13m)
 
 Xdut in out vdd 0 ibias tia
-.include $ROOT/blocks/tia/estimate.sp
 
 .control
 op

@@ -32,7 +32,9 @@ SWEEP = np.geomspace(START_HZ, STOP_HZ, POINTS)
 FREQUENCY_TOLERANCE = 1e-6
 VOLTAGE_COLUMNS = ["frequency", "v(g)", "v(g)", f"v({LOOP_NODE})", f"v({LOOP_NODE})"]
 CURRENT_COLUMNS = ["frequency", "i(vprobe)", "i(vprobe)"]
-ESTIMATE = Path(__file__).resolve().parents[1] / "blocks" / "tia" / "estimate.sp"
+# The sign-off runs the probe with no layout estimate, because the extracted netlist carries the
+# wiring itself. The sizing points this at its estimate on the copy of the module that it loads.
+ESTIMATE = None
 
 
 class ProbeError(Exception):
@@ -198,8 +200,7 @@ def rewrite(netlist, m1_width_um):
 
 def testbench(header, cells, vtia):
     supply = vtia if vtia is not None else "{vtia}"
-    # g is a port of the probed copy, so its share of the layout estimate sits on the top-level net
-    estimate = layout_estimate().replace(" xdut.g ", " g ")
+    estimate = layout_estimate()
     points = f"dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
     return f"""* tia_loop: main loop of the tia broken at the gate of M1
 .include "{header}"
@@ -234,10 +235,14 @@ wrdata current.txt i(vprobe)
 
 
 def layout_estimate():
+    if ESTIMATE is None:
+        return ""
     try:
-        return ESTIMATE.read_text()
+        text = Path(ESTIMATE).read_text()
     except OSError as error:
         raise ProbeError(f"no layout estimate: {error}") from None
+    # g is a port of the probed copy, so its share of the estimate sits on the top-level net
+    return text.replace(" xdut.g ", " g ")
 
 
 def read_columns(path, names):

@@ -9,7 +9,6 @@ Cin in 0 0.5p
 Cout out 0 50f
 
 Xdut in out vdd 0 ibias tia
-.include $ROOT/blocks/tia/estimate.sp
 
 .control
 op

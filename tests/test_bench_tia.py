@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,6 @@ BENCHES = REPO / "benches"
 CASES = REPO / "tests/cases/tia_benches"
 IDEAL = CASES / "ideal.spice"
 INDUCTIVE = CASES / "inductive.spice"
-NO_ESTIMATE_ROOT = REPO / "tests/cases/no_estimate"
 
 CIN = 0.5e-12
 COUT = 50e-15
@@ -31,12 +31,6 @@ FIGURES = {
 
 STANDIN = {"cell_vin": 0.8, "cell_rin": 50.0, "cell_gain": 1.0, "cell_irest": 0.5e-3,
            "cell_rload": 100.0, "cell_cpole": 0.5e-12, "cell_isupply": 300e-6}
-
-
-@pytest.fixture(autouse=True)
-def no_layout_estimate(monkeypatch):
-    # the benches include $ROOT/blocks/tia/estimate.sp, which names inner nodes that a stand-in lacks
-    monkeypatch.setenv("ROOT", str(NO_ESTIMATE_ROOT))
 
 
 def run_tia(bench, folder, cell=IDEAL, vtia=1.2, **values):
@@ -286,6 +280,28 @@ def test_window_follows_vtia(tmp_path):
     # 1.10 V lies inside the window at 1.2 V and outside it at 1.14 V
     assert_printed(run_tia("tia_op", tmp_path / "tt", cell_vin=1.10), "tia_op")
     assert_no_figure(run_tia("tia_op", tmp_path / "ss", vtia=1.14, cell_vin=1.10))
+
+
+# no layout estimate in the decks
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_deck_carries_no_layout_estimate(bench):
+    # the extracted netlist brings its own wiring, so an estimate in the deck would count it twice
+    text = (BENCHES / f"{bench}.sp").read_text()
+    assert not [line for line in text.splitlines() if line.strip().lower().startswith(".include")]
+    assert "estimate" not in text.lower() and "$ROOT" not in text
+    assert not re.search(r"^C\S* xdut\.", text, re.M | re.I)
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_figures_do_not_follow_root(tmp_path, monkeypatch, bench):
+    # the sign-off sets ROOT to the checkout, which must not bring the layout estimate back
+    monkeypatch.setenv("ROOT", str(REPO))
+    at_checkout = run_tia(bench, tmp_path / "checkout", **JITTER)
+    monkeypatch.setenv("ROOT", str(tmp_path / "empty"))
+    elsewhere = run_tia(bench, tmp_path / "elsewhere", **JITTER)
+    assert_printed(at_checkout, bench)
+    assert at_checkout.figures == elsewhere.figures
 
 
 # missing and garbled stand-ins

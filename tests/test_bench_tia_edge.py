@@ -19,17 +19,9 @@ STANDIN = CASES / "resistive.spice"
 WIRING = CASES / "wiring.json"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
-NO_ESTIMATE_ROOT = REPO / "tests/cases/no_estimate"
-
 spec = importlib.util.spec_from_file_location("tia_edge", SCRIPT)
 tia_edge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tia_edge)
-
-@pytest.fixture(autouse=True)
-def no_layout_estimate(monkeypatch):
-    # the deck includes $ROOT/blocks/tia/estimate.sp, which names inner nodes that a stand-in lacks
-    monkeypatch.setenv("ROOT", str(NO_ESTIMATE_ROOT))
-
 
 # timeline of the deck
 START = 5e-9
@@ -529,21 +521,23 @@ def test_tia_without_ends_fails():
 
 def test_header_last_and_includes_resolved(tmp_path):
     template = "* title\n.param tfall=0.1n\n.include tests/cases/tia_edge/wiring.json\n.include edge_probes.ctl\n" \
-               "R1 a 0 $ROOT\n.end\n"
+               "R1 a 0 1\n.end\n"
     deck = tia_edge.testbench(template, tmp_path / "cells.spice", tmp_path / "header.spice").splitlines()
     assert deck[0] == "* title"
     assert deck[1] == f'.include "{tmp_path / "cells.spice"}"'
     assert deck[-2:] == [f'.include "{tmp_path / "header.spice"}"', ".end"]
     assert f'.include "{REPO / "tests/cases/tia_edge/wiring.json"}"' in deck
     assert ".include edge_probes.ctl" in deck
-    assert f"R1 a 0 {NO_ESTIMATE_ROOT}" in deck
+    assert "R1 a 0 1" in deck
 
 
-def test_root_defaults_to_the_checkout(tmp_path, monkeypatch):
-    monkeypatch.delenv("ROOT")
-    deck = tia_edge.testbench("* title\nR1 a 0 $ROOT\n.end\n", tmp_path / "cells.spice",
-                              tmp_path / "header.spice").splitlines()
-    assert f"R1 a 0 {REPO}" in deck
+def test_deck_carries_no_layout_estimate(tmp_path):
+    # the extracted netlist brings its own wiring, so an estimate in the deck would count it twice
+    deck = tia_edge.testbench(tia_edge.DECK.read_text(), tmp_path / "cells.spice", tmp_path / "header.spice")
+    includes = [line.split(None, 1)[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes == [f'"{tmp_path / "cells.spice"}"', "edge_probes.ctl", f'"{tmp_path / "header.spice"}"']
+    assert "estimate" not in deck.lower() and "$ROOT" not in deck
+    assert not re.search(r"^C\S* xdut\.", deck, re.M | re.I)
 
 
 @pytest.mark.parametrize("template, reason", [("R1 a 0 1\n.end\n", "no title line"),
@@ -566,8 +560,7 @@ def tt_header():
 def real_tia(tmp_path_factory):
     folder = tmp_path_factory.mktemp("real_tia")
     cell = tia_schematic()
-    # the real tia runs with the checkout's layout estimate, as the sign-off runs it
-    run = run_script(folder, cell, tt_header(), wiring=None, environment={"ROOT": str(REPO)})
+    run = run_script(folder, cell, tt_header(), wiring=None)
     return run, cell, folder
 
 
@@ -584,9 +577,7 @@ def test_real_tia_surge_against_a_plain_transient(real_tia):
     (folder / "plain/cells.spice").write_text(cell)
     (folder / "plain/header.spice").write_text(tt_header())
     body = (CASES / "plain_surge.sp").read_text().splitlines()
-    # the module's run takes the checkout's layout estimate, so the plain deck does too
-    estimate = f'.include "{REPO / "blocks/tia/estimate.sp"}"'
-    deck = "\n".join([body[0], ".include header.spice", ".include cells.spice", estimate, *body[1:]]) + "\n"
+    deck = "\n".join([body[0], ".include header.spice", ".include cells.spice", *body[1:]]) + "\n"
     plain = spice.run(deck, folder / "plain", "plain").check()
     values = dict(re.findall(r"^(\w+_ua) = (\S+)$", plain.output, re.M))
     assert run.figure("i_rest_ua") == pytest.approx(float(values["rest_ua"]), rel=1e-6)

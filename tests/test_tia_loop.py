@@ -21,13 +21,6 @@ tia_loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tia_loop)
 
 FINGERS = [f"X{index}" for index in range(8)]
-NO_ESTIMATE = REPO / "tests/cases/no_estimate/blocks/tia/estimate.sp"
-
-
-@pytest.fixture(autouse=True)
-def no_layout_estimate(monkeypatch):
-    # the hand values of the stand-ins hold without the TIA's layout estimate
-    monkeypatch.setattr(tia_loop, "ESTIMATE", NO_ESTIMATE)
 
 
 def case(name):
@@ -494,6 +487,31 @@ def test_failed_simulation_fails(tmp_path):
         tia_loop.measure(case("standin"), standin_header(tmp_path, values), tmp_path / "run", "1.2")
 
 
+# the layout estimate of the sizing
+
+def test_deck_carries_no_layout_estimate(tmp_path):
+    deck = tia_loop.testbench(tmp_path / "header.spice", tmp_path / "cells.spice", "1.2")
+    assert tia_loop.ESTIMATE is None
+    assert "Cest" not in deck and "estimate" not in deck.lower()
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
+
+
+def test_sizing_estimate_moves_g_to_the_top_level(tmp_path, monkeypatch):
+    estimate = tmp_path / "estimate.sp"
+    estimate.write_text("* estimate\nCest_in in 0 1f\nCest_g xdut.g 0 2f\nCest_p xdut.p 0 3f\n")
+    monkeypatch.setattr(tia_loop, "ESTIMATE", estimate)
+    deck = tia_loop.testbench(tmp_path / "header.spice", tmp_path / "cells.spice", "1.2").splitlines()
+    assert {"Cest_in in 0 1f", "Cest_g g 0 2f", "Cest_p xdut.p 0 3f"} <= set(deck)
+    assert not any("xdut.g " in line for line in deck)
+
+
+def test_sizing_estimate_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tia_loop, "ESTIMATE", tmp_path / "none.sp")
+    with pytest.raises(tia_loop.ProbeError, match="no layout estimate"):
+        tia_loop.testbench(tmp_path / "header.spice", tmp_path / "cells.spice", "1.2")
+
+
 # the command as sign-off runs it
 
 def run_command(tmp_path, netlist, *arguments, vtia="1.14", tools=None, path=None):
@@ -533,7 +551,9 @@ def test_command_on_kit_netlist(tmp_path):
     cells = (tmp_path / "run/loop_cells.spice").read_text()
     assert "XM1 in g_loop vss vss" in cells
     assert "XM5 out g vss vss" in cells
-    assert "Vdd vdd 0 1.14" in (tmp_path / "run/tia_loop.sp").read_text()
+    deck = (tmp_path / "run/tia_loop.sp").read_text()
+    assert "Vdd vdd 0 1.14" in deck
+    assert "Cest" not in deck
 
 
 def test_command_with_m1_missing_prints_nothing(tmp_path):
