@@ -386,8 +386,12 @@ def main(argv=None):
     width = parser.add_mutually_exclusive_group(required=True)
     width.add_argument("--m1-width", type=float, help="width of M1 in um")
     width.add_argument("--sizes", help="sizes JSON file of the TIA, with the key m1_w_um")
+    parser.add_argument("--estimate", help="layout estimate to add, for the sizing's runs on the schematic")
     options = parser.parse_args(argv)
 
+    global ESTIMATE
+    if options.estimate:
+        ESTIMATE = options.estimate
     try:
         expected = m1_width(options)
         netlist_path = Path(setting("SIGNOFF_NETLIST"))

@@ -268,9 +268,9 @@ def figures_of(output, bench, where):
 def deck_body(bench):
     if bench != "tia_ac_g":
         body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-        if "$ROOT/" not in body:
-            raise AttemptError(f"{bench}.sp does not include the layout estimate")
-        return body.replace("$ROOT/", f"{ESTIMATE_ROOT}/")
+        if "estimate" in body:
+            raise AttemptError(f"{bench}.sp names the layout estimate, which the attempts add themselves")
+        return f".include {ESTIMATE_ROOT}/blocks/tia/estimate.sp\n{body}"
     body = deck_body("tia_ac")
     for old, new in GATE_BENCH.items():
         if old not in body:
@@ -305,7 +305,8 @@ def run_loop(netlist, sizes_path, name, corner, folder):
                        SIGNOFF_DIR=str(folder), SIGNOFF_VTIA=str(corner["params"]["vtia"]),
                        SIGNOFF_CORNER=name)
     try:
-        done = subprocess.run([sys.executable, str(BENCHES / "tia_loop.py"), "--sizes", str(sizes_path)],
+        done = subprocess.run([sys.executable, str(BENCHES / "tia_loop.py"), "--sizes", str(sizes_path),
+                               "--estimate", str(ESTIMATE_ROOT / "blocks" / "tia" / "estimate.sp")],
                               cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     except subprocess.TimeoutExpired:
         raise AttemptError(f"tia_loop ran past 300 s in {folder}") from None

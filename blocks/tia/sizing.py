@@ -490,11 +490,11 @@ def room_faults(rooms):
 def bench_deck(bench, netlist, corner, include=placement.INCLUDE):
     """A bench of benches/ with the kit's models at one corner, as the sign-off assembles it."""
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-    if ESTIMATE_INCLUDE not in body:
-        raise SizingError(f"{bench}.sp does not include the layout estimate")
+    if "estimate" in body:
+        raise SizingError(f"{bench}.sp names the layout estimate, which the sizing adds itself")
     return (f"* {bench} at {corner['process']}, {corner['temp']} C\n{header(corner)}"
             f".param vdd={corner['vdd']}\n.param vtia={corner['vtia']}\n.include {netlist}\n"
-            + body.replace(ESTIMATE_INCLUDE, str(include)).replace("$ROOT/", f"{ROOT}/"))
+            f".include {include}\n" + body.replace("$ROOT/", f"{ROOT}/"))
 
 
 def edge_deck(netlist, corner, quench_ns, estimate, store):
