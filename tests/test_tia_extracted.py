@@ -1,0 +1,62 @@
+from pathlib import Path
+
+import pytest
+
+from blocks.tia import extracted, placement
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CASE = ROOT / "tests" / "cases" / "tia_extracted" / "tia.spice"
+
+
+def test_pieces_add_up_by_hand():
+    found = extracted.node_farad(CASE.read_text())
+    # 1 fF to vss, 0.25 fF twice to in, 0.1 pF to an unnamed piece; 7 fF between pieces of g is no load
+    assert found["g"]["ground"] == pytest.approx(1e-15)
+    assert found["g"]["coupling"] == pytest.approx(0.5e-15 + 100e-15)
+    assert found["in"]["coupling"] == pytest.approx(0.5e-15)
+    assert found["p"]["ground"] == pytest.approx(4e-15)
+    assert found["out"]["ground"] == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("first, second", [("g__label6xn38", "in__label10xt0"), ("in__label10xt0", "g__label6xn38")])
+def test_coupling_counts_on_both_nets_in_either_order(first, second):
+    text = "\n".join(f"C{i} {node} vss 1f" for i, node in enumerate(placement.NODES))
+    found = extracted.node_farad(text + f"\nCx {first} {second} 2f\n")
+    assert found["g"]["coupling"] == pytest.approx(2e-15)
+    assert found["in"]["coupling"] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("text, value", [("1e-15", 1e-15), ("2.5f", 2.5e-15), ("0.1p", 1e-13), ("300a", 3e-16),
+                                         ("4fF", 4e-15)])
+def test_values(text, value):
+    assert extracted.farad(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["x1f", "", "nan", "-1f", "1e999", "1.5q"])
+def test_garbled_value_fails(text):
+    with pytest.raises(extracted.ExtractionError):
+        extracted.farad(text)
+
+
+def test_short_capacitor_line_fails():
+    with pytest.raises(extracted.ExtractionError, match="line 2"):
+        extracted.node_farad("* x\nCw1 g vss\n")
+
+
+def test_missing_node_fails():
+    text = "\n".join(f"C{i} {node} vss 1f" for i, node in enumerate(placement.NODES) if node != "s78")
+    with pytest.raises(extracted.ExtractionError, match="s78"):
+        extracted.node_farad(text)
+
+
+def test_command_prints_every_node_beside_the_estimate(capsys):
+    assert extracted.main([str(CASE)]) == 0
+    out = capsys.readouterr().out
+    for node in placement.NODES:
+        assert any(line.split()[0] == node for line in out.splitlines()[1:])
+
+
+def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
+    assert extracted.main([str(tmp_path / "none.spice")]) == 1
+    assert "cannot read" in capsys.readouterr().err
