@@ -4,6 +4,7 @@ import math
 import pytest
 
 from blocks.tia import sizing, tia, variants
+from checkercell import magic
 
 
 def stub_passives(monkeypatch, realized):
@@ -31,6 +32,11 @@ def test_each_variant_changes_only_its_own_parts(name):
                 assert tables[kind][part] == changes[part] != entry, part
             else:
                 assert tables[kind][part] == changes.get(part, entry), part
+
+
+def test_every_variant_states_its_idea():
+    for name, (idea, _) in variants.VARIANTS.items():
+        assert len(idea.split()) >= 4, name
 
 
 def test_c1_variant_differs_from_the_sized_c1():
@@ -73,6 +79,66 @@ def test_m1_width_follows_the_variant(monkeypatch, tmp_path):
 def test_bad_change_fails(changes, message):
     with pytest.raises(variants.VariantError, match=message):
         variants.changed(changes)
+
+
+# variants that cannot be drawn
+
+UNDRAWABLE = {
+    "m5_odd": ("M5 of three fingers, which no row draws", {"M5": ("sg13_lv_nmos", 6.0, 0.13, 3)}),
+    "m7_two_units": ("M7 of two units, where its row draws one", {"M7": ("sg13_lv_pmos", 2.0, 0.13, 4)}),
+    "m6_nineteen": ("M6 of nineteen units, where its rows draw eighteen", {"M6": ("sg13_lv_pmos", 152.0, 0.32, 38)}),
+}
+NOT_DRAWN = {
+    "m5_odd": ["M5: 3 fingers, not an even count"],
+    "m7_two_units": ["M7 has 2 units of 2 fingers, the row cells draw 1"],
+    "m6_nineteen": ["M6 has 19 units of 2 fingers, the row cells draw 18"],
+}
+
+
+@pytest.fixture
+def undrawable(monkeypatch):
+    stub_passives(monkeypatch, [])
+    monkeypatch.setattr(variants, "VARIANTS", UNDRAWABLE)
+
+    def never(*arguments):
+        raise AssertionError("a variant that cannot be drawn was simulated")
+    monkeypatch.setattr(sizing, "operating_point", never)
+    monkeypatch.setattr(sizing, "simulate", never)
+
+
+@pytest.mark.usefixtures("undrawable")
+@pytest.mark.parametrize("name", list(UNDRAWABLE))
+def test_variant_not_drawable_is_reported(tmp_path, name):
+    result = variants.run(name, tmp_path, 1)
+    assert result["not_drawable"] == NOT_DRAWN[name]
+    assert set(result) == {"sizes", "not_drawable"}
+    text = variants.report(name, result)
+    assert text.startswith(f"variant {name}: {UNDRAWABLE[name][0]}")
+    assert text.endswith("  not drawable: " + NOT_DRAWN[name][0])
+
+
+@pytest.mark.usefixtures("undrawable")
+def test_command_runs_on_past_a_variant_not_drawable(tmp_path, capsys):
+    out = tmp_path / "variants.json"
+    assert variants.main([*UNDRAWABLE, "--run", str(tmp_path / "run"), "--out", str(out),
+                          "--points", "tt"]) == 1
+    printed = capsys.readouterr()
+    for name in UNDRAWABLE:
+        assert f"variant {name}: " in printed.out and NOT_DRAWN[name][0] in printed.out
+    assert printed.err == f"variants: not drawable: {', '.join(UNDRAWABLE)}\n"
+    written = json.loads(out.read_text())
+    assert {name: entry["not_drawable"] for name, entry in written.items()} == NOT_DRAWN
+
+
+def test_placement_that_crashes_stops_the_run(monkeypatch, tmp_path):
+    stub_passives(monkeypatch, [])
+
+    def crash(sizes, folder):
+        raise magic.MagicError("magic exited with status 139")
+    monkeypatch.setattr(variants.placement, "estimate", crash)
+    with pytest.raises(magic.MagicError):
+        variants.run("sized", tmp_path, 1)
+    assert variants.main(["sized", "--run", str(tmp_path)]) == 1
 
 
 def test_unknown_variant_fails(tmp_path):

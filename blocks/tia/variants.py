@@ -34,48 +34,6 @@ VARIANTS = {
     "c1_175": ("C1 at the 175 fF of the former sizing", {"C1": (175e-15, 2)}),
     "rl_470": ("RL raised to 470 ohm, for a higher transimpedance", {"RL": (470.0, 2.0, 1)}),
     "m5_5p5": ("M5 widened to 5.5 um, for a higher transimpedance", {"M5": ("sg13_lv_nmos", 5.5, 0.13, 2)}),
-    "m1m5_unit24": ("M1 and M5 of one unit of 2 fingers of 2.4 um", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 30), "M5": ("sg13_lv_nmos", 4.8, 0.13, 2)}),
-    "m1m5_unit25": ("M1 and M5 of one unit of 2 fingers of 2.5 um", {"M1": ("sg13_lv_nmos", 70.0, 0.13, 28), "M5": ("sg13_lv_nmos", 5.0, 0.13, 2)}),
-    "m78_unit07": ("M7 and M8 of one unit of 2 fingers of 0.7 um", {"M7": ("sg13_lv_pmos", 1.4, 0.13, 2)}),
-    "m78_unit075": ("M7 and M8 of one unit of 2 fingers of 0.75 um", {"M8": ("sg13_lv_pmos", 3.0, 0.13, 4)}),
-    "mirror_unit2": ("mirror of units of 2 fingers of 2 um", {"MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60)}),
-    "mirror_unit1": ("mirror of units of 2 fingers of 1 um", {"MB": ("sg13_lv_pmos", 8.0, 0.32, 8), "M6": ("sg13_lv_pmos", 144.0, 0.32, 144), "M9": ("sg13_lv_pmos", 2.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 120)}),
-    "combo_a": ("units", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 40), "M5": ("sg13_lv_nmos", 3.6, 0.13, 2), "M7": ("sg13_lv_pmos", 1.4, 0.13, 2), "M8": ("sg13_lv_pmos", 2.8, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120)}),
-    "combo_b": ("units", {"M1": ("sg13_lv_nmos", 72.2, 0.13, 38), "M5": ("sg13_lv_nmos", 3.8, 0.13, 2), "M7": ("sg13_lv_pmos", 1.4, 0.13, 2), "M8": ("sg13_lv_pmos", 2.8, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120)}),
-    "combo_c": ("units", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 40), "M5": ("sg13_lv_nmos", 3.6, 0.13, 2), "M7": ("sg13_lv_pmos", 1.4, 0.13, 2), "M8": ("sg13_lv_pmos", 2.8, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60), "M4": ("sg13_lv_nmos", 480.0, 0.13, 96)}),
-    "combo_d": ("units", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 40), "M5": ("sg13_lv_nmos", 3.6, 0.13, 2), "M7": ("sg13_lv_pmos", 1.5, 0.13, 2), "M8": ("sg13_lv_pmos", 3.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120)}),
-    "s_m4_600": ("", {"M4": ("sg13_lv_nmos", 600.0, 0.13, 120)}),
-    "s_m1m5_20": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 40), "M5": ("sg13_lv_nmos", 3.6, 0.13, 2)}),
-    "s_m1m5_18": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2)}),
-    "s_m78_2": ("", {"M7": ("sg13_lv_pmos", 1.4, 0.13, 2), "M8": ("sg13_lv_pmos", 2.8, 0.13, 4)}),
-    "s_m78_15": ("", {"M7": ("sg13_lv_pmos", 2.0, 0.13, 4), "M8": ("sg13_lv_pmos", 3.0, 0.13, 6)}),
-    "s_m78_2small": ("", {"M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4)}),
-    "combo_e": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120)}),
-    "combo_f": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60), "M4": ("sg13_lv_nmos", 720.0, 0.13, 144)}),
-    "combo_g": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 8), "M6": ("sg13_lv_pmos", 144.0, 0.32, 144), "M9": ("sg13_lv_pmos", 2.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 120), "M4": ("sg13_lv_nmos", 390.0, 0.13, 78)}),
-    "combo_h": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.32, 4), "M6": ("sg13_lv_pmos", 144.0, 0.32, 72), "M9": ("sg13_lv_pmos", 4.0, 0.32, 2), "M10": ("sg13_lv_pmos", 120.0, 0.32, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120), "C2": (1.1e-12, 4)}),
-    "combo_m": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.28, 4), "M6": ("sg13_lv_pmos", 144.0, 0.28, 72), "M9": ("sg13_lv_pmos", 4.0, 0.28, 2), "M10": ("sg13_lv_pmos", 120.0, 0.28, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120), "C2": (1.1e-12, 4)}),
-    "combo_n": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.25, 4), "M6": ("sg13_lv_pmos", 144.0, 0.25, 72), "M9": ("sg13_lv_pmos", 4.0, 0.25, 2), "M10": ("sg13_lv_pmos", 120.0, 0.25, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120), "C2": (1.1e-12, 4)}),
-    "combo_o": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.28, 4), "M6": ("sg13_lv_pmos", 144.0, 0.28, 72), "M9": ("sg13_lv_pmos", 4.0, 0.28, 2), "M10": ("sg13_lv_pmos", 120.0, 0.28, 60), "M4": ("sg13_lv_nmos", 540.0, 0.13, 108), "C2": (1.1e-12, 4)}),
-    "combo_p": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.28, 4), "M6": ("sg13_lv_pmos", 144.0, 0.28, 72), "M9": ("sg13_lv_pmos", 4.0, 0.28, 2), "M10": ("sg13_lv_pmos", 120.0, 0.28, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120), "C2": (1.1e-12, 4), "C1": (145e-15, 2)}),
-    "combo_q": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "MB": ("sg13_lv_pmos", 8.0, 0.28, 4), "M6": ("sg13_lv_pmos", 144.0, 0.28, 72), "M9": ("sg13_lv_pmos", 4.0, 0.28, 2), "M10": ("sg13_lv_pmos", 120.0, 0.28, 60), "M4": ("sg13_lv_nmos", 600.0, 0.13, 120), "C2": (1.1e-12, 4), "C1": (135e-15, 2)}),
-    "combo_r": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 36), "M5": ("sg13_lv_nmos", 4.0, 0.13, 2), "M7": ("sg13_lv_pmos", 1.0, 0.13, 2), "M8": ("sg13_lv_pmos", 2.0, 0.13, 4), "M9": ("sg13_lv_pmos", 1.0, 0.32, 2)}),
-    "c1_145": ("", {"C1": (145e-15, 2)}),
-    "c1_132": ("", {"C1": (132e-15, 2)}),
-    "rl_470": ("RL raised to 470 ohm, for a higher transimpedance", {"RL": (470.0, 2.0, 1)}),
-    "ms_c1_140": ("", {"MB": ("sg13_lv_pmos", 6.26, 0.25, 2), "M6": ("sg13_lv_pmos", 112.68, 0.25, 36),
-                       "M10": ("sg13_lv_pmos", 93.9, 0.25, 30), "C1": (140e-15, 2)}),
-    "ms_c1_128": ("", {"MB": ("sg13_lv_pmos", 6.26, 0.25, 2), "M6": ("sg13_lv_pmos", 112.68, 0.25, 36),
-                       "M10": ("sg13_lv_pmos", 93.9, 0.25, 30), "C1": (128e-15, 2)}),
-    "m2_100": ("", {"M2": ("sg13_lv_pmos", 100.8, 0.13, 12)}),
-    "m4_270": ("", {"M4": ("sg13_lv_nmos", 270.0, 0.13, 54)}),
-    "m4_240": ("", {"M4": ("sg13_lv_nmos", 240.0, 0.13, 48)}),
-    "r1_2300": ("", {"R1": (2300.0, 1.0, 2)}),
-    "r1_2300_m4_270": ("", {"R1": (2300.0, 1.0, 2), "M4": ("sg13_lv_nmos", 270.0, 0.13, 54)}),
-    "m15_16": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 32), "M5": ("sg13_lv_nmos", 4.5, 0.13, 2)}),
-    "m15_16_c1_150": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 32), "M5": ("sg13_lv_nmos", 4.5, 0.13, 2),
-                           "C1": (150e-15, 2)}),
-    "m15_15": ("", {"M1": ("sg13_lv_nmos", 72.0, 0.13, 30), "M5": ("sg13_lv_nmos", 4.8, 0.13, 2)}),
 }
 
 # figures of the sizing's benches, with the sense in which each is worst
@@ -148,12 +106,17 @@ def run(name, folder, jobs, committed_path=tia.SIZES):
     except (ValueError, KeyError) as exc:
         raise VariantError(str(exc)) from None
     sizes = sizes_of(changes, committed, everywhere["tt"], folder / "passives")
-    lacking = sizing.drawable(sizes["parts"])
-    if lacking:
-        raise VariantError("sizes the library cannot draw: " + "; ".join(lacking))
 
-    # a placement of the variant's own sizes, so that the estimate follows its parts
-    placed = placement.estimate(sizes, folder / "placement")
+    # A placement of the variant's own sizes, so that the estimate follows its parts. Sizes that
+    # the floor plan cannot place are returned as not drawable, so that the other variants still run.
+    lacking = sizing.drawable(sizes["parts"])
+    if not lacking:
+        try:
+            placed = placement.estimate(sizes, folder / "placement")
+        except placement.PlacementError as exc:
+            lacking = [str(exc)]
+    if lacking:
+        return {"sizes": sizes, "not_drawable": lacking}
     farad = {node: float(value) for node, value in placed["farad"].items()}
     include = folder / "estimate.sp"
     include.write_text(placement.include_text(farad))
@@ -207,6 +170,9 @@ def report(name, result):
             lines.append(f"  {part:3s} {entry['ohm']:.1f} ohm")
         else:
             lines.append(f"  {part:3s} {entry['farad'] * 1e15:.1f} fF")
+    if "not_drawable" in result:
+        lines.append("  not drawable: " + "; ".join(result["not_drawable"]))
+        return "\n".join(lines)
     lines.append(f"  C1 {result['sizes']['parts']['C1']['farad'] * 1e15:.1f} fF, in {result['estimate']['in'] * 1e15:.1f} fF "
                  f"of layout estimate")
     for key in WORST:
@@ -243,13 +209,17 @@ def main(argv=None):
         for name in args.names or VARIANTS:
             results[name] = run(name, args.run, args.jobs)
             print(report(name, results[name]), flush=True)
-            if corners:
+            if corners and "not_drawable" not in results[name]:
                 print(points(results[name], corners), flush=True)
     except (VariantError, sizing.SizingError, placement.PlacementError, magic.MagicError) as exc:
         print(f"variants: {exc}", file=sys.stderr)
         return 1
     if args.out:
         Path(args.out).write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+    lacking = [name for name, result in results.items() if "not_drawable" in result]
+    if lacking:
+        print(f"variants: not drawable: {', '.join(lacking)}", file=sys.stderr)
+        return 1
     return 0
 
 
