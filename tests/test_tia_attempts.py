@@ -98,18 +98,33 @@ def no_layout_estimate(monkeypatch):
     monkeypatch.setattr(attempts, "ESTIMATE_ROOT", ROOT / "tests" / "cases" / "no_estimate")
 
 
-def test_bench_decks_include_the_layout_estimate():
-    for bench in ("tia_op", "tia_ac", "tia_ac_g", "tia_zin"):
-        body = attempts.deck_body(bench)
-        assert f".include {ROOT}/blocks/tia/estimate.sp" in body and "$ROOT" not in body, bench
+@pytest.mark.parametrize("bench", ["tia_op", "tia_ac", "tia_ac_g", "tia_zin"])
+def test_bench_decks_include_the_layout_estimate_once(bench):
+    body = attempts.deck_body(bench)
+    include = f".include {ROOT}/blocks/tia/estimate.sp"
+    assert [line for line in body.splitlines() if "estimate" in line] == [include]
+    assert "Cest" not in body and "$ROOT" not in body
 
 
-def test_bench_deck_without_the_estimate_fails(tmp_path, monkeypatch):
-    text = (ROOT / "benches" / "tia_op.sp").read_text()
-    (tmp_path / "tia_op.sp").write_text(text.replace(".include $ROOT/blocks/tia/estimate.sp\n", ""))
+@pytest.mark.parametrize("bench", ["tia_op", "tia_ac_g"])
+def test_bench_deck_of_a_bench_with_the_estimate_fails(tmp_path, monkeypatch, bench):
+    source = "tia_ac" if bench == "tia_ac_g" else bench
+    text = (ROOT / "benches" / f"{source}.sp").read_text()
+    (tmp_path / f"{source}.sp").write_text(
+        text.replace("\nXdut ", "\n.include $ROOT/blocks/tia/estimate.sp\nXdut ", 1))
     monkeypatch.setattr(attempts, "BENCHES", tmp_path)
-    with pytest.raises(attempts.AttemptError, match="does not include the layout estimate"):
-        attempts.deck_body("tia_op")
+    with pytest.raises(attempts.AttemptError, match="names the layout estimate"):
+        attempts.deck_body(bench)
+
+
+def test_loop_of_an_attempt_carries_the_estimate_with_g_on_top(tmp_path):
+    attempts.run_bench("tia_loop", attempts.generate(SIZES, tmp_path / "netlist"), SIZES, "tt", TT, tmp_path / "loop")
+    deck = (tmp_path / "loop" / "tia_loop.sp").read_text().splitlines()
+    expected = [line.replace(" xdut.g ", " g ")
+                for line in (ROOT / "blocks" / "tia" / "estimate.sp").read_text().splitlines()
+                if line.startswith("Cest_")]
+    assert len(expected) == len(attempts.placement.NODES)
+    assert [line for line in deck if line.startswith("Cest_")] == expected
 
 
 @pytest.mark.usefixtures("no_layout_estimate")
