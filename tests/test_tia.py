@@ -277,13 +277,7 @@ def test_limits_missing_or_garbled_fail(tmp_path, text):
 
 # model error at every corner, against the schematic benches
 
-MARGIN_ERROR_AT_SS_COLD = pytest.mark.xfail(
-    strict=True, reason="with the unit sizes tia_loop reads 62.73 deg at ss_cold against the model's 55.77 deg, "
-    "an error of 6.96 deg, below the 7.0 deg at the low end of the sizing's band")
-
-
-@pytest.mark.parametrize("corner", [
-    pytest.param(name, marks=MARGIN_ERROR_AT_SS_COLD) if name == "ss_cold" else name for name in CORNERS])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_margin_error_inside_band(sized, loop_figures, corner):
     sizes, _, _ = sized
     measured, _ = loop_figures(corner)

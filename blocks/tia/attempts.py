@@ -21,7 +21,7 @@ LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 PATCH = ROOT / "tests" / "faults" / "c1_deleted.patch"
 BENCHES = ROOT / "benches"
 
-# The benches include the layout estimate from $ROOT, which the sign-off sets to the checkout.
+# the layout estimate that every attempt's bench includes, from this checkout
 ESTIMATE_ROOT = ROOT
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"

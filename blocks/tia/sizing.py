@@ -47,12 +47,12 @@ def limit(row, bound, path=LIMITS):
 # model error against the schematic benches
 # The model leaves out the dynamics of the positive loop around its C2 pole and of the bias
 # node, so its margin reads below tia_loop and its bandwidth above tia_ac. With the layout
-# estimate in both, bench margin less model margin was 7.2 to 8.5 deg and model bandwidth
-# over bench bandwidth less one 7.0 % to 11.8 % at the four corners, for the sizes committed
-# with these bands (make sizing). The tests hold every corner inside the bands below, and the
-# targets take the worst edge of each, so the benches clear the specification even with the
-# worst error.
-MARGIN_ERROR = (7.0, 9.5)
+# estimate in both, bench margin less model margin was 6.96 to 8.61 deg and model bandwidth
+# over bench bandwidth less one 7.3 % to 12.1 % at the four corners, for the unit sizes
+# committed with these bands (make sizing). The tests hold every corner inside the bands below,
+# and the targets take the worst edge of each, so the benches clear the specification even with
+# the worst error.
+MARGIN_ERROR = (6.9, 9.5)
 BANDWIDTH_ERROR = (0.06, 0.16)
 
 TARGET_PM = limit("tia_loop_pm", "min") - MARGIN_ERROR[0]
