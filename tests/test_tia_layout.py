@@ -211,8 +211,6 @@ def test_layout_of_a_sizes_file_with_one_more_unit_fails(tmp_path):
     assert not (tmp_path / "out" / "gds" / "tia.gds").exists()
 
 
-@pytest.mark.xfail(strict=True, reason="layout.py --devices states counts from row_params alone and never runs "
-                                        "check_units, so it prints a count for sizes that the build refuses")
 def test_devices_of_a_sizes_file_with_one_more_unit_fail(tmp_path):
     path = write_sizes(tmp_path, sizes_with(M7={"ng": 4, "w": 2.0}))
     done = command("blocks.tia.layout", "--sizes", str(path), "--out", str(tmp_path / "out"), "--devices")

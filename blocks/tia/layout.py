@@ -46,6 +46,7 @@ def draw(plan):
 
 
 def mos_count(sizes):
+    placement.check_units(sizes)
     return sum(mosrow.mos_count(placement.row_params(name, sizes)) for name in placement.ROW_CELLS)
 
 
