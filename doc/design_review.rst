@@ -79,7 +79,10 @@ Findings from the three readings
      - partly covered: ``c1_deleted_pm`` is caught (49 degrees). Without C1
        the bandwidth rises and the input impedance falls on the schematic, so
        ``c1_deleted_bw`` and ``c1_deleted_zin`` stand as misses with their
-       numbers. ``c1_deleted_layout`` waits for the layout.
+       numbers. ``c1_deleted_layout`` fails LVS in the sign-off run of
+       commit a1684e1. Since the layout the sign-off runs the rows on the
+       extracted netlist, which the netlist patch leaves with C1, so
+       ``c1_deleted_pm`` is listed until it removes C1 from the layout too.
    * - R5
      - The fault ``pass_half_fingers`` named no row. With any gate-drive
        margin half the array still regulates, and the droop can move either
@@ -181,7 +184,9 @@ Findings from the three readings
        3456 um2).
      - minor
      - None. The condition is noted in the plan.
-     - open: the area stretch row on the finished layout
+     - measured, missed: the layout with the capacitors over the devices
+       is 105.4 um by 105.0 um (sign-off run of commit a1684e1) against
+       60 um by 70 um
    * - m7
      - The current budget closes at ff_cold with about 30 uA to spare.
      - minor
@@ -335,7 +340,9 @@ with 16-sample mismatch at ss_cold and ss_hot, and reasoned about the rest.
        ss_hot if it adds 40 fF.
      - Kept. The TIA description says that the row depends on M9 and that
        the bias generator must hold its current.
-     - open: ``tia_rin_lf`` after layout, and the bias generator's rows
+     - partly covered: ``tia_rin_lf`` holds after extraction (27.7 ohm at
+       ss_cold, sign-off run of commit a1684e1); open: the bias generator's
+       rows
    * - D3
      - The model's bandwidth reads up to 8 % high, and its 1.0 GHz target
        never bound, so the sizing accepted C1 from 251 fF to 334 fF, where
@@ -353,7 +360,10 @@ with 16-sample mismatch at ss_cold and ss_hot, and reasoned about the rest.
      - The pending rows of the TIA layout and the LDO now name the guard-ring
        check, and the faults keep their rows until they can be written as
        ``[[fault]]`` entries with the parts they test.
-     - open: the layout issues
+     - partly covered: ``make rings`` takes the TIA with its stated 270
+       devices and 11 rings, and ``ring_removed_tia`` and
+       ``c1_deleted_layout`` are ``[[fault]]`` entries caught in the sign-off
+       run of commit a1684e1; open: the LDO
 
 Review of the revised plan
 --------------------------

@@ -26,9 +26,9 @@ Every transistor is sg13_lv_nmos or sg13_lv_pmos. M2 has its body on its
 source ``in`` and M3 on its source, each in its own well. Resistors are rppd
 arrays (the two halves of the array in series) and capacitors cap_cmim arrays
 (the two halves in parallel), so the netlist is built from the library's
-primitives. The sizing, the netlist, the symbol, the first placement with its
-layout estimate and the schematic benches are built. The layout is not, so
-every row stands open until it is drawn.
+primitives. The sizing, the netlist, the symbol, the floor plan with its
+layout estimate, the layout and its extraction are built, and the sign-off runs
+every bench on the extracted netlist (Layout, Extracted figures).
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +60,13 @@ Sizes
 command. The netlist writer, the Makefile, the placement and the ``tia_loop``
 command bench of the sign-off read that one file, and a test runs the sizing
 again and requires the same file. The table is from that file at commit
-8b98afa. Every transistor has an even number of fingers and a finger width of
-0.5 um to 10 um, so it can be drawn as rows of units of two to eight fingers,
-and every array lies within the ranges of the library's generators. The sizing
-checks both.
+UNITCOMMIT. Every transistor is drawn as rows of units, one kit device of two to
+six fingers each, and the transistors of a matched group share one unit: M1 and
+M5 units of 2 fingers of 2 um, the MB, M6 and M10 mirror units of 2 fingers of
+4 um, M7 and M8 units of 2 fingers of 0.5 um. M9 is an eighth of a mirror unit
+and has a row of its own. Every array lies within the ranges of the library's
+generators. The sizing checks the arrays, and the floor plan refuses a
+transistor whose fingers do not divide into its group's unit.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +85,10 @@ checks both.
      - 1 um / 0.32 um, 2 fingers
    * - M1
      - sg13_lv_nmos
-     - 72 um / 0.13 um, 18 fingers
+     - 72 um / 0.13 um, 36 fingers (18 times M5)
    * - M2
      - sg13_lv_pmos
-     - 120 um / 0.13 um, 24 fingers, own well
+     - 120 um / 0.13 um, 12 fingers, own well
    * - M3
      - sg13_lv_pmos
      - 40 um / 0.13 um, 8 fingers, own well
@@ -94,13 +97,13 @@ checks both.
      - 300 um / 0.13 um, 60 fingers
    * - M5
      - sg13_lv_nmos
-     - 5 um / 0.13 um, 2 fingers
+     - 4 um / 0.13 um, 2 fingers
    * - M7
      - sg13_lv_pmos
-     - 1.5 um / 0.13 um, 2 fingers
+     - 1 um / 0.13 um, 2 fingers
    * - M8
      - sg13_lv_pmos
-     - 2.8 um / 0.13 um, 2 fingers
+     - 2 um / 0.13 um, 4 fingers (2 times M7)
    * - M10
      - sg13_lv_pmos
      - 120 um / 0.32 um, 30 fingers (15 times MB)
@@ -121,10 +124,10 @@ checks both.
      - 40.0 kohm (2 x 4 units of 0.5 um x 9.57 um)
    * - C1
      - cap_cmim
-     - 159 fF (2 x 2 units of 5.1 um x 5.1 um)
+     - 145 fF (2 x 2 units of 4.86 um x 4.86 um)
    * - C2
      - cap_cmim
-     - 1.25 pF (2 x 4 units of 10.15 um x 10.15 um)
+     - 1.25 pF (2 x 2 units of 14.38 um x 14.38 um)
    * - C3
      - cap_cmim
      - 29.9 fF (2 x 2 units of 2.18 um x 2.18 um)
@@ -136,10 +139,25 @@ Every resistance and capacitance in the table is the kit model's value at tt
 and 27 C, as the sizing realizes it. The current budget is set by M6
 (360 uA), the output stage and the small positive-loop branch. It closes at
 the crossing ff_hot_high_wcs (fast transistors and slow passives at 85 C and
-1.26 V), where the sizing reads 482 uA, 18 uA inside the specification's
+1.26 V), where the sizing reads 472 uA, 28 uA inside the specification's
 500 uA. M9 carries about 3 uA, and the input resistance at 1 kHz depends on
 it. Its current follows
 the bias reference, so the bias generator of the next release must hold it.
+
+The unit sizes replaced those of commit 8b98afa so that matched transistors
+share one unit. M1 went from 18 fingers of 4 um to 36 fingers of 2 um, so
+that M5 (5 um before, 4 um now) is one unit of it at the same ratio of 18. M7
+and M8 went from 1.5 um and 2.8 um to 1 um and 2 um, a mirror gain of exactly
+2 from units of 0.5 um. M2 went from 24 fingers of 5 um to 12 of 10 um, and C2
+from 4 to 2 units a half, which fit the floor plan. With these sizes and the
+floor plan's estimate (85.8 fF on ``in`` against the 58.7 fF of the first
+placement), ``python3 -m blocks.tia.sizing`` at commit UNITCOMMIT set C1 to
+145 fF. Its benches hold every row of the specification at every corner and
+crossing, but ``tia_loop`` falls short of the sizing's own margin of 1 degree
+above the limit at fs_cold_high (60.7 deg) and ff_cold_wcs (60.5 deg). The
+sizing writes the sizes file with these two entries under
+``short_of_margins`` and fails, and the shortfall is listed in the pending
+list. The next resizing, on the extracted capacitances, takes it up.
 
 Output stage
 ------------
@@ -285,85 +303,271 @@ layout estimate. The present sizing raises it by 7 % through RL (401 ohm to
 crossings read 35.7 ohm (ss_hot_bcs) to 62.9 ohm (ff_hot_high_wcs). The
 bandwidth at ff_hot_low_wcs binds it (Sizing, Resizing for the crossings).
 
-Layout estimate
----------------
+Floor plan and layout estimate
+------------------------------
 
-``python3 -m blocks.tia.placement`` makes the first placement from the sizes
-file and writes ``blocks/tia/estimate.json`` (every block with its place, the
-routes and the capacitance of each node term by term) and
-``blocks/tia/estimate.sp``, the capacitors that every TIA bench includes with
-``.include $ROOT/blocks/tia/estimate.sp``. Both files say that they are
-generated, and a test runs the placement again and requires the same files.
-The estimate stays out of the cell's netlist, which LVS will compare with the
-layout.
+``python3 -m blocks.tia.placement`` makes the floor plan that the layout
+draws, from the sizes file, and writes ``blocks/tia/estimate.json`` (the place
+of every part, the trunks of the routing channel and the capacitance of each
+node term by term) and ``blocks/tia/estimate.sp``, the capacitors that the
+sizing adds to its own benches. Both files say that they are generated, and a
+test runs the placement again and requires the same files. The estimate stays
+out of the cell's netlist, which LVS compares with the layout, and out of the
+benches of the sign-off, which run on the extracted netlist.
 
-The transistors are drawn as the library's rows draw them: each is probed with
-the kit's generator in Magic as units of the largest even finger count up to
-eight that divides its fingers, with source and drain tracks below and the
-gate track above each row. The rppd arrays are built by the library's
-generator and measured from their GDS, and the cap_cmim arrays are planned by
-theirs. The blocks stand in four rows (the pMOS of the ``vdd`` well, M2, M3 and
-the mirror, the nMOS, the resistors), and C1, C2, C3 and CF stand over the
-devices. A node's capacitance is the sum of:
+The parts stand in two columns either side of a vertical routing channel,
+whose Metal4 trunks carry every net that leaves its row. Each transistor group
+is a ``mosrow`` cell with its own ring, each resistor an rppd array and each
+capacitor a cap_cmim array over the devices of its column.
 
-- the route between the centres of its blocks, 1.5 times their half
-  perimeter, as a 0.4 um Metal3 track;
-- the tracks of its devices inside their blocks;
-- for a capacitor, the TopMetal1 wiring of the top plate on the top node and
-  the Metal5 sheet under the array on the bottom node;
-- the well of M2 on ``in`` and of M3 on ``s3``, each the devices' outline plus
-  1.5 um for the n-tap ring.
+.. list-table::
+   :header-rows: 1
 
-Wires count over substrate with the area and edge capacitances of the kit's
-Magic extraction rules. The wells take the kit's ddnwpsub junction at 0.45 V of
-reverse bias, and the sizing fails unless every resting voltage of ``in`` and
-``s3`` lies above it at every corner and crossing (the least is ``in`` at
-0.489 V at ff_hot_low_wcs). The rppd models carry their own body capacitance
-and the transistor models their junctions, so neither is counted again.
+   * - column
+     - rows from the top
+   * - left
+     - M10 (clamp, under CF); MB and M6 (mirror); M7 and M8 beside M5; M1
+       beside R1, under C1
+   * - channel
+     - trunks of ``vdd``, ``s78``, ``bc``, ``ibias``, ``in``, ``g``, ``p``,
+       ``o5``, ``vss``, ``o1`` and ``out``; ``in`` is 1.2 um wide and
+       ``vdd`` and ``vss`` 1 um
+   * - right
+     - M9 (under C3) beside RF and RL; M2 in its own well beside R3; M3 in its
+       own well beside R2; M4. C2 covers M3, R2 and the upper part of M4
+
+A node's capacitance in the estimate is the area and edge capacitance over
+substrate of every wire the floor plan draws on it, with the kit's Magic
+extraction rules, the Metal5 sheet of a capacitor's bottom plate, and the wells
+of M2 on ``in`` and of M3 on ``s3`` with the kit's ddnwpsub junction at 0.45 V
+of reverse bias. The sizing fails unless every resting voltage of ``in`` and
+``s3`` lies above that bias at every corner and crossing. The rppd models carry
+their own body capacitance and the transistor models their junctions, so
+neither is counted again. Coupling between wires is not in the estimate.
 
 .. list-table::
    :header-rows: 1
 
    * - node
      - estimate (fF)
-     - largest terms
+     - largest terms (fF)
    * - ``in``
-     - 58.7
-     - M2's well 36.5, C1's top-plate wiring 14.7
+     - 85.8
+     - M2's well 54.6, Metal3 12.9, Metal4 7.7
    * - ``g``
-     - 20.0
-     - C1's Metal5 sheet 11.6
+     - 20.6
+     - Metal3 11.1, Metal4 4.7
    * - ``p``
-     - 44.0
-     - C2's top-plate wiring 31.8
+     - 39.0
+     - TopMetal1 15.7, Metal3 12.0
    * - ``s3``
-     - 25.2
-     - M3's well 20.8
+     - 46.7
+     - M3's well 39.6
    * - ``o5``
      - 3.1
-     - route 2.7
+     - Metal3 2.8
    * - ``o1``
-     - 6.5
-     - route 5.0
+     - 13.7
+     - Metal3 7.7, Metal4 5.6
    * - ``out``
-     - 16.3
-     - C3's top-plate wiring 10.3
+     - 14.2
+     - TopMetal1 5.4, Metal4 4.3
    * - ``s78``
-     - 6.7
-     - route 4.5
+     - 11.8
+     - Metal3 7.2, Metal4 4.4
    * - ``bc``
-     - 28.5
-     - CF's top-plate wiring 20.8
+     - 23.5
+     - TopMetal1 11.2, Metal3 6.7
    * - ``ibias``
-     - 11.4
-     - route 8.0
+     - 15.2
+     - Metal3 10.6, Metal4 3.5
 
-The values are from the files of commit 8b98afa. The placement spans about
-102 um by 80 um, over the stretch rows' 60 um by 70 um. In the loop probe's
+The values are from the files of commit UNITCOMMIT. In the loop probe's
 testbench ``g`` is a port of the probed copy, so its share sits on the
-top-level net there. After the first extraction the extracted values take the
-place of the estimate, and the include must then be emptied so that nothing
-counts twice.
+top-level net there.
+
+Layout
+------
+
+``python3 -m blocks.tia.layout`` (``make``) draws the floor plan in Magic
+into ``build/gds/tia.gds``: every row cell, array and capacitor is a subcell,
+the router of the floor plan joins their ports through the channel, and a
+double guard ring surrounds the block, a p+ ring tied to ``vss`` inside an n+
+ring in its own n-well band tied to ``vdd``, because the pixel's counter logic
+sits next to it. The ports ``in``, ``out``, ``vdd``, ``vss`` and ``ibias`` are
+labelled on metal in the top cell, and ``g`` and ``p`` are labelled too, for
+benches and faults.
+
+The layout measures 105.4 um by 105.0 um (11,067 um2), 1.76 times the
+60 um width and 1.50 times the 70 um height of the stretch rows, in the
+sign-off run of commit UNITCOMMIT (``signoff run signoff/frontend.toml -j 4``).
+The capacitors cover the devices, so the area is set by the transistor rows
+and the channel: M4 (60 fingers), the mirror (36 fingers of M6 and 2 of MB
+with dummies) and the clamp M10 (30 fingers) are the largest rows.
+
+In that run the kit's DRC deck, LVS with pins and device sizes, and the
+extraction with resistance (``parasitics = "rc"``) pass. The guard-ring check
+(``make rings``) finds the 270 MOS devices and the 11 rings that
+``python3 -m blocks.tia.layout --devices`` states (9 row rings and the double
+ring), and the antenna check (``make antenna``) finds no violation. Two faults
+guard the layout: ``c1_deleted_layout`` leaves C1 out of the layout alone and
+LVS fails on it, and ``ring_removed_tia`` draws the TIA without its double
+ring and the guard-ring check fails with 9 rings of 11 stated.
+
+Extracted figures
+-----------------
+
+The sign-off extracts the layout with wiring resistance and runs every TIA
+bench on the extracted netlist. The table gives each figure at the four
+corners on the extracted netlist of the sign-off run of commit a1684e1
+(``signoff run signoff/frontend.toml -j 4``, 796 s), and in parentheses on the
+schematic without the layout estimate, in the run of commit e128671
+(``signoff run signoff/frontend.toml -D tia_layout= --only spec -j 3``). Both
+were read from the run folders by ``python3 -m blocks.tia.figures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``tia_current``
+     - uA
+     - 421 (420)
+     - 405 (405)
+     - 435 (434)
+     - 352 (354)
+   * - ``tia_bw``
+     - GHz
+     - 0.729 (1.387)
+     - 0.647 (1.253)
+     - 0.824 (1.562)
+     - 0.592 (1.345)
+   * - ``transimpedance``
+     - ohm
+     - 62.8 (40.3)
+     - 57.5 (37.6)
+     - 67.8 (42.6)
+     - 53.7 (34.8)
+   * - ``tia_zin``
+     - ohm
+     - 199 (170)
+     - 213 (192)
+     - 182 (141)
+     - 191 (157)
+   * - ``tia_zin_alone``
+     - ohm
+     - 207 (150)
+     - 230 (175)
+     - 177 (122)
+     - 192 (136)
+   * - ``tia_rin_lf``
+     - ohm
+     - 36.2 (33.4)
+     - 37.1 (34.2)
+     - 34.0 (31.2)
+     - 27.7 (24.8)
+   * - ``tia_loop_pm``
+     - deg
+     - none (64.2)
+     - none (64.7)
+     - none (63.7)
+     - none (63.7)
+   * - ``tia_jitter``
+     - ps
+     - 0.66 (0.72)
+     - 1.11 (1.04)
+     - 0.45 (0.60)
+     - 0.80 (0.78)
+   * - ``slope at threshold``
+     - V/ns
+     - 0.328 (0.323)
+     - 0.206 (0.239)
+     - 0.444 (0.351)
+     - 0.227 (0.254)
+
+In the 16 mismatch samples at tt the extracted bandwidth is 0.693 GHz to
+0.760 GHz (1.351 GHz to 1.428 GHz on the schematic), ``tia_zin`` 196 ohm to
+204 ohm and ``tia_rin_lf`` 35.1 ohm to 37.6 ohm. ``tia_current``, ``tia_zin``,
+``tia_zin_alone`` and ``tia_rin_lf`` and their mismatch twins hold after
+extraction. ``tia_bw`` misses at every corner and in every sample, at about
+half its schematic value, and the transimpedance rises by about half. The loop
+probe matches whole nets, while the extraction with resistance splits ``g``
+and ``in`` into pieces (``g__label6xn12``), so ``tia_loop_pm`` has no extracted
+figure yet. ``tia_jitter``, a stretch row, misses its 1 ps at ss_hot
+(1.11 ps).
+
+The extraction puts far more capacitance on the loop's nodes than the floor
+plan estimated. ``python3 -m blocks.tia.extracted`` sums, for each node, every
+capacitor of the extracted netlist from a piece of the node to ``vdd`` or
+``vss`` (ground) and to any other net (coupling). The estimate holds the wells
+of M2 and M3 on ``in`` and ``s3`` (54.6 fF and 39.6 fF), which the extraction
+leaves to the device models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - ground (fF)
+     - coupling (fF)
+     - extracted (fF)
+     - estimate (fF)
+   * - ``in``
+     - 100.3
+     - 93.4
+     - 193.7
+     - 85.8
+   * - ``g``
+     - 40.4
+     - 85.6
+     - 126.1
+     - 20.6
+   * - ``p``
+     - 201.5
+     - 41.9
+     - 243.3
+     - 39.0
+   * - ``s3``
+     - 11.9
+     - 26.0
+     - 37.9
+     - 46.7
+   * - ``o5``
+     - 9.1
+     - 3.4
+     - 12.6
+     - 3.1
+   * - ``o1``
+     - 22.2
+     - 25.6
+     - 47.7
+     - 13.7
+   * - ``out``
+     - 14.1
+     - 12.8
+     - 26.9
+     - 14.2
+   * - ``s78``
+     - 59.4
+     - 14.7
+     - 74.0
+     - 11.8
+   * - ``bc``
+     - 51.5
+     - 21.9
+     - 73.4
+     - 23.5
+   * - ``ibias``
+     - 46.5
+     - 23.0
+     - 69.5
+     - 15.2
+
+The sizing took the estimate's values for these nodes, so the resizing must
+start from the extracted ones. The next step reads them back into the sizing.
 
 Sizing
 ------
@@ -862,8 +1066,9 @@ Schematic figures
 -----------------
 
 The figures below are from ``signoff run signoff/frontend.toml -j 6`` at commit
-8b98afa, which runs every TIA row on the schematic with the layout estimate in
-every bench (48 s). Mismatch rows are 16 samples at tt. Every TIA bench places
+8b98afa, before the layout, which ran every TIA row on the schematic with the
+layout estimate in every bench (48 s). Since the layout the benches carry no
+estimate and run on the extracted netlist (Extracted figures). Mismatch rows are 16 samples at tt. Every TIA bench places
 0.5 pF at ``in`` (``tia_zin`` also without it) and 50 fF at ``out``.
 
 .. list-table::
@@ -1711,10 +1916,10 @@ of the checkout, and writes the netlist without C1 by applying the fault patch
 exactly C1. It runs ``tia_op``, ``tia_ac`` (also read at ``g``), ``tia_zin``
 and the command bench ``tia_loop`` at every corner of the specification
 (``--limits`` names another limits file), each with the layout estimate
-included as the sign-off includes it, prints a table for each attempt with the
+added to the bench (``tia_loop.py --estimate`` for the loop), prints a table for each attempt with the
 worst corner of each row with and without C1, and the hand estimate. A failed
-run, a missing or unreadable figure, a bench without the estimate or a patch
-that no longer applies fails the command. The attempts are kept as changes to
+run, a missing or unreadable figure, a bench file that names the estimate
+itself or a patch that no longer applies fails the command. The attempts are kept as changes to
 the sizes file, so the same command runs them on any later sizing. Their sizes
 are absolute, so an attempt follows its idea only for the sizes it was set
 for, and a new sizing must carry them over as was done here.
@@ -1727,11 +1932,13 @@ netlist that the sign-off gives it, moves the gate of every device with its
 gate on ``g`` and its channel between ``in`` and ``vss`` (in either order) onto
 a new node, and places a Tian probe between the two. It fails when the moved
 width differs from M1's by more than 1 %, when a device is left across ``g`` and
-``in``, when a line cannot be read, when the layout estimate is missing and
-when the loop gain never crosses unity. No device of the output stage has a
-channel terminal on ``in``, so M5 is never moved. On an extracted netlist with
-resistance the terminals sit on pieces of ``g`` and ``in`` with other names, so
-the probe will need a rule for those pieces once the layout exists.
+``in``, when a line cannot be read, when the layout estimate that the sizing
+asks for (``--estimate``) is missing and when the loop gain never crosses
+unity. The sign-off runs it without the estimate. No device of the output
+stage has a channel terminal on ``in``, so M5 is never moved. On the extracted
+netlist with resistance the terminals sit on pieces of ``g`` and ``in`` with
+other names (``g__label6xn12``), which the probe does not match yet, so it
+stops there and ``tia_loop_pm`` has no extracted figure.
 
 Output load
 -----------

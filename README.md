@@ -4,15 +4,18 @@ checkercell draws analog layout primitives for the IHP SG13G2 process in Magic. 
 comes with its SPICE netlist, its xschem symbol and a testbench. The primitives are the guard
 ring, the cascoded current mirror, the common-centroid differential pair, the rppd and cap_cmim
 arrays and the sg13_hv_pmos pass-device array. The datasheet is `doc/primitives.rst`.
+The avalanche-current TIA of the SPAD front end is drawn from them (`blocks/tia/`, with its
+description in `doc/tia.rst`).
 
 On a fresh machine two commands set everything up and test it:
 
     make
     make test
 
-`make` builds every layout, netlist and symbol into `build/`. `make test` runs the unit tests,
-the guard-ring check on every cell and `signoff run` on each sign-off configuration under
-`signoff/`, and fails when any of them fails.
+`make` builds every layout, netlist and symbol into `build/`, the TIA's among them. `make test`
+runs the unit tests, the guard-ring and antenna checks on every cell and `signoff run` on each
+sign-off configuration under `signoff/`, and fails when any of them fails. `make sizing` sizes
+the TIA again and rewrites `blocks/tia/sizes.json`.
 
 `python3 -m pip install .` installs the library with the Python packages that it imports
 (KLayout's Python module and NumPy); `.ci/run` installs it that way before it runs `make test`.
