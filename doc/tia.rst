@@ -500,6 +500,23 @@ and ``in`` into pieces (``g__label6xn12``), so ``tia_loop_pm`` has no extracted
 figure yet. ``tia_jitter``, a stretch row, misses its 1 ps at ss_hot
 (1.11 ps).
 
+The project's own configuration, ``signoff/frontend_own.toml``, runs the
+twelve crossings and the edge bench on the netlist extracted with capacitance
+alone, because the edge bench's 217 ns at 10 ps steps at 32 corners and fall
+times would take hours with the resistance network. In its run of commit
+32b1721 (``signoff run signoff/frontend_own.toml -j 6``, 1038 s) the bandwidth
+at the crossings is 0.657 GHz (ss_cold_high_bcs) to 0.906 GHz (ff_cold_wcs)
+and misses, while the phase margin (64.5 deg to 72.7 deg, least at
+fs_cold_high), ``tia_zin`` (at most 196 ohm), ``tia_zin_alone`` (at most
+212 ohm), ``tia_rin_lf`` (at least 26.7 ohm) and the current (at most
+472 uA, at ff_hot_high_wcs) hold. Without the wiring resistance the
+transimpedance stays at its schematic value (31.4 ohm to 55.1 ohm), so its rise
+in the table above comes from the wiring resistance. On the edge the surge is
+334 uA to 463 uA with the 1 ns quench, over the 450 uA bound at
+ff_hot_high_wcs, sf_hot_low, ff_hot_low and ff_hot_low_wcs, and 855 uA to
+979 uA with the 0.1 ns quench. ``in`` stays at least 87 mV below ``vtia``
+(ss_cold) and the recovery takes 8.3 ns to 15.5 ns.
+
 The extraction puts far more capacitance on the loop's nodes than the floor
 plan estimated. ``python3 -m blocks.tia.extracted`` sums, for each node, every
 capacitor of the extracted netlist from a piece of the node to ``vdd`` or
