@@ -502,8 +502,11 @@ figure yet. ``tia_jitter``, a stretch row, misses its 1 ps at ss_hot
 
 The project's own configuration, ``signoff/frontend_own.toml``, runs the
 twelve crossings and the edge bench on the netlist extracted with capacitance
-alone, because the edge bench's 217 ns at 10 ps steps at 32 corners and fall
-times would take hours with the resistance network. In its run of commit
+alone, because of the time. The edge bench runs 217 ns at 10 ps steps at 32
+corners and fall times; with the resistance network, at the pace of the jitter
+bench on it (about 200 s for 4 ns at 1 ps steps and its noise run at tt, by
+``ngspice -b`` on the deck of the sign-off run), that would be about 15 minutes
+a run. In its run of commit
 32b1721 (``signoff run signoff/frontend_own.toml -j 6``, 1038 s) the bandwidth
 at the crossings is 0.657 GHz (ss_cold_high_bcs) to 0.906 GHz (ff_cold_wcs)
 and misses, while the phase margin (64.5 deg to 72.7 deg, least at
