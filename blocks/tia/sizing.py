@@ -47,12 +47,12 @@ def limit(row, bound, path=LIMITS):
 # model error against the schematic benches
 # The model leaves out the dynamics of the positive loop around its C2 pole and of the bias
 # node, so its margin reads below tia_loop and its bandwidth above tia_ac. With the layout
-# estimate in both, bench margin less model margin was 7.2 to 8.5 deg and model bandwidth
-# over bench bandwidth less one 7.0 % to 11.8 % at the four corners, for the sizes committed
-# with these bands (make sizing). The tests hold every corner inside the bands below, and the
-# targets take the worst edge of each, so the benches clear the specification even with the
-# worst error.
-MARGIN_ERROR = (7.0, 9.5)
+# estimate in both, bench margin less model margin was 6.96 to 8.61 deg and model bandwidth
+# over bench bandwidth less one 7.3 % to 12.1 % at the four corners, for the unit sizes
+# committed with these bands (make sizing). The tests hold every corner inside the bands below,
+# and the targets take the worst edge of each, so the benches clear the specification even with
+# the worst error.
+MARGIN_ERROR = (6.9, 9.5)
 BANDWIDTH_ERROR = (0.06, 0.16)
 
 TARGET_PM = limit("tia_loop_pm", "min") - MARGIN_ERROR[0]
@@ -101,13 +101,13 @@ TRANSISTORS = {
     "MB": ("sg13_lv_pmos", 8.0, 0.32, 2),
     "M6": ("sg13_lv_pmos", 144.0, 0.32, 36),
     "M9": ("sg13_lv_pmos", 1.0, 0.32, 2),
-    "M1": ("sg13_lv_nmos", 72.0, 0.13, 18),
-    "M2": ("sg13_lv_pmos", 120.0, 0.13, 24),
+    "M1": ("sg13_lv_nmos", 72.0, 0.13, 36),
+    "M2": ("sg13_lv_pmos", 120.0, 0.13, 12),
     "M3": ("sg13_lv_pmos", 40.0, 0.13, 8),
     "M4": ("sg13_lv_nmos", 300.0, 0.13, 60),
-    "M5": ("sg13_lv_nmos", 5.0, 0.13, 2),
-    "M7": ("sg13_lv_pmos", 1.5, 0.13, 2),
-    "M8": ("sg13_lv_pmos", 2.8, 0.13, 2),
+    "M5": ("sg13_lv_nmos", 4.0, 0.13, 2),
+    "M7": ("sg13_lv_pmos", 1.0, 0.13, 2),
+    "M8": ("sg13_lv_pmos", 2.0, 0.13, 4),
     "M10": ("sg13_lv_pmos", 120.0, 0.32, 30),
 }
 
@@ -116,7 +116,7 @@ RESISTORS = {"R1": (2500.0, 1.0, 2), "R2": (80000.0, 0.5, 4), "RL": (430.0, 2.0,
              "R3": (200.0, 2.0, 1), "RF": (40000.0, 0.5, 4)}
 
 # farad, with the units of each half of the array
-CAPACITORS = {"C1": (175e-15, 2), "C2": (1.25e-12, 4), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
+CAPACITORS = {"C1": (175e-15, 2), "C2": (1.25e-12, 2), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
 
 # finger width that the library's rows draw, as for its mirrors and pairs
 FINGER = ranges.Size("finger width", 0.5, 10.0, "finger width")
@@ -490,11 +490,11 @@ def room_faults(rooms):
 def bench_deck(bench, netlist, corner, include=placement.INCLUDE):
     """A bench of benches/ with the kit's models at one corner, as the sign-off assembles it."""
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-    if ESTIMATE_INCLUDE not in body:
-        raise SizingError(f"{bench}.sp does not include the layout estimate")
+    if "estimate" in body:
+        raise SizingError(f"{bench}.sp names the layout estimate, which the sizing adds itself")
     return (f"* {bench} at {corner['process']}, {corner['temp']} C\n{header(corner)}"
             f".param vdd={corner['vdd']}\n.param vtia={corner['vtia']}\n.include {netlist}\n"
-            + body.replace(ESTIMATE_INCLUDE, str(include)).replace("$ROOT/", f"{ROOT}/"))
+            f".include {include}\n" + body.replace("$ROOT/", f"{ROOT}/"))
 
 
 def edge_deck(netlist, corner, quench_ns, estimate, store):
@@ -686,15 +686,17 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.
     if lacking:
         raise SizingError("headroom short: " + "; ".join(lacking))
     lacking = bench_faults(benched, {name: corner["vtia"] for name, corner in everywhere.items()})
-    if lacking:
-        raise SizingError("benches short: " + "; ".join(lacking))
 
+    # sizes short of the benches' margins are written with the shortfall, and the run still fails
     sizes["surge_bound_ua"] = SURGE_BOUND_UA
     sizes["predicted"] = {name: {"with_c1": table[name], "without_c1": without[name]} for name in table}
     sizes["corners"] = {name: {"headroom": rooms[name], "benches": benched[name]} for name in everywhere}
+    sizes["short_of_margins"] = lacking
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sizes, indent=1, sort_keys=True) + "\n")
+    if lacking:
+        raise SizingError("benches short: " + "; ".join(lacking))
     return sizes, ops
 
 

@@ -106,12 +106,17 @@ def run(name, folder, jobs, committed_path=tia.SIZES):
     except (ValueError, KeyError) as exc:
         raise VariantError(str(exc)) from None
     sizes = sizes_of(changes, committed, everywhere["tt"], folder / "passives")
-    lacking = sizing.drawable(sizes["parts"])
-    if lacking:
-        raise VariantError("sizes the library cannot draw: " + "; ".join(lacking))
 
-    # a placement of the variant's own sizes, so that the estimate follows its parts
-    placed = placement.estimate(sizes, folder / "placement")
+    # A placement of the variant's own sizes, so that the estimate follows its parts. Sizes that
+    # the floor plan cannot place are returned as not drawable, so that the other variants still run.
+    lacking = sizing.drawable(sizes["parts"])
+    if not lacking:
+        try:
+            placed = placement.estimate(sizes, folder / "placement")
+        except placement.PlacementError as exc:
+            lacking = [str(exc)]
+    if lacking:
+        return {"sizes": sizes, "not_drawable": lacking}
     farad = {node: float(value) for node, value in placed["farad"].items()}
     include = folder / "estimate.sp"
     include.write_text(placement.include_text(farad))
@@ -165,6 +170,9 @@ def report(name, result):
             lines.append(f"  {part:3s} {entry['ohm']:.1f} ohm")
         else:
             lines.append(f"  {part:3s} {entry['farad'] * 1e15:.1f} fF")
+    if "not_drawable" in result:
+        lines.append("  not drawable: " + "; ".join(result["not_drawable"]))
+        return "\n".join(lines)
     lines.append(f"  C1 {result['sizes']['parts']['C1']['farad'] * 1e15:.1f} fF, in {result['estimate']['in'] * 1e15:.1f} fF "
                  f"of layout estimate")
     for key in WORST:
@@ -201,13 +209,17 @@ def main(argv=None):
         for name in args.names or VARIANTS:
             results[name] = run(name, args.run, args.jobs)
             print(report(name, results[name]), flush=True)
-            if corners:
+            if corners and "not_drawable" not in results[name]:
                 print(points(results[name], corners), flush=True)
     except (VariantError, sizing.SizingError, placement.PlacementError, magic.MagicError) as exc:
         print(f"variants: {exc}", file=sys.stderr)
         return 1
     if args.out:
         Path(args.out).write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+    lacking = [name for name, result in results.items() if "not_drawable" in result]
+    if lacking:
+        print(f"variants: not drawable: {', '.join(lacking)}", file=sys.stderr)
+        return 1
     return 0
 
 
