@@ -13,7 +13,7 @@ from pathlib import Path
 
 from checkercell import ranges, spice, tech
 
-from . import placement, tia
+from . import extracted, placement, tia
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
@@ -105,9 +105,9 @@ TRANSISTORS = {
     "M2": ("sg13_lv_pmos", 120.0, 0.13, 12),
     "M3": ("sg13_lv_pmos", 40.0, 0.13, 8),
     "M4": ("sg13_lv_nmos", 300.0, 0.13, 60),
-    "M5": ("sg13_lv_nmos", 4.0, 0.13, 2),
+    "M5": ("sg13_lv_nmos", 8.0, 0.13, 4),
     "M7": ("sg13_lv_pmos", 1.0, 0.13, 2),
-    "M8": ("sg13_lv_pmos", 2.0, 0.13, 4),
+    "M8": ("sg13_lv_pmos", 1.0, 0.13, 2),
     "M10": ("sg13_lv_pmos", 120.0, 0.32, 30),
 }
 
@@ -190,8 +190,23 @@ def values(output, tag):
 
 
 def estimate_lines(estimate):
-    return "".join(f"Cest_{node} {placement.bench_node(node)} 0 {estimate[node]}\n"
-                   for node in placement.NODES)
+    lines = [f"Cest_{node} {placement.bench_node(node)} 0 {estimate[node]}\n" for node in placement.NODES]
+    for (a, b), value in estimate.get("pairs", {}).items():
+        lines.append(f"Cest_{a}_{b} {placement.bench_node(a)} {placement.bench_node(b)} {value}\n")
+    return "".join(lines)
+
+
+def load_capacitance(path):
+    """The wiring capacitance the sizing takes: the extraction's, with pairs, once there is one,
+    or the floor plan's estimate before."""
+    try:
+        if "ground" in json.loads(Path(path).read_text()):
+            return extracted.load(path), Path(path).with_suffix(".sp")
+        return placement.load(path), Path(path).with_suffix(".sp")
+    except (OSError, ValueError) as error:
+        raise SizingError(f"cannot read the wiring capacitance {path}: {error!r}") from None
+    except (extracted.ExtractionError, placement.PlacementError) as error:
+        raise SizingError(str(error)) from None
 
 
 # passives
@@ -347,10 +362,18 @@ class Model:
     def resistor(self, name):
         return self.sizes["parts"][name]["ohm"]
 
+    def wiring(self, node):
+        """Capacitance of a node's wiring; coupling to another node counts as ground, but for the
+        coupling of in to g, which stands beside C1."""
+        pairs = self.estimate.get("pairs", {})
+        return self.estimate[node] + sum(value for pair, value in pairs.items()
+                                         if node in pair and set(pair) != {"in", "g"})
+
     def nodes(self, s, cin, closed, injected):
-        d, est = self.dev, self.estimate
+        d, est = self.dev, {node: self.wiring(node) for node in placement.NODES}
+        c_wiring = self.estimate.get("pairs", {}).get(("in", "g"), 0.0)
         gm2, gds2 = d("M2", "gm"), d("M2", "gds")
-        c_ing = (self.capacitor("C1") if self.c1 else 0.0) + d("M1", "cgdol")
+        c_ing = (self.capacitor("C1") if self.c1 else 0.0) + d("M1", "cgdol") + c_wiring
         c_in = cin + self.drain("M1") + self.drain("M6") + d("M2", "css") + est["in"]
         c_g = (d("M1", "cgg") + d("M1", "cgsol") + self.gate("M5") + self.gate("M3")
                + self.drain("M2") + est["g"])
@@ -386,7 +409,7 @@ class Model:
 
     def zt(self, f):
         s = 2j * math.pi * f
-        d, est = self.dev, self.estimate
+        d, est = self.dev, {node: self.wiring(node) for node in placement.NODES}
         _, v_g = self.nodes(s, self.cin, closed=True, injected=1.0)
         i5 = d("M5", "gm") * v_g
         y_o5 = d("M7", "gm") + d("M7", "gds") + d("M5", "gds") + s * (
@@ -627,15 +650,12 @@ def bench_faults(table, vtias):
     return faults
 
 
-def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.ESTIMATE, jobs=JOBS):
+def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=extracted.EXTRACTED, jobs=JOBS):
     run_dir = Path(run_dir)
     everywhere = all_corners(crossings)
     main = corners()
     typical = main["tt"]
-    try:
-        estimate = placement.load(estimate_path)
-    except placement.PlacementError as exc:
-        raise SizingError(str(exc)) from None
+    estimate, include = load_capacitance(estimate_path)
 
     passives = {}
     for name, (target, w, units) in RESISTORS.items():
@@ -672,7 +692,7 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(tia.schematic(sizes))
     with ThreadPoolExecutor(jobs) as pool:
-        runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate)
+        runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate, include)
                 for name, corner in everywhere.items()}
         benched = {name: job.result() for name, job in runs.items()}
 
@@ -743,11 +763,13 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "tia" / "sizing"))
     parser.add_argument("--crossings", default=str(CROSSINGS))
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--capacitance", default=str(extracted.EXTRACTED),
+                        help="wiring capacitance: the extraction's (default) or the floor plan's estimate.json")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        run(args.run, args.out, crossings=args.crossings, jobs=args.jobs)
+        run(args.run, args.out, crossings=args.crossings, jobs=args.jobs, estimate_path=args.capacitance)
     except SizingError as exc:
         print(f"sizing: {exc}", file=sys.stderr)
         return 1
