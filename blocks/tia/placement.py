@@ -595,7 +595,8 @@ def floorplan(sizes, run_dir):
 
     # capacitors over the columns
     for name, (side, host, align) in OVER.items():
-        place_capacitor(plan, router, name, side, host, align, channel, taps)
+        if name in plan.cap_params:
+            place_capacitor(plan, router, name, side, host, align, channel, taps)
 
     # trunks span their taps
     for net in order:
