@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from blocks.tia import placement, sizing, study, tia
+from blocks.tia import extracted, placement, sizing, study, tia
 from checkercell import spice
 from checkercell.magic import Rect
 
@@ -524,7 +524,7 @@ def stub_run(monkeypatch, margins, drops, benches=None):
     def predict(op, sizes, estimate, c1=True):
         return figures(pm_deg=60.0, bw_ghz=1.2, fc_ghz=0.9, zt_ohm=40.0)
 
-    def simulate(netlist, sizes, name, corner, run_dir, estimate):
+    def simulate(netlist, sizes, name, corner, run_dir, estimate, include=None):
         return dict(GOOD_BENCH, **(benches or {}).get(name, {}))
 
     monkeypatch.setattr(sizing, "realize_resistor", resistor)
@@ -939,3 +939,45 @@ def test_study_steering_feeds_o1_with_a_fixed_current():
 def test_study_unknown_stage_fails():
     with pytest.raises(KeyError):
         study.candidate(tia.load(), "nothing")
+
+
+# the extracted coupling of in to g in the model
+
+def test_coupling_of_in_to_g_acts_as_c1(tmp_path):
+    sizes = tia.load()
+    corner = sizing.corners()["tt"]
+    bare = {node: 0.0 for node in placement.NODES}
+    op = sizing.operating_point(sizes, corner, tmp_path, "tt", bare)
+    coupled = dict(bare, pairs={("in", "g"): 30e-15})
+    wider = json.loads(json.dumps(sizes))
+    wider["parts"]["C1"]["farad"] += 30e-15
+    assert sizing.predict(op, sizes, coupled) == pytest.approx(sizing.predict(op, wider, bare))
+
+
+@pytest.mark.parametrize("pair", [("in", "p"), ("p", "in")])
+def test_other_coupling_counts_on_both_nodes_as_ground(tmp_path, pair):
+    sizes = tia.load()
+    corner = sizing.corners()["tt"]
+    bare = {node: 0.0 for node in placement.NODES}
+    op = sizing.operating_point(sizes, corner, tmp_path, "tt", bare)
+    coupled = dict(bare, pairs={pair: 20e-15})
+    grounded = dict(bare, **{"in": 20e-15, "p": 20e-15})
+    assert sizing.predict(op, sizes, coupled) == pytest.approx(sizing.predict(op, sizes, grounded))
+
+
+def test_bench_lines_carry_the_pairs():
+    estimate = dict({node: 1e-15 for node in placement.NODES}, pairs={("in", "g"): 2e-15})
+    lines = sizing.estimate_lines(estimate).splitlines()
+    assert "Cest_in_g in xdut.g 2e-15" in lines
+    assert len(lines) == len(placement.NODES) + 1
+
+
+def test_capacitance_file_of_either_kind_loads(tmp_path):
+    estimate, include = sizing.load_capacitance(placement.ESTIMATE)
+    assert "pairs" not in estimate and include == placement.INCLUDE
+    extracted_values, include = sizing.load_capacitance(extracted.EXTRACTED)
+    assert extracted_values["pairs"] and include == extracted.INCLUDE
+    garbled = tmp_path / "x.json"
+    garbled.write_text("{")
+    with pytest.raises(sizing.SizingError):
+        sizing.load_capacitance(garbled)

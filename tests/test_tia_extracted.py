@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -60,3 +61,53 @@ def test_command_prints_every_node_beside_the_estimate(capsys):
 def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
     assert extracted.main([str(tmp_path / "none.spice")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_split_puts_pairs_apart_and_the_rest_on_ground():
+    ground, pairs = extracted.split(CASE.read_text())
+    assert ground["g"] == pytest.approx(1e-15 + 100e-15)
+    assert pairs[("in", "g")] == pytest.approx(0.5e-15)
+    assert ground["in"] == pytest.approx(1e-15)
+    assert ground["p"] == pytest.approx(4e-15)
+
+
+@pytest.mark.parametrize("first, second", [("g__label6xn38", "in__label10xt0"), ("in__label10xt0", "g__label6xn38")])
+def test_pair_key_follows_the_node_order_in_either_order(first, second):
+    text = "\n".join(f"C{i} {node} vss 1f" for i, node in enumerate(placement.NODES))
+    _, pairs = extracted.split(text + f"\nCx {first} {second} 2f\n")
+    assert list(pairs) == [("in", "g")]
+
+
+def test_written_file_loads_and_its_include_matches(tmp_path):
+    out, include = tmp_path / "x.json", tmp_path / "x.sp"
+    assert extracted.main([str(CASE), "--write", "--out", str(out), "--include", str(include)]) == 0
+    loaded = extracted.load(out)
+    assert loaded["g"] == pytest.approx(101e-15)
+    assert loaded["pairs"][("in", "g")] == pytest.approx(0.5e-15)
+    text = include.read_text()
+    assert "Cext_in_g in xdut.g 0.5f" in text
+    assert "Cext_g xdut.g 0 101f" in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["ground"].pop("o5"),
+    lambda d: d["ground"].update(g=-1e-15),
+    lambda d: d["ground"].update(g=1e-12),
+    lambda d: d["ground"].update(g="5f"),
+    lambda d: d["pairs"].append(["in", "nowhere", 1e-15]),
+    lambda d: d["pairs"].append(["in", "g"]),
+    lambda d: d.pop("pairs"),
+])
+def test_garbled_extracted_file_fails(tmp_path, change):
+    out = tmp_path / "x.json"
+    extracted.main([str(CASE), "--write", "--out", str(out), "--include", str(tmp_path / "x.sp")])
+    data = json.loads(out.read_text())
+    change(data)
+    out.write_text(json.dumps(data))
+    with pytest.raises(extracted.ExtractionError):
+        extracted.load(out)
+
+
+def test_missing_extracted_file_fails(tmp_path):
+    with pytest.raises(extracted.ExtractionError, match="cannot read"):
+        extracted.load(tmp_path / "none.json")
