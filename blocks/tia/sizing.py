@@ -700,21 +700,23 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=extracted.
     lacking = drawable(sizes["parts"])
     if lacking:
         raise SizingError("sizes the library cannot draw: " + "; ".join(lacking))
-    if faults:
-        raise SizingError("targets not met after sizing: " + "; ".join(faults))
     lacking = room_faults(rooms)
     if lacking:
         raise SizingError("headroom short: " + "; ".join(lacking))
     lacking = bench_faults(benched, {name: corner["vtia"] for name, corner in everywhere.items()})
 
-    # sizes short of the benches' margins are written with the shortfall, and the run still fails
+    # sizes short of the model's targets or the benches' margins are written with the shortfall,
+    # and the run still fails
     sizes["surge_bound_ua"] = SURGE_BOUND_UA
     sizes["predicted"] = {name: {"with_c1": table[name], "without_c1": without[name]} for name in table}
     sizes["corners"] = {name: {"headroom": rooms[name], "benches": benched[name]} for name in everywhere}
+    sizes["short_of_targets"] = faults
     sizes["short_of_margins"] = lacking
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sizes, indent=1, sort_keys=True) + "\n")
+    if faults:
+        raise SizingError("targets not met after sizing: " + "; ".join(faults))
     if lacking:
         raise SizingError("benches short: " + "; ".join(lacking))
     return sizes, ops
