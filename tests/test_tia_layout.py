@@ -10,9 +10,10 @@ import klayout.db as db
 import pytest
 
 from blocks.tia import layout, placement, tia
-from checkercell import tech
+from checkercell import magic, tech
 from checkercell.checks import rings as checks
 from checkercell.cells import mosrow
+from checkercell.magic import Rect
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "tests" / "cases" / "tia_layout" / "sizes.json"
@@ -131,10 +132,10 @@ def test_fingers_on_the_unit_pass():
 
 # each change leaves the first or the other member of the group as the odd one
 @pytest.mark.parametrize("changes, cells", [
-    ({"M5": {"w": 4.0002}}, ["tia_input", "tia_m5"]),
+    ({"M5": {"w": 8.0004}}, ["tia_input", "tia_m5"]),
     ({"M1": {"w": 72.0036}}, ["tia_input", "tia_m5"]),
-    ({"M8": {"w": 2.4}}, ["tia_output"]),
-    ({"M7": {"w": 1.2}}, ["tia_output"]),
+    ({"M8": {"w": 1.2}}, ["tia_output"]),
+    ({"M7": {"w": 1.4}}, ["tia_output"]),
     ({"M10": {"w": 121.0}}, ["tia_clamp", "tia_mirror"]),
     ({"MB": {"w": 9.0}}, ["tia_clamp", "tia_mirror"]),
     ({"M5": {"l": 0.14}}, ["tia_input", "tia_m5"]),
@@ -149,7 +150,7 @@ def test_unequal_units_of_a_group_fail(changes, cells):
 
 def test_equal_units_of_a_group_pass():
     # 0.04 nm a finger is below the 0.1 nm to which a unit width is rounded
-    sizes = sizes_with(M5={"w": 4.00008})
+    sizes = sizes_with(M5={"w": 8.00016})
     assert placement.row_params("tia_m5", sizes).w == placement.row_params("tia_input", sizes).w == 2.0
 
 
@@ -176,10 +177,12 @@ def test_every_unit_drawn_once():
 @pytest.mark.parametrize("changes, message", [
     ({"M7": {"ng": 3, "w": 1.5}}, "3 fingers cannot be drawn"),
     ({"M7": {"ng": 4, "w": 2.0}}, "M7 has 2 units of 2 fingers, the row cells draw 1"),
-    ({"M8": {"ng": 2, "w": 1.0}}, "M8 has 1 units of 2 fingers, the row cells draw 2"),
+    ({"M8": {"ng": 4, "w": 2.0}}, "M8 has 2 units of 2 fingers, the row cells draw 1"),
+    ({"M5": {"ng": 2, "w": 4.0}}, "M5 has 1 units of 2 fingers, the row cells draw 2"),
     ({"M6": {"ng": 38, "w": 152.0}}, "M6 has 19 units of 2 fingers, the row cells draw 18"),
     ({"M3": {"ng": 12, "w": 60.0}}, "M3 has 3 units of 4 fingers, the row cells draw 2"),
-], ids=["M7_one_finger_more", "M7_one_unit_more", "M8_one_unit_less", "M6_split_one_more", "M3_one_unit_more"])
+], ids=["M7_one_finger_more", "M7_one_unit_more", "M8_one_unit_more", "M5_one_unit_less", "M6_split_one_more",
+        "M3_one_unit_more"])
 def test_units_not_drawn_once_fail(changes, message):
     with pytest.raises(placement.PlacementError, match=message):
         placement.check_units(sizes_with(**changes))
@@ -287,8 +290,8 @@ def test_estimate_of_the_floor_plan_is_deterministic(tmp_path):
 
 def test_mos_count_of_a_row_cell_by_hand():
     sizes = tia.load(SIZES)
-    # tia_output has one row of units of two fingers: M7 one unit, M8 two, and a dummy unit at each end
-    assert mosrow.mos_count(placement.row_params("tia_output", sizes)) == 1 * 2 + 2 * 2 + 2 * 2
+    # tia_output has one row of units of two fingers: M8 and M7 one unit each, and a dummy unit at each end
+    assert mosrow.mos_count(placement.row_params("tia_output", sizes)) == 1 * 2 + 1 * 2 + 2 * 2
 
 
 def test_mos_count_is_fingers_and_dummies():
@@ -306,3 +309,164 @@ def test_ring_count_by_hand():
     # a ring around each of the nine row cells, and the p+ and n+ rings around the block
     assert len(placement.ROW_CELLS) == 9
     assert layout.ring_count() == 11
+
+
+# room around the fast nodes
+
+def test_lanes_of_slow_nets_keep_the_least_pitch():
+    depths, total = placement.lane_depths(["vdd", "s78", "vss"])
+    assert depths == pytest.approx({"vdd": 0.7, "s78": 1.4, "vss": 2.1})
+    assert total == pytest.approx(4 * placement.LANE_PITCH)
+
+
+@pytest.mark.parametrize("nets", [["vdd", "out", "vss"], ["vss", "out", "vdd"]], ids=["vdd_first", "vss_first"])
+def test_a_fast_lane_keeps_its_room_either_side(nets):
+    depths, total = placement.lane_depths(nets)
+    track, space, room = placement.TRACK, placement.SPACE, placement.FAST_SPACE
+    assert depths[nets[1]] - depths[nets[0]] == pytest.approx(track + room)
+    assert depths[nets[2]] - depths[nets[1]] == pytest.approx(track + room)
+    assert total == pytest.approx(track + space + 2 * (track + room) + placement.LANE_PITCH)
+
+
+@pytest.mark.parametrize("one, other, expected", [
+    ("vdd", "vss", placement.SPACE), ("g", "vss", placement.FAST_SPACE), ("vss", "g", placement.FAST_SPACE),
+    ("in", "g", placement.FAST_SPACE), (None, "p", placement.SPACE), ("o1", None, placement.FAST_SPACE),
+])
+def test_room_between_neighbours(one, other, expected):
+    assert placement.room(one, other) == expected
+
+
+@pytest.fixture(scope="module")
+def plan(tmp_path_factory):
+    return placement.floorplan(tia.load(SIZES), tmp_path_factory.mktemp("tia_plan"))
+
+
+def test_channel_trunks_keep_the_room_of_the_fast_nodes(plan):
+    trunks = sorted(plan.trunks.items(), key=lambda item: item[1][0])
+    assert trunks[0][1][0] == pytest.approx(placement.room(None, trunks[0][0]))
+    for (one, (_, right)), (other, (left, _)) in zip(trunks, trunks[1:]):
+        assert left - right == pytest.approx(placement.room(one, other)), (one, other)
+
+
+def test_output_stage_keeps_o5_and_o1_off_the_channel(plan):
+    assert "o5" not in plan.trunks and "o1" not in plan.trunks
+    assert {"in", "g", "out"} <= set(plan.trunks)
+
+
+# the track a host taps
+
+def track_at(net, y):
+    return magic.Port(net, "metal3", Rect(0.0, y, 10.0, y + 0.4))
+
+
+HOST = placement.Placed("host", 0.0, 0.0, Rect(0.0, 0.0, 10.0, 10.0), [])
+
+
+@pytest.mark.parametrize("heights", [(1.0, 8.0), (8.0, 1.0)], ids=["low_first", "high_first"])
+def test_track_within_the_reach_of_the_other_taps_comes_first(heights):
+    ports = [track_at("g", y) for y in heights]
+    # the track at 8 lies 3 um from the middle and the one at 1 lies 3.8 um from it
+    assert placement.tracks_by_preference(ports, HOST)[0].rect.y0 == 8.0
+    assert placement.tracks_by_preference(ports, HOST, (-20.0, 2.0))[0].rect.y0 == 1.0
+    assert placement.tracks_by_preference(ports, HOST, (7.0, 30.0))[0].rect.y0 == 8.0
+    # both within the reach: the one nearer the middle
+    assert placement.tracks_by_preference(ports, HOST, (-20.0, 30.0))[0].rect.y0 == 8.0
+    # both outside: the one nearer the reach
+    assert placement.tracks_by_preference(ports, HOST, (-20.0, -10.0))[0].rect.y0 == 1.0
+
+
+def test_reach_of_a_net_no_other_host_holds_is_none():
+    host = placement.Placed("host", 0.0, 0.0, Rect(0.0, 0.0, 10.0, 10.0), [track_at("g", 1.0)])
+    other = placement.Placed("other", 0.0, 0.0, Rect(0.0, -20.0, 10.0, -10.0), [track_at("g", -15.0)])
+    assert placement.reach_of({"host": host}, {}, set(), "host", "g") is None
+    low, high = placement.reach_of({"host": host, "other": other}, {}, set(), "host", "g")
+    assert low == high == pytest.approx(-14.8)
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")], ids=["lower_first", "upper_first"])
+def test_reach_spans_the_other_hosts_in_either_order(order):
+    placed = {"one": placement.Placed("one", 0.0, 0.0, Rect(0.0, -20.0, 10.0, -10.0), [track_at("g", -15.0)]),
+              "two": placement.Placed("two", 0.0, 0.0, Rect(0.0, 20.0, 10.0, 30.0), [track_at("g", 25.0)]),
+              "host": placement.Placed("host", 0.0, 0.0, Rect(0.0, 0.0, 10.0, 10.0), [track_at("g", 1.0)])}
+    hosts = {name: placed[name] for name in (*order, "host")}
+    assert placement.reach_of(hosts, {}, set(), "host", "g") == pytest.approx((-14.8, 25.2))
+
+
+# sidewall coupling in the estimate
+
+def wire(x0, y0, x1, y1):
+    return Rect(x0, y0, x1, y1)
+
+
+def by_hand(layer, length, gap):
+    cap, offset = placement.SIDEWALL[layer]
+    return cap / (gap + offset) * length * 1e-18
+
+
+@pytest.mark.parametrize("layer", ["metal3", "metal4"])
+def test_two_parallel_wires_by_hand(layer):
+    one, other = wire(0.0, 0.0, 10.0, 0.4), wire(0.0, 0.7, 10.0, 1.1)
+    assert placement.sidewall_farad([one], [other], layer) == pytest.approx(by_hand(layer, 10.0, 0.3), rel=1e-6)
+
+
+def test_unequal_wires_give_the_facing_length_in_both_orders():
+    long, short = wire(0.0, 0.0, 10.0, 0.4), wire(4.0, 1.4, 10.0, 1.8)
+    expected = by_hand("metal3", 6.0, 1.0)
+    assert placement.sidewall_farad([long], [short], "metal3") == pytest.approx(expected, rel=1e-6)
+    assert placement.sidewall_farad([short], [long], "metal3") == pytest.approx(expected, rel=1e-6)
+
+
+def test_vertical_wires_by_hand():
+    one, other = wire(0.0, 0.0, 0.4, 5.0), wire(1.6, -2.0, 2.0, 3.0)
+    assert placement.sidewall_farad([one], [other], "metal4") == pytest.approx(by_hand("metal4", 3.0, 1.2), rel=1e-6)
+
+
+@pytest.mark.parametrize("shield, clear", [
+    (wire(0.0, 0.9, 5.0, 1.1), 5.0),
+    (wire(5.0, 0.9, 10.0, 1.1), 5.0),
+    (wire(-1.0, 0.9, 11.0, 1.1), 0.0),
+    (wire(2.0, 0.9, 4.0, 1.1), 8.0),
+], ids=["left_half", "right_half", "whole", "middle_fifth"])
+def test_a_shape_in_between_shields_its_stretch(shield, clear):
+    one, other = wire(0.0, 0.0, 10.0, 0.4), wire(0.0, 1.6, 10.0, 2.0)
+    found = placement.sidewall_farad([one], [other, shield], "metal3")
+    # the shield itself faces the wire 0.5 um away along its own length
+    near = by_hand("metal3", min(shield.x1, 10.0) - max(shield.x0, 0.0), 0.5)
+    assert found == pytest.approx(by_hand("metal3", clear, 1.2) + near, rel=1e-6)
+
+
+@pytest.mark.parametrize("gap, counted", [(7.99, True), (8.01, False)], ids=["inside_halo", "past_halo"])
+def test_halo_of_the_sidewall_rule(gap, counted):
+    one, other = wire(0.0, 0.0, 10.0, 0.4), wire(0.0, 0.4 + gap, 10.0, 0.8 + gap)
+    found = placement.sidewall_farad([one], [other], "metal3")
+    assert found == (pytest.approx(by_hand("metal3", 10.0, gap), rel=1e-6) if counted else 0.0)
+
+
+def test_no_neighbour_couples_nothing():
+    assert placement.sidewall_farad([wire(0.0, 0.0, 10.0, 0.4)], [], "metal3") == 0.0
+    assert placement.sidewall_farad([], [wire(0.0, 0.0, 10.0, 0.4)], "metal3") == 0.0
+
+
+@pytest.mark.parametrize("layer", ["metal9", "", "sheet"])
+def test_layer_without_a_sidewall_rule_fails(layer):
+    with pytest.raises(placement.PlacementError, match="no sidewall rule"):
+        placement.sidewall_farad([wire(0.0, 0.0, 10.0, 0.4)], [wire(0.0, 0.7, 10.0, 1.1)], layer)
+
+
+@pytest.mark.parametrize("intervals, covered", [
+    ([(0.0, 2.0), (1.0, 3.0)], 3.0), ([(1.0, 3.0), (0.0, 2.0)], 3.0),
+    ([(0.0, 1.0), (2.0, 3.0)], 2.0), ([(2.0, 3.0), (0.0, 1.0)], 2.0),
+    ([(0.0, 5.0), (1.0, 2.0)], 5.0), ([(1.0, 2.0), (0.0, 5.0)], 5.0),
+    ([], 0.0),
+], ids=["overlap", "overlap_reversed", "apart", "apart_reversed", "inside", "inside_reversed", "none"])
+def test_spans_by_hand(intervals, covered):
+    assert placement.spans_of(intervals) == pytest.approx(covered)
+
+
+def test_estimate_counts_the_sidewall_of_the_fast_nodes(tmp_path):
+    result = placement.estimate(tia.load(SIZES), tmp_path / "run")
+    for node in ("in", "g", "o5", "o1", "out"):
+        terms = result["terms"][node]
+        assert terms.get("metal3_side", 0.0) > 0, node
+        assert result["farad"][node] == pytest.approx(
+            sum(value for key, value in terms.items() if not key.endswith("_um2")), rel=1e-3)

@@ -44,18 +44,20 @@ ROW_CELLS = {
     "tia_input": ("input", 2, (("M1", None),)),
     "tia_m5": ("input", 1, (("M5", 2),)),
     "tia_load": ("load", 2, (("M4", None),)),
-    "tia_output": ("output", 1, (("M7", 1), ("M8", 1))),
+    "tia_output": ("output", 1, (("M8", 1), ("M7", 1))),
     "tia_bleed": ("bleed", 1, (("M9", 1),)),
     "tia_m2": ("m2", 1, (("M2", 3),)),
     "tia_m3": ("m3", 1, (("M3", 2),)),
 }
 
 # floor plan: two columns of rows from the top, either side of a routing channel; the first cell of
-# each row stands on the channel and the others beside it, away from the channel
-LEFT = (("tia_clamp",), ("tia_mirror",), ("tia_m5", "tia_output"), ("tia_input", "R1"))
-RIGHT = (("tia_bleed", "RF", "RL"), ("tia_m2", "R3"), ("tia_m3", "R2"), ("tia_load",))
-OVER = {"CF": ("left", "tia_clamp", "top"), "C1": ("left", "tia_input", "top"),
-        "C2": ("right", "tia_m3", "top"), "C3": ("right", "tia_bleed", "top")}
+# each row stands on the channel and the others beside it, away from the channel. RL and R3 share
+# the row of the output stage, so that o1 stays off the channel, and C2 stands over the load and the
+# bleed rather than over M2, whose in and g tracks it would load.
+LEFT = (("tia_clamp",), ("tia_mirror",), ("tia_m5", "tia_output", "R3", "RL"), ("tia_input", "R1"))
+RIGHT = (("tia_bleed", "RF"), ("tia_load",), ("tia_m2",), ("tia_m3", "R2"))
+OVER = {"CF": ("left", "tia_clamp", "top"), "C1": ("left", "tia_input", "bottom"),
+        "C2": ("right", "tia_load", "bottom"), "C3": ("left", "tia_m5", "bottom")}
 
 # trunks of the channel from the left
 CHANNEL = ("vdd", "s78", "bc", "ibias", "in", "g", "p", "o5", "vss", "o1", "out", "s3")
@@ -84,6 +86,12 @@ ABUT_GAP = 1.5
 INSET = 1.5
 DROP_PITCH = 0.9
 LANE_PITCH = TRACK + SPACE
+
+# Trunks and lanes of the fast nodes keep this room from every other wire beside them. Wires at
+# the least spacing couple about 0.15 fF/um a side on Metal3 and Metal4, more than they carry to
+# the substrate.
+FAST = ("in", "g", "o5", "o1", "out")
+FAST_SPACE = 1.2
 RING_MARGIN = 1.5
 RING_GAP = 1.2
 
@@ -435,11 +443,26 @@ def column(rows, cells, x_edge, side, top, local):
         for name, item in placed.items():
             places[name] = place(cells[name], item.x, item.y - above)
         y = min(item.bbox.y0 for item in places.values() if item.name in [cells[n].name for n in names]) - GAP
-        count = len(lane_nets(names, local))
-        if count:
+        nets = lane_nets(names, local)
+        if nets:
             lanes[names] = y + GAP / 2 - TRACK
-            y -= (count + 1) * LANE_PITCH
+            y -= lane_depths(nets)[1]
     return places, lanes
+
+
+def room(one, other):
+    """Space between two neighbouring trunks or lanes."""
+    return FAST_SPACE if one in FAST or other in FAST else SPACE
+
+
+def lane_depths(nets):
+    """Depth of each lane below the top lane of a row, and the depth the lanes take."""
+    depths, depth, previous = {}, 0.0, None
+    for net in nets:
+        depth += TRACK + room(previous, net)
+        depths[net] = depth
+        previous = net
+    return depths, depth + LANE_PITCH
 
 
 def lowest(ports):
@@ -460,7 +483,7 @@ def drops(router, plan, names, local, lane_top, side, taps, riser):
     under the row; the lanes of channel nets run on into the channel."""
     host = names[0]
     nets = lane_nets(names, local)
-    lane_y = {net: lane_top - LANE_PITCH * (index + 1) for index, net in enumerate(nets)}
+    lane_y = {net: lane_top - depth for net, depth in lane_depths(nets)[0].items()}
     middle_y = lane_top
     reach = {}
 
@@ -546,12 +569,14 @@ def floorplan(sizes, run_dir):
 
     # the channel: a trunk for every net that leaves its row
     order = [net for net in CHANNEL if net not in local]
-    x = SPACE
+    x, previous = 0.0, None
     for net in order:
+        x += room(previous, net)
         width = WIDE.get(net, TRUNK)
         plan.trunks[net] = (x, x + width)
-        x += width + SPACE
-    channel = x
+        x += width
+        previous = net
+    channel = x + room(previous, None)
 
     left, lanes = column(LEFT, cells, -GAP, "left", 0.0, local)
     right, right_lanes = column(RIGHT, cells, channel + GAP, "right", 0.0, local)
@@ -573,13 +598,15 @@ def floorplan(sizes, run_dir):
     # hosts reach the channel on one track of each net, the left column on Metal3, the right column
     # on Metal5 from a stack in the gap, so that the two never cross
     riser = channel + GAP / 2
+    hosts = {names[0]: plan.places[names[0]] for names in LEFT + RIGHT}
     for names in LEFT + RIGHT:
         name = names[0]
         placed = plan.places[name]
         for net in dict.fromkeys(port.net for port in placed.ports):
             if net in local:
                 continue
-            track = tracks_by_preference(placed.ports_of(net), placed)[0]
+            reach = reach_of(hosts, lanes, local, name, net)
+            track = tracks_by_preference(placed.ports_of(net), placed, reach)[0]
             if names in LEFT:
                 rect = Rect(track.rect.x1 - TRACK, track.rect.y0, plan.trunks[net][1] + magic.VIA_ENCLOSURE,
                             track.rect.y1)
@@ -625,11 +652,31 @@ def rise(router, plan, net, y0, y1, riser, x_end):
     return router.wire(net, "metal5", stub)
 
 
-def tracks_by_preference(ports, placed):
-    """Tracks of a net, the one nearest the middle of the cell first."""
+def tracks_by_preference(ports, placed, reach=None):
+    """Tracks of a net, those within the reach of its other taps first, then the one nearest the
+    middle of the cell."""
     tracks = [port for port in ports if port.layer == "metal3"]
     middle = placed.bbox.cy
-    return sorted(tracks, key=lambda port: abs(port.rect.cy - middle))
+
+    def outside(port):
+        if reach is None:
+            return 0.0
+        low, high = reach
+        return max(low - port.rect.cy, port.rect.cy - high, 0.0)
+
+    return sorted(tracks, key=lambda port: (round(outside(port), 3), abs(port.rect.cy - middle)))
+
+
+def reach_of(hosts, lanes, local, name, net):
+    """Heights between which the other hosts and the lanes of a net reach its trunk, so that a host
+    with several tracks of the net taps one that does not lengthen the trunk."""
+    heights = [tracks_by_preference(placed.ports_of(net), placed)[0].rect.cy
+               for other, placed in hosts.items() if other != name and placed.ports_of(net)]
+    for names, lane_top in lanes.items():
+        depths = lane_depths(lane_nets(names, local))[0]
+        if net in depths:
+            heights.append(lane_top - depths[net])
+    return (min(heights), max(heights)) if heights else None
 
 
 def cap_plan(name, sizes):
@@ -783,6 +830,19 @@ def rings_and_ports(plan, router):
 UNDER_SHEET = {"metal3": 23.122, "metal4": 67.225}
 DBU = 1000
 
+# Magic's sidewall rule of the kit: aF per um of facing edges over the spacing plus an offset (um),
+# counted up to the halo of its extraction style. The fringe to the substrate stays in full beside
+# it, which counts a wire between close neighbours a little high.
+SIDEWALL = {
+    "metal2": (40.981, -0.033),
+    "metal3": (37.679, -0.045),
+    "metal4": (49.526, 0.004),
+    "metal5": (53.129, 0.021),
+    "m6": (162.172, 0.343),
+    "m7": (227.323, 1.893),
+}
+SIDE_HALO = 8.0
+
 
 def region(rects):
     import klayout.db as kdb
@@ -798,6 +858,59 @@ def farad_of(rects, layer):
     edge = merged.perimeter() / DBU
     per_area, per_edge = LAYER_CAP[layer]
     return (area * per_area + edge * per_edge) * 1e-18, area
+
+
+def spans_of(intervals):
+    """Length covered by a set of intervals."""
+    covered, reach = 0.0, None
+    for low, high in sorted(intervals):
+        if reach is None or low > reach:
+            covered += high - low
+            reach = high
+        elif high > reach:
+            covered += high - reach
+            reach = high
+    return covered
+
+
+def sidewall_farad(mine, others, layer):
+    """Coupling of the rectangles mine to the rectangles of other nets on one layer, edge to facing
+    edge within the halo, less the stretches where a third shape stands in between."""
+    import klayout.db as kdb
+    if layer not in SIDEWALL:
+        raise PlacementError(f"no sidewall rule for {layer}")
+    if not mine or not others:
+        return 0.0
+    cap, offset = SIDEWALL[layer]
+    everything = list(mine) + list(others)
+    pairs = region(mine).separation_check(region(others), round(SIDE_HALO * DBU), False,
+                                          kdb.Metrics.Projection, None, None, None, False)
+    total = 0.0
+    for pair in pairs.each():
+        first, second = pair.first, pair.second
+        gap = pair.distance() / DBU
+        along_x = first.dy() == 0
+        if along_x:
+            low, high = max(min(first.x1, first.x2), min(second.x1, second.x2)), min(
+                max(first.x1, first.x2), max(second.x1, second.x2))
+            y0, y1 = sorted((first.y1, second.y1))
+            window = Rect(low / DBU, y0 / DBU, high / DBU, y1 / DBU)
+        else:
+            low, high = max(min(first.y1, first.y2), min(second.y1, second.y2)), min(
+                max(first.y1, first.y2), max(second.y1, second.y2))
+            x0, x1 = sorted((first.x1, second.x1))
+            window = Rect(x0 / DBU, low / DBU, x1 / DBU, high / DBU)
+        if high <= low or gap <= 0:
+            continue
+        blocked = []
+        for rect in everything:
+            if (rect.x0 < window.x1 - 1e-6 and window.x0 + 1e-6 < rect.x1
+                    and rect.y0 < window.y1 - 1e-6 and window.y0 + 1e-6 < rect.y1):
+                blocked.append((max(rect.x0, window.x0), min(rect.x1, window.x1)) if along_x
+                               else (max(rect.y0, window.y0), min(rect.y1, window.y1)))
+        clear = (high - low) / DBU - spans_of(blocked)
+        total += cap / (gap + offset) * clear
+    return total * 1e-18
 
 
 def net_metal(plan):
@@ -838,6 +951,12 @@ def wells(plan):
     return found
 
 
+def wiring_on(metal, layer, net):
+    """Rectangles of a net on one layer, a capacitor's bottom plate on Metal5."""
+    layers = metal.get(net, {})
+    return layers.get(layer, []) + (layers.get("sheet", []) if layer == "metal5" else [])
+
+
 def estimate(sizes, run_dir):
     plan = floorplan(sizes, run_dir)
     metal = net_metal(plan)
@@ -856,6 +975,14 @@ def estimate(sizes, run_dir):
                 covered = (region(rects) & region(others)).area() / DBU ** 2
                 if covered:
                     terms[node][f"{layer}_under_sheet"] = covered * (UNDER_SHEET[layer] - LAYER_CAP[layer][0]) * 1e-18
+    for node in NODES:
+        for layer in SIDEWALL:
+            mine = wiring_on(metal, layer, node)
+            others = [shape.rect for shape in plan.obstacles if shape.layer == layer and shape.net != node]
+            others += [rect for net in metal if net != node for rect in wiring_on(metal, layer, net)]
+            value = sidewall_farad(mine, others, layer)
+            if value:
+                terms[node][f"{layer}_side"] = value
     for node, (area, edge) in wells(plan).items():
         terms[node]["well"] = (area * junction(*WELL_AREA) + edge * junction(*WELL_EDGE)) * 1e-18
         terms[node]["well_um2"] = round(area, 3)
