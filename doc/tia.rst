@@ -60,7 +60,7 @@ Sizes
 command. The netlist writer, the Makefile, the placement and the ``tia_loop``
 command bench of the sign-off read that one file, and a test runs the sizing
 again and requires the same file. The table is from that file at commit
-UNITCOMMIT. Every transistor is drawn as rows of units, one kit device of two to
+eeb2ffd. Every transistor is drawn as rows of units, one kit device of two to
 six fingers each, and the transistors of a matched group share one unit: M1 and
 M5 units of 2 fingers of 2 um, the MB, M6 and M10 mirror units of 2 fingers of
 4 um, M7 and M8 units of 2 fingers of 0.5 um. M9 is an eighth of a mirror unit
@@ -151,7 +151,7 @@ and M8 went from 1.5 um and 2.8 um to 1 um and 2 um, a mirror gain of exactly
 2 from units of 0.5 um. M2 went from 24 fingers of 5 um to 12 of 10 um, and C2
 from 4 to 2 units a half, which fit the floor plan. With these sizes and the
 floor plan's estimate (85.8 fF on ``in`` against the 58.7 fF of the first
-placement), ``python3 -m blocks.tia.sizing`` at commit UNITCOMMIT set C1 to
+placement), ``python3 -m blocks.tia.sizing`` at commit eeb2ffd set C1 to
 145 fF. Its benches hold every row of the specification at every corner and
 crossing, but ``tia_loop`` falls short of the sizing's own margin of 1 degree
 above the limit at fs_cold_high (60.7 deg) and ff_cold_wcs (60.5 deg). The
@@ -382,7 +382,7 @@ neither is counted again. Coupling between wires is not in the estimate.
      - 15.2
      - Metal3 10.6, Metal4 3.5
 
-The values are from the files of commit UNITCOMMIT. In the loop probe's
+The values are from the files of commit eeb2ffd. In the loop probe's
 testbench ``g`` is a port of the probed copy, so its share sits on the
 top-level net there.
 
@@ -400,7 +400,7 @@ benches and faults.
 
 The layout measures 105.4 um by 105.0 um (11,067 um2), 1.76 times the
 60 um width and 1.50 times the 70 um height of the stretch rows, in the
-sign-off run of commit UNITCOMMIT (``signoff run signoff/frontend.toml -j 4``).
+sign-off run of commit a1684e1 (``signoff run signoff/frontend.toml -j 4``).
 The capacitors cover the devices, so the area is set by the transistor rows
 and the channel: M4 (60 fingers), the mirror (36 fingers of M6 and 2 of MB
 with dummies) and the clamp M10 (30 fingers) are the largest rows.
