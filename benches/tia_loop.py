@@ -126,8 +126,111 @@ def find_cell(entries, cell):
     raise ProbeError(f".subckt {cell} has no .ends")
 
 
+@dataclass(eq=False)
+class Branch:
+    """A resistor or capacitor, whose first two fields after the name are its nodes."""
+    fields: list
+    text: str
+
+    @property
+    def nodes(self):
+        return self.fields[1:3]
+
+    def connect(self, index, node):
+        self.fields[1 + index] = node
+        self.text = " ".join(self.fields)
+
+
+@dataclass
+class Break:
+    cells: str
+    moved: list
+    driven: list
+    rewired: list
+
+
+def is_piece(net, node):
+    """Whether node is net itself or one of the pieces net__... that rc extraction makes of it."""
+    node = node.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def wired_groups(pieces, neighbours):
+    groups, seen = [], set()
+    for first in sorted(pieces):
+        if first in seen:
+            continue
+        group, queue = set(), [first]
+        while queue:
+            piece = queue.pop()
+            if piece not in group:
+                group.add(piece)
+                queue += [other for other in neighbours.get(piece, ()) if other in pieces]
+        seen |= group
+        groups.append(group)
+    return groups
+
+
+def split_g(pieces, moved, devices, branches, others):
+    """The pieces of g on the driven side of the probe, the wires between pieces of g, and the problems."""
+    wires = [branch for branch in branches
+             if all(is_piece("g", node) for node in branch.nodes) and branch.nodes[0].lower() != branch.nodes[1].lower()]
+    neighbours = {}
+    for wire in wires:
+        first, second = (node.lower() for node in wire.nodes)
+        neighbours.setdefault(first, set()).add(second)
+        neighbours.setdefault(second, set()).add(first)
+
+    # pieces with a terminal of another element; a capacitor to another net is a load and follows its piece
+    held = set()
+    for device in devices:
+        terminals = [device.nodes[0], *device.nodes[2:]] if device in moved else device.nodes
+        held |= {node.lower() for node in terminals if is_piece("g", node)}
+    for branch in branches:
+        if branch not in wires and branch.fields[0][0].lower() == "r":
+            held |= {node.lower() for node in branch.nodes if is_piece("g", node)}
+    for fields in others:
+        held |= {node.lower() for node in fields if is_piece("g", node)}
+
+    # the probe sits on the plain g piece, and the gate pieces of M1 go behind it with the bare pieces that
+    # their wiring reaches without passing that piece or a bare piece wired to another element. Each piece
+    # keeps its resistors and capacitors, so nothing is doubled or dropped and the gates still see their
+    # wiring up to the probe. Magic's network is a mesh, so a wire from that side to another piece than
+    # the plain one is joined to g_loop instead, which is the one change to the wiring.
+    gates = {device.nodes[1].lower() for device in moved}
+    stops = held | {"g"}
+    touching = {piece for piece, linked in neighbours.items() if linked & (held - {"g"})}
+    driven, queue = set(), sorted(gates - stops)
+    while queue:
+        piece = queue.pop()
+        if piece not in driven:
+            driven.add(piece)
+            queue += [other for other in sorted(neighbours.get(piece, ()))
+                      if other not in stops | driven and (other in gates or other not in touching)]
+
+    problems = []
+    if "g" not in pieces:
+        problems.append("tia has pieces of g but none named g, where the probe sits")
+    for group in wired_groups(driven, neighbours):
+        if not any(neighbours.get(piece, set()) - driven for piece in group):
+            problems.append(f"the gates of M1 on {' '.join(sorted(group))} are wired to no other piece of g")
+    for group in wired_groups(pieces - driven, neighbours):
+        if "g" not in group and "g" in pieces:
+            problems.append(f"the pieces {' '.join(sorted(group))} of g reach the plain g piece "
+                            "only through the gate wiring of M1")
+    if "g" in pieces and "g" not in held and not neighbours.get("g", set()) - driven:
+        problems.append("the plain g piece is wired to the gate wiring of M1 alone")
+    return driven, wires, problems
+
+
 def rewrite(netlist, m1_width_um):
-    """The netlist with the gate of M1 on g_loop and g and g_loop added to the ports of tia; also the moved devices."""
+    """The netlist with the gates of M1 behind the probe and g and g_loop added to the ports of tia; also the moved devices."""
+    split = break_loop(netlist, m1_width_um)
+    return split.cells, split.moved
+
+
+def break_loop(netlist, m1_width_um):
+    """The rewritten netlist with the moved devices, the driven pieces of g and the elements rejoined to g_loop."""
     entries = logical_lines(netlist)
     start, end = find_cell(entries, "tia")
 
@@ -140,7 +243,7 @@ def rewrite(netlist, m1_width_um):
         raise ProbeError(f"tia has ports {' '.join(ports)}, not {' '.join(PORTS)}")
 
     # every line of the cell
-    body, devices, nodes = [], [], set()
+    body, devices, branches, others, nodes = [], [], [], [], set()
     for text, _ in entries[start + 1:end]:
         line = without_comment(text)
         if not line or line.startswith("*"):
@@ -156,20 +259,27 @@ def rewrite(netlist, m1_width_um):
         if line.lower().startswith(".param "):
             body.append(line)
         elif kind in ELEMENTS and len(fields) >= ELEMENTS[kind]:
-            body.append(line)
-            nodes.update(field.lower() for field in fields[1:] if "=" not in field)
+            positional = [field for field in fields[1:] if "=" not in field]
+            if kind in "rc":
+                branch = Branch(fields, line)
+                branches.append(branch)
+                body.append(branch)
+            else:
+                others.append(positional)
+                body.append(line)
+            nodes.update(field.lower() for field in positional)
         else:
             raise ProbeError(f"line in tia not understood: {text}")
-    if LOOP_NODE in nodes:
-        raise ProbeError(f"tia already has a node {LOOP_NODE}")
+    taken = sorted(node for node in nodes if is_piece(LOOP_NODE, node))
+    if taken:
+        raise ProbeError(f"tia already has a node {taken[0]}")
 
-    # break at the gate of M1
-    moved = [device for device in devices if device.nodes[1].lower() == "g"
-             and sorted(node.lower() for node in (device.nodes[0], device.nodes[2])) == ["in", "vss"]]
-    for device in moved:
-        device.nodes[1] = LOOP_NODE
-    left = [device.name for device in devices if device.nodes[1].lower() == "g"
-            and "in" in (device.nodes[0].lower(), device.nodes[2].lower())]
+    # M1, whole or in pieces
+    moved = [device for device in devices if is_piece("g", device.nodes[1]) and any(
+        is_piece("in", first) and is_piece("vss", second)
+        for first, second in [device.nodes[0::2], device.nodes[2::-2]])]
+    left = [device.name for device in devices if device not in moved and is_piece("g", device.nodes[1])
+            and any(is_piece("in", node) for node in device.nodes[0::2])]
 
     problems = []
     if not moved:
@@ -180,22 +290,48 @@ def rewrite(netlist, m1_width_um):
     if moved and abs(width / m1_width_um - 1) > WIDTH_TOLERANCE:
         problems.append(f"the moved devices ({' '.join(device.name for device in moved)}) add up to {width:.4g} um, "
                         f"but M1 is {m1_width_um:.4g} um wide, and at most {WIDTH_TOLERANCE:.0%} of difference is allowed")
-    pieces = sorted(node for node in nodes if re.match(r"(g|in|vss)__", node))
-    if problems and pieces:
-        problems.append(f"the cell has pieces of nets such as {pieces[0]}, as rc extraction names them, "
-                        "and the probe matches whole nets only")
+    driven, wires = set(), []
+    if moved:
+        pieces = {node for node in nodes if is_piece("g", node)}
+        driven, wires, split_problems = split_g(pieces, moved, devices, branches, others)
+        problems += split_problems
     if problems:
         raise ProbeError("; ".join(problems))
+
+    # driven side renamed g_loop__..., its wires to the rest of g rejoined to g_loop
+    rewired = []
+    for device in moved:
+        gate = device.nodes[1]
+        if gate.lower() in driven:
+            device.nodes[1] = LOOP_NODE + gate[1:]
+        else:
+            device.nodes[1] = LOOP_NODE
+            if gate.lower() != "g":
+                rewired.append((device.name, gate))
+    for branch in branches:
+        inside = [node.lower() in driven for node in branch.nodes]
+        for index, node in enumerate(list(branch.nodes)):
+            if inside[index]:
+                branch.connect(index, LOOP_NODE + node[1:])
+            elif any(inside) and branch in wires:
+                branch.connect(index, LOOP_NODE)
+                if node.lower() != "g":
+                    rewired.append((branch.fields[0], node))
 
     # ports by name, since the testbench connects them in this order
     cell = [f"{' '.join(opening[:2])} {' '.join(PORTS)} g {LOOP_NODE}"]
     for item in body:
-        cell.append(item if isinstance(item, str) else " ".join([item.name, *item.nodes, item.model, *item.params]))
+        if isinstance(item, str):
+            cell.append(item)
+        elif isinstance(item, Branch):
+            cell.append(item.text)
+        else:
+            cell.append(" ".join([item.name, *item.nodes, item.model, *item.params]))
     cell.append(without_comment(entries[end][0]))
     lines = [physical for _, physicals in entries[:start] for physical in physicals]
     lines += cell
     lines += [physical for _, physicals in entries[end + 1:] for physical in physicals]
-    return "\n".join(lines) + "\n", moved
+    return Break("\n".join(lines) + "\n", moved, sorted(driven), rewired)
 
 
 def testbench(header, cells, vtia):
@@ -399,17 +535,22 @@ def main(argv=None):
             netlist = netlist_path.read_text()
         except OSError as error:
             raise ProbeError(f"cannot read the netlist: {error}") from None
-        cells, moved = rewrite(netlist, expected)
+        split = break_loop(netlist, expected)
         vtia = os.environ.get("SIGNOFF_VTIA")
         if vtia is not None:
             vtia = f"{spice_number(vtia, 'SIGNOFF_VTIA'):g}"
-        figures = measure(cells, setting("SIGNOFF_HEADER"), setting("SIGNOFF_DIR"), vtia)
+        figures = measure(split.cells, setting("SIGNOFF_HEADER"), setting("SIGNOFF_DIR"), vtia)
     except ProbeError as error:
         print(f"tia_loop: {error}", file=sys.stderr)
         return 1
 
-    names = " ".join(device.name for device in moved)
-    print(f"tia_loop: gate of {names} moved onto {LOOP_NODE}", file=sys.stderr)
+    names = " ".join(device.name for device in split.moved)
+    print(f"tia_loop: gate of {names} moved behind the probe at {LOOP_NODE}", file=sys.stderr)
+    if split.driven:
+        print(f"tia_loop: {len(split.driven)} pieces of g moved with them: {' '.join(split.driven)}", file=sys.stderr)
+    if split.rewired:
+        joins = ", ".join(f"{name} (from {node})" for name, node in split.rewired)
+        print(f"tia_loop: joined to {LOOP_NODE} in place of another piece of g: {joins}", file=sys.stderr)
     print(f"pm_deg = {figures['pm_deg']:.4g}")
     print(f"fc_ghz = {figures['fc_ghz']:.4g}")
     if figures["gm_db"] is None:

@@ -150,21 +150,176 @@ def test_extra_port_fails():
     assert "ports" in rewrite_fails(text)
 
 
-def test_rc_pieces_named_in_message():
+def test_gate_piece_wired_to_nothing_fails():
     text = case("schematic").replace("XM1 in g vss", "XM1 in__label0xt1 g__label2xt0 vss")
-    message = rewrite_fails(text)
-    assert "no device of tia" in message
-    assert "g__label2xt0" in message
+    assert "the gates of M1 on g__label2xt0 are wired to no other piece of g" in rewrite_fails(text)
 
 
+@pytest.mark.parametrize("name", ["fingers_alternating", "pieces"])
 @pytest.mark.parametrize("ratio, passes", [(1.0102, False), (1.0098, True), (0.9898, False), (0.9902, True)],
                          ids=["wide_past", "wide_inside", "narrow_past", "narrow_inside"])
-def test_width_check_limits(ratio, passes):
+def test_width_check_limits(name, ratio, passes):
     # the netlist holds 40 um, so the sizes table says 40 / ratio
     if passes:
-        tia_loop.rewrite(case("fingers_alternating"), 40.0 / ratio)
+        tia_loop.rewrite(case(name), 40.0 / ratio)
     else:
-        assert "add up to 40 um" in rewrite_fails(case("fingers_alternating"), 40.0 / ratio)
+        assert "add up to 40 um" in rewrite_fails(case(name), 40.0 / ratio)
+
+
+def test_whole_nets_change_only_at_the_gates_of_m1():
+    for name in ["schematic", "fingers_alternating", "fingers_swapped", "kit_loop"]:
+        before = [line for line in cell_lines(case(name))[1:] if line.strip() and not line.startswith("*")]
+        split = tia_loop.break_loop(case(name), 40.0)
+        after = cell_lines(split.cells)[1:]
+        moved = {device.name for device in split.moved}
+
+        assert split.driven == [] and split.rewired == []
+        assert len(after) == len(before)
+        for old, new in zip(before, after):
+            fields = old.split()
+            if fields[0] in moved:
+                fields[2] = "g_loop"
+            assert new.split() == fields
+
+
+# netlists extracted with resistance, whose nets come in pieces
+
+PIECES_DRIVEN = ["g__label2xn0", "g__label2xt0", "g__label2xt1"]
+
+
+def element(text, name):
+    return next(line.split() for line in cell_lines(text) if line.split()[0] == name)
+
+
+def test_pieces_m1_moved_with_its_wiring():
+    split = tia_loop.break_loop(case("pieces"), 40.0)
+    text = split.cells
+
+    assert [device.name for device in split.moved] == ["X0", "X1"]
+    assert split.driven == PIECES_DRIVEN
+    assert element(text, "X0")[1:5] == ["in__label1xt0", "g_loop__label2xt0", "vss__label0xt0", "vss__label0xt1"]
+    assert element(text, "X1")[1:5] == ["vss__label0xt2", "g_loop__label2xt1", "in__label1xt1", "vss__label0xt1"]
+    assert element(text, "Rw0") == ["Rw0", "g_loop", "g_loop__label2xn0", "6.2"]
+    assert element(text, "Rw1") == ["Rw1", "g_loop__label2xn0", "g_loop__label2xt0", "52.2"]
+    assert element(text, "Rw2") == ["Rw2", "g_loop__label2xt0", "g_loop__label2xt1", "42.4"]
+    assert cell_lines(text)[0] == ".subckt tia in out vdd vss ibias g g_loop"
+
+
+def test_pieces_trunk_under_c1_and_r1_stays():
+    split = tia_loop.break_loop(case("pieces"), 40.0)
+
+    for name in ["X2", "X3", "X5", "X6", "Rw3", "Rw4", "Rw5", "Rw7", "Rw8", "Cw2", "Cw3"]:
+        assert element(split.cells, name) == element(case("pieces"), name)
+    assert element(split.cells, "Rw6") == ["Rw6", "g_loop", "g_loop__label2xn0", "23.9"]
+    assert split.rewired == [("Rw6", "g__label2xn1")]
+
+
+def test_pieces_every_element_kept_once():
+    before = [line.split() for line in cell_lines(case("pieces"))[1:]]
+    after = [line.split() for line in cell_lines(tia_loop.rewrite(case("pieces"), 40.0)[0])[1:]]
+
+    assert [fields[0] for fields in after] == [fields[0] for fields in before]
+    for old, new in zip(before, after):
+        assert len(new) == len(old)
+        for was, now in zip(old, new):
+            assert now == was or (tia_loop.is_piece("g", was) and now in ("g_loop", "g_loop" + was[1:]))
+    loads = {fields[0]: fields for fields in after if fields[0].startswith("Cw")}
+    assert loads["Cw0"][1:] == ["g_loop__label2xt0", "in__label1xt0", "2.1e-15"]
+    assert loads["Cw1"][1:] == ["g_loop__label2xn0", "vss", "1.3e-15"]
+    assert loads["Cw4"][1:] == ["g_loop__label2xt1", "vss__label0xt2", "8.8e-16"]
+
+
+def test_pieces_in_both_orders():
+    straight = tia_loop.break_loop(case("pieces"), 40.0)
+    swapped = tia_loop.break_loop(case("pieces_swapped"), 40.0)
+
+    assert sorted(device.name for device in swapped.moved) == ["X0", "X1"]
+    assert swapped.driven == straight.driven
+    assert swapped.rewired == straight.rewired
+
+    def elements(text):
+        return {line.split()[0]: sorted(line.split()[1:]) for line in cell_lines(text)[1:]}
+    assert elements(swapped.cells) == elements(straight.cells)
+
+
+def test_pieces_finger_unmoved_fails():
+    message = rewrite_fails(case("pieces_finger_unmoved"))
+    assert "the moved devices (X0) add up to 20 um" in message
+    assert "left unbroken" not in message
+
+
+def test_pieces_finger_off_vss_fails():
+    text = case("pieces").replace("X1 vss__label0xt2 g__label2xt1", "X1 n7__label5xt0 g__label2xt1")
+    message = rewrite_fails(text)
+    assert "left unbroken: X1" in message
+    assert "add up to 20 um" in message
+
+
+def test_pieces_device_left_across_g_and_in_fails():
+    message = rewrite_fails(case("pieces_device_left"))
+    assert "left unbroken: X7" in message
+    assert "add up to" not in message
+
+
+def test_pieces_garbled_line_fails():
+    assert "not understood: Rw2 g__label2xt0" in rewrite_fails(case("pieces_garbled"))
+
+
+def test_pieces_without_plain_g_fail():
+    text = case("pieces").replace(" g ", " g__label2xn9 ")
+    assert "none named g" in rewrite_fails(text)
+
+
+def test_pieces_cut_off_by_the_split_fail():
+    # without Rw3 the trunk under C1 and R1 reaches g only across Rw6 and the trunk of M1
+    text = case("pieces").replace("Rw3 g g__label2xn1 6.04\n", "")
+    message = rewrite_fails(text)
+    assert "the pieces g__label2xn1 g__label2xt4 g__label2xt5 of g reach the plain g piece only" in message
+    assert "wired to the gate wiring of M1 alone" not in message
+
+
+def test_plain_g_on_the_gate_wiring_alone_fails():
+    text = case("pieces")
+    for line in ["Rw3 g g__label2xn1 6.04", "Rw7 g g__label2xt2 46.6", "Rw8 g g__label2xt3 90.1"]:
+        text = text.replace(line + "\n", "")
+    assert "the plain g piece is wired to the gate wiring of M1 alone" in rewrite_fails(text)
+
+
+def test_gate_piece_shared_with_another_device():
+    # M5 on the gate piece of the second finger, which is wired to g, keeps that piece on the driving side
+    text = case("pieces").replace("X3 m5d__label4xt0 g__label2xt3", "X3 m5d__label4xt0 g__label2xt1")
+    text = text.replace("Rw8 g g__label2xt3 90.1", "Rw8 g g__label2xt1 90.1")
+    split = tia_loop.break_loop(text, 40.0)
+
+    assert split.driven == ["g__label2xn0", "g__label2xt0"]
+    assert element(split.cells, "X1")[2] == "g_loop"
+    assert element(split.cells, "X3")[2] == "g__label2xt1"
+    assert element(split.cells, "Rw2") == ["Rw2", "g_loop__label2xt0", "g_loop", "42.4"]
+    assert element(split.cells, "Cw4")[1] == "g__label2xt1"
+    assert sorted(split.rewired) == [("Rw2", "g__label2xt1"), ("Rw6", "g__label2xn1"), ("X1", "g__label2xt1")]
+
+
+def test_capacitor_between_pieces_of_g_joins_like_a_wire():
+    text = case("pieces").replace("Cw4 ", "Cw5 g__label2xt0 g__label2xn1 1e-16\nCw4 ")
+    split = tia_loop.break_loop(text, 40.0)
+
+    assert element(split.cells, "Cw5") == ["Cw5", "g_loop__label2xt0", "g_loop", "1e-16"]
+    assert ("Cw5", "g__label2xn1") in split.rewired
+
+
+def test_resistor_to_another_net_holds_its_piece():
+    # a resistor from the trunk of M1 to vss keeps the trunk on the driving side
+    text = case("pieces").replace("Cw4 ", "R9 g__label2xn0 vss 10k\nCw4 ")
+    split = tia_loop.break_loop(text, 40.0)
+
+    assert split.driven == ["g__label2xt0", "g__label2xt1"]
+    assert element(split.cells, "Rw1") == ["Rw1", "g_loop", "g_loop__label2xt0", "52.2"]
+    assert element(split.cells, "R9") == ["R9", "g__label2xn0", "vss", "10k"]
+
+
+def test_loop_piece_name_taken_fails():
+    text = case("pieces").replace("Cw4 ", "Cw5 g_loop__label2xt9 vss 1e-16\nCw4 ")
+    assert "already has a node g_loop__label2xt9" in rewrite_fails(text)
 
 
 # margins of a given loop gain
@@ -554,6 +709,35 @@ def test_command_on_kit_netlist(tmp_path):
     deck = (tmp_path / "run/tia_loop.sp").read_text()
     assert "Vdd vdd 0 1.14" in deck
     assert "Cest" not in deck
+
+
+def whole_nets(text):
+    joined = re.sub(r"\b(g|in)__\w+", r"\1", text)
+    return "".join(line + "\n" for line in joined.splitlines()
+                   if not (line.startswith("Rw") and line.split()[1] == line.split()[2]))
+
+
+def test_command_on_pieces_matches_whole_nets(tmp_path):
+    # the pieces are joined by 1 mohm, so the probe must give the figures of the same netlist with whole nets
+    pieces = CASES / "kit_loop_pieces.spice"
+    whole = tmp_path / "whole.spice"
+    whole.write_text(whole_nets(pieces.read_text()))
+    unloaded = tmp_path / "unloaded.spice"
+    unloaded.write_text(pieces.read_text().replace("Cw0 g__label2xt1 vss 30f\n", ""))
+    runs = {}
+    for name, netlist in [("pieces", pieces), ("whole", whole), ("unloaded", unloaded)]:
+        (tmp_path / name).mkdir()
+        runs[name] = run_command(tmp_path / name, netlist, "--m1-width", "40")
+        assert runs[name].returncode == 0, runs[name].stderr
+    figures = {name: printed(done.stdout) for name, done in runs.items()}
+
+    assert "3 pieces of g moved with them: g__label2xn0 g__label2xt0 g__label2xt1" in runs["pieces"].stderr
+    assert "in place of another piece of g: Rw7 (from g__label2xn1)" in runs["pieces"].stderr
+    assert "g_loop__label2xt1 vss 30f" in (tmp_path / "pieces/run/loop_cells.spice").read_text()
+    assert figures["pieces"]["pm_deg"] == pytest.approx(figures["whole"]["pm_deg"], abs=0.01)
+    assert figures["pieces"]["fc_ghz"] == pytest.approx(figures["whole"]["fc_ghz"], rel=1e-3)
+    # the 30 fF on the driven side moves the margin, so a load lost on either side would show
+    assert abs(figures["unloaded"]["pm_deg"] - figures["whole"]["pm_deg"]) > 1
 
 
 def test_command_with_m1_missing_prints_nothing(tmp_path):
