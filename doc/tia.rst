@@ -1948,17 +1948,112 @@ Loop probe
 ----------
 
 ``benches/tia_loop.py`` is the command bench of ``tia_loop``. It reads the
-netlist that the sign-off gives it, moves the gate of every device with its
-gate on ``g`` and its channel between ``in`` and ``vss`` (in either order) onto
-a new node, and places a Tian probe between the two. It fails when the moved
-width differs from M1's by more than 1 %, when a device is left across ``g`` and
-``in``, when a line cannot be read, when the layout estimate that the sizing
-asks for (``--estimate``) is missing and when the loop gain never crosses
-unity. The sign-off runs it without the estimate. No device of the output
-stage has a channel terminal on ``in``, so M5 is never moved. On the extracted
-netlist with resistance the terminals sit on pieces of ``g`` and ``in`` with
-other names (``g__label6xn12``), which the probe does not match yet, so it
-stops there and ``tia_loop_pm`` has no extracted figure.
+netlist that the sign-off gives it and takes as M1 every MOS device with its
+gate on ``g`` and its channel between ``in`` and ``vss``, in either order. It
+moves the gates of M1 onto a new node ``g_loop``, brings ``g`` and ``g_loop``
+out as ports of ``tia``, and places a Tian probe between the two in the
+testbench (a voltage source from ``g_loop`` to ``g`` and a current injection
+into ``g``). On whole nets every element of the cell is kept as it was but
+for the gate terminals of M1. No device of the output stage has a channel
+terminal on ``in``, so M5 is never moved.
+
+The extraction with resistance splits every net into pieces joined by wire
+resistors. One piece keeps the plain name and the others are named after it
+(``g__label6xt11``), so the probe takes ``g``, ``in`` and ``vss`` together with
+their pieces, and a finger of M1 may sit on any of them. A single probe must
+sit at one point of the wiring of ``g``, and it sits on the plain ``g`` piece.
+The gate pieces of M1 go to the driven side together with every bare piece
+(one that holds nothing but wires, capacitors and gates of M1) that their
+wiring reaches without passing the plain piece or a bare piece wired to the
+piece of another element. These pieces are renamed ``g_loop__...`` and keep
+their resistors and capacitors. Every element is therefore kept exactly once,
+the gates of M1 still see their wiring up to the point where the probe drives
+them, and the capacitance of that wiring is a load that the current injection
+measures. A capacitor to another net follows its piece, so the coupling of
+the gate wiring of M1 to ``in`` stays with M1, as its own gate-drain
+capacitance does. A piece that holds a gate of M1 and another element stays
+on the driving side, and those gates move onto ``g_loop`` itself. A copy of
+the whole wiring for the driven side was not used, because it counts every
+resistor twice and carries the gate current of M1 apart from the other
+currents of ``g``.
+
+Magic's network is a mesh, and in the extracted TIA no single piece separates
+the wiring of M1 from the rest. The trunk of M1 is wired both to the plain
+piece and to the bare piece that feeds C1 and R1 (``g__label6xn38``, 6.04 ohm
+from the plain piece). A wire from the driven side to any piece other than the
+plain one is therefore joined to ``g_loop`` instead. This is the one change to
+the wiring, and the probe prints every such wire. In the sign-off run below,
+44 pieces of ``g`` go behind the probe with the 36 fingers of M1, and Rw91
+(23.9 ohm) and Rw121 (558.6 ohm) are joined to ``g_loop`` in place of
+``g__label6xn38``.
+
+The probe fails when the moved width differs from M1's by more than 1 %, when
+a device is left with its gate on ``g`` and a channel terminal on ``in`` (any
+piece of each), when a line cannot be read, and when the loop gain never
+crosses unity. With pieces it also fails when none of them is the plain ``g``,
+when gate pieces of M1 are wired to no other piece of ``g``, when a piece of
+the driving side reaches the plain piece only through the wiring of M1, and
+when the plain piece is wired to that wiring alone. It fails as well when the
+layout estimate that the sizing asks for (``--estimate``) is missing. The
+sign-off runs it without the estimate.
+
+On the schematic the rewritten cell and both ac results are byte for byte
+those of the probe of commit f29e091, which matched whole nets only, at the
+four corners and in the 16 samples
+(``signoff sim signoff/frontend.toml tia_loop --schematic -j 2`` at commits
+f29e091 and d5bd23d). The table gives the extracted figures of the sign-off
+run of commit d5bd23d (``signoff run signoff/frontend.toml --only spec -j 2``,
+1081 s) beside the netlist extracted with capacitance alone, which has whole
+nets (``signoff sim signoff/frontend_own.toml tia_loop --corner
+tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2``, commit d5bd23d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - margin, rc (deg)
+     - crossover, rc (GHz)
+     - margin, c (deg)
+     - crossover, c (GHz)
+   * - tt
+     - 65.06
+     - 0.747
+     - 66.58
+     - 0.805
+   * - ss_hot
+     - 65.96
+     - 0.689
+     - 67.09
+     - 0.741
+   * - ff_cold
+     - 63.76
+     - 0.831
+     - 65.81
+     - 0.898
+   * - ss_cold
+     - 64.53
+     - 0.767
+     - 66.12
+     - 0.825
+
+The 16 mismatch samples at tt give 64.87 deg to 65.25 deg on the extraction
+with resistance. The netlist with capacitance alone gives 1.1 deg to 2.1 deg
+more margin and a crossover about 8 % higher, because it carries much the same
+capacitance without the wiring resistance. Shorting the wires of one net at a
+time in the netlist of the sign-off run (by a script that is not kept) showed
+that the resistance in the wiring of ``in`` lowers the loop gain, and the
+resistance in the wiring of ``g`` and ``p`` adds phase lag at the crossover.
+
+Magic lumps the capacitance of ``g`` in four equal parts of 31.5 fF on pieces
+that differ from one extraction to the next. In the sign-off run one part,
+17 fF of it to ``in``, sat on a gate piece of M1 and went behind the probe.
+Two later extractions of the same layout put all four parts on the driving
+side, and the probe gave 65.11 deg and 0.769 GHz at tt in both
+(``signoff sim signoff/frontend.toml tia_loop --corner tt --samples 0 -j 2``,
+run twice at commit d5bd23d). The three extractions hold the same total
+wiring resistance and capacitance on every net, so the placement of these
+parts moves the extracted margin by about 0.05 deg and the crossover by
+about 3 %.
 
 Output load
 -----------
