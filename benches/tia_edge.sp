@@ -3,7 +3,7 @@
 * default fall time of the quench, which a row's tfall overrides
 .param tfall=0.1n
 
-.param tstart=5n trise=1.5625n thold=10n tafter=200n
+.param tstart=5n trise=1.5625n thold=10n tafter=100n
 .param tquench={tstart + trise + thold}
 .csparam tend={tstart + trise + thold + tafter}
 

@@ -2142,7 +2142,7 @@ The bench prints no figure when ``in`` leaves 0.2 V to ``vtia`` - 0.05 V before
 the edge, when ``in`` or ``out`` moves by more than 1 mV in the 5 ns before the
 edge, when ``in`` rises above ``vtia`` (M6 would then conduct backwards), and
 when ``in`` or ``out`` is outside the 10 mV band later than 50 ns before the end
-of the run, which limits ``recover_ns`` to 150 ns.
+of the run, which limits ``recover_ns`` to 50 ns.
 
 ngspice 45 gives ``vdss`` of the kit's PSP devices in a transient. The bench's
 tests hold it at rest within 10 uV of the operating point on every transistor

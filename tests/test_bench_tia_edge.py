@@ -27,7 +27,7 @@ spec.loader.exec_module(tia_edge)
 START = 5e-9
 RISE = 1.5625e-9
 QUENCH = 16.5625e-9
-END = 216.5625e-9
+END = 116.5625e-9
 PEAK = 13e-3
 STEP = 10e-12
 
@@ -42,7 +42,7 @@ FIGURES = {"i_rest_ua", "i_peak_ua", "surge_ua", "i_least_ua", "in_peak_v", "in_
 # the stand-in at rest: no shape on in, no drift, no spikes of the supply, no dips of the drain of MD
 DEFAULTS = {
     "cell_rin": 1.0, "cell_vin": 0.8,
-    "cell_ta": 100e-9, "cell_da": 0.0, "cell_tb": 110e-9, "cell_db": 0.0,
+    "cell_ta": 40e-9, "cell_da": 0.0, "cell_tb": 50e-9, "cell_db": 0.0,
     "cell_gain": 1.0, "cell_irest": 0.0, "cell_tdrift": START, "cell_idrift": 0.0,
     "cell_rload": 10.0, "cell_cpole": 0.1e-12,
     "cell_isupply": 300e-6, "cell_follow": 0.02,
@@ -234,10 +234,10 @@ def test_in_sets_the_recovery(tmp_path):
 
 @pytest.mark.parametrize("late", [-1e-9, 1e-9], ids=["inside", "past"])
 def test_recovery_against_the_simulated_time(tmp_path, late):
-    assert LATEST == pytest.approx(150e-9)
+    assert LATEST == pytest.approx(50e-9)
     run = run_edge(tmp_path, cell_tb=QUENCH + LATEST - 1.8e-9 + late, cell_db=0.05)
     if late < 0:
-        assert run.figure("recover_ns") == pytest.approx(149, abs=STEP * 1e9)
+        assert run.figure("recover_ns") == pytest.approx(49, abs=STEP * 1e9)
     else:
         assert_no_figure(run, "do not stay within 10 mV")
 
