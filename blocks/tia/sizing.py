@@ -751,7 +751,7 @@ def report(sizes, ops, table, without, rooms, benched, history, quiet):
               f"g {op['v']['g']:.3f} V  p {op['v']['p']:.3f} V  M6 margin "
               f"{room['m6_margin_v'] * 1000:.0f} mV  R2 drop {room['r2_drop_v'] * 1000:.0f} mV  "
               f"rin (op) {op['rin']['op']:.1f} ohm")
-    print(f"benches with the layout estimate (surge bound {SURGE_BOUND_UA:g} uA)")
+    print(f"benches with the wiring capacitance (surge bound {SURGE_BOUND_UA:g} uA)")
     keys = ("itia_ua", "bw_ghz", "zt_ohm", "pm_deg", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm",
             "surge_edge_ua", "surge_0.1ns_ua", "surge_1ns_ua", "swing_mv", "clamp_mv", "in_peak_v", "g_13ma_v", "m1_13ma_ma")
     print("  corner       " + " ".join(f"{k:>15s}" for k in keys))
