@@ -60,7 +60,8 @@ Sizes
 command. The netlist writer, the Makefile, the placement and the ``tia_loop``
 command bench of the sign-off read that one file, and a test runs the sizing
 again and requires the same file. The table is from that file at commit
-eeb2ffd. Every transistor is drawn as rows of units, one kit device of two to
+c3e70b5, the second attempt of the resizing after extraction (Resizing after
+extraction). Every transistor is drawn as rows of units, one kit device of two to
 six fingers each, and the transistors of a matched group share one unit: M1 and
 M5 units of 2 fingers of 2 um, the MB, M6 and M10 mirror units of 2 fingers of
 4 um, M7 and M8 units of 2 fingers of 0.5 um. M9 is an eighth of a mirror unit
@@ -85,7 +86,7 @@ transistor whose fingers do not divide into its group's unit.
      - 1 um / 0.32 um, 2 fingers
    * - M1
      - sg13_lv_nmos
-     - 72 um / 0.13 um, 36 fingers (18 times M5)
+     - 72 um / 0.13 um, 36 fingers (9 times M5)
    * - M2
      - sg13_lv_pmos
      - 120 um / 0.13 um, 12 fingers, own well
@@ -97,13 +98,13 @@ transistor whose fingers do not divide into its group's unit.
      - 300 um / 0.13 um, 60 fingers
    * - M5
      - sg13_lv_nmos
-     - 4 um / 0.13 um, 2 fingers
+     - 8 um / 0.13 um, 4 fingers
    * - M7
      - sg13_lv_pmos
      - 1 um / 0.13 um, 2 fingers
    * - M8
      - sg13_lv_pmos
-     - 2 um / 0.13 um, 4 fingers (2 times M7)
+     - 1 um / 0.13 um, 2 fingers (equal to M7)
    * - M10
      - sg13_lv_pmos
      - 120 um / 0.32 um, 30 fingers (15 times MB)
@@ -124,7 +125,7 @@ transistor whose fingers do not divide into its group's unit.
      - 40.0 kohm (2 x 4 units of 0.5 um x 9.57 um)
    * - C1
      - cap_cmim
-     - 145 fF (2 x 2 units of 4.86 um x 4.86 um)
+     - 61 fF (2 x 2 units of 3.14 um x 3.14 um)
    * - C2
      - cap_cmim
      - 1.25 pF (2 x 2 units of 14.38 um x 14.38 um)
@@ -157,7 +158,8 @@ crossing, but ``tia_loop`` falls short of the sizing's own margin of 1 degree
 above the limit at fs_cold_high (60.7 deg) and ff_cold_wcs (60.5 deg). The
 sizing writes the sizes file with these two entries under
 ``short_of_margins`` and fails, and the shortfall is listed in the pending
-list. The next resizing, on the extracted capacitances, takes it up.
+list. The resizing after extraction then made M5 two units and M8 equal to M7
+and took C1 to 61 fF (Resizing after extraction).
 
 Output stage
 ------------
@@ -318,7 +320,11 @@ benches of the sign-off, which run on the extracted netlist.
 The parts stand in two columns either side of a vertical routing channel,
 whose Metal4 trunks carry every net that leaves its row. Each transistor group
 is a ``mosrow`` cell with its own ring, each resistor an rppd array and each
-capacitor a cap_cmim array over the devices of its column.
+capacitor a cap_cmim array over the devices of its column. The output stage
+keeps its nets off the channel: M5, M7 and M8, RL and R3 share one row, so
+``o5`` and ``o1`` join their parts on Metal3 beside the row. Every trunk and
+lane of the fast nets ``in``, ``g``, ``o5``, ``o1`` and ``out`` keeps 1.2 um
+from its neighbours, the others 0.3 um.
 
 .. list-table::
    :header-rows: 1
@@ -326,65 +332,81 @@ capacitor a cap_cmim array over the devices of its column.
    * - column
      - rows from the top
    * - left
-     - M10 (clamp, under CF); MB and M6 (mirror); M7 and M8 beside M5; M1
-       beside R1, under C1
+     - M10 (clamp, under CF); MB and M6 (mirror); M5 (under C3), M7 and M8,
+       R3 and RL; M1 beside R1, under C1
    * - channel
      - trunks of ``vdd``, ``s78``, ``bc``, ``ibias``, ``in``, ``g``, ``p``,
-       ``o5``, ``vss``, ``o1`` and ``out``; ``in`` is 1.2 um wide and
-       ``vdd`` and ``vss`` 1 um
+       ``vss`` and ``s3``; ``in`` is 1.2 um wide and ``vdd`` and ``vss`` 1 um
    * - right
-     - M9 (under C3) beside RF and RL; M2 in its own well beside R3; M3 in its
-       own well beside R2; M4. C2 covers M3, R2 and the upper part of M4
+     - M9 beside RF; M4 (under C2); M2 in its own well; M3 in its own well
+       beside R2
 
 A node's capacitance in the estimate is the area and edge capacitance over
-substrate of every wire the floor plan draws on it, with the kit's Magic
-extraction rules, the Metal5 sheet of a capacitor's bottom plate, and the wells
-of M2 on ``in`` and of M3 on ``s3`` with the kit's ddnwpsub junction at 0.45 V
-of reverse bias. The sizing fails unless every resting voltage of ``in`` and
-``s3`` lies above that bias at every corner and crossing. The rppd models carry
-their own body capacitance and the transistor models their junctions, so
-neither is counted again. Coupling between wires is not in the estimate.
+substrate of every wire the floor plan draws on it, row tracks included, with
+the kit's Magic extraction rules, the sidewall coupling of neighbouring wires
+on the same layer, the Metal5 sheet of a capacitor's bottom plate, and the
+wells of M2 on ``in`` and of M3 on ``s3`` with the kit's ddnwpsub junction at
+0.45 V of reverse bias. The sizing fails unless every resting voltage of
+``in`` and ``s3`` lies above that bias at every corner and crossing. The rppd
+models carry their own body capacitance and the transistor models their
+junctions, so neither is counted again. The estimate leaves out the metal
+inside the device units and the crossings between layers, so it stays below
+the extraction, which the sizing takes once there is one (Resizing after
+extraction). The table gives the estimate of commit c3e70b5 beside the
+extraction of the sign-off run of commit 0a00038 (``python3 -m
+blocks.tia.extracted``, which sums every capacitor from a piece of a node to
+another net). The extraction leaves the wells to the device models.
 
 .. list-table::
    :header-rows: 1
 
    * - node
      - estimate (fF)
-     - largest terms (fF)
+     - largest terms of the estimate (fF)
+     - extracted (fF)
    * - ``in``
-     - 85.8
-     - M2's well 54.6, Metal3 12.9, Metal4 7.7
+     - 123.8
+     - M2's well 54.6, Metal3 sidewall 32.6, Metal3 13.1
+     - 180.9
    * - ``g``
-     - 20.6
-     - Metal3 11.1, Metal4 4.7
+     - 46.1
+     - Metal3 sidewall 20.0, Metal3 11.6
+     - 105.6
    * - ``p``
-     - 39.0
-     - TopMetal1 15.7, Metal3 12.0
+     - 80.5
+     - Metal3 sidewall 28.2, TopMetal1 15.7, Metal3 12.0
+     - 234.2
    * - ``s3``
-     - 46.7
-     - M3's well 39.6
+     - 52.6
+     - M3's well 39.6, Metal3 sidewall 6.4
+     - 29.9
    * - ``o5``
-     - 3.1
-     - Metal3 2.8
+     - 8.8
+     - Metal3 sidewall 5.4, Metal3 2.6
+     - 13.5
    * - ``o1``
-     - 13.7
-     - Metal3 7.7, Metal4 5.6
+     - 11.0
+     - Metal3 sidewall 4.3, Metal3 3.4
+     - 11.6
    * - ``out``
-     - 14.2
-     - TopMetal1 5.4, Metal4 4.3
+     - 17.4
+     - TopMetal1 5.4, Metal3 3.3
+     - 20.0
    * - ``s78``
-     - 11.8
-     - Metal3 7.2, Metal4 4.4
+     - 41.3
+     - Metal3 sidewall 16.8, Metal4 sidewall 13.1
+     - 69.7
    * - ``bc``
-     - 23.5
-     - TopMetal1 11.2, Metal3 6.7
+     - 48.2
+     - Metal3 sidewall 15.6, TopMetal1 11.2
+     - 69.9
    * - ``ibias``
-     - 15.2
-     - Metal3 10.6, Metal4 3.5
+     - 48.0
+     - Metal3 sidewall 24.3, Metal3 10.6
+     - 66.4
 
-The values are from the files of commit eeb2ffd. In the loop probe's
-testbench ``g`` is a port of the probed copy, so its share sits on the
-top-level net there.
+In the loop probe's testbench ``g`` is a port of the probed copy, so its share
+of the estimate sits on the top-level net there.
 
 Layout
 ------
@@ -398,14 +420,16 @@ sits next to it. The ports ``in``, ``out``, ``vdd``, ``vss`` and ``ibias`` are
 labelled on metal in the top cell, and ``g`` and ``p`` are labelled too, for
 benches and faults.
 
-The layout measures 105.4 um by 105.0 um (11,067 um2), 1.76 times the
-60 um width and 1.50 times the 70 um height of the stretch rows, in the
-sign-off run of commit a1684e1 (``signoff run signoff/frontend.toml -j 4``).
-The capacitors cover the devices, so the area is set by the transistor rows
-and the channel: M4 (60 fingers), the mirror (36 fingers of M6 and 2 of MB
-with dummies) and the clamp M10 (30 fingers) are the largest rows.
+The layout measures 122.4 um by 101.6 um (12,433 um2), 2.04 times the
+60 um width and 1.45 times the 70 um height of the stretch rows, in the
+sign-off run of commit 0a00038 (``signoff run signoff/frontend.toml -j 5``).
+The first layout (sign-off run of commit a1684e1) measured 105.4 um by
+105.0 um; the room around the fast nets and the output stage's row cost the
+difference. The capacitors cover the devices, so the area is set by the
+transistor rows and the channel: M4 (60 fingers), the mirror (36 fingers of M6
+and 2 of MB with dummies) and the clamp M10 (30 fingers) are the largest rows.
 
-In that run the kit's DRC deck, LVS with pins and device sizes, and the
+In both runs the kit's DRC deck, LVS with pins and device sizes, and the
 extraction with resistance (``parasitics = "rc"``) pass. The guard-ring check
 (``make rings``) finds the 270 MOS devices and the 11 rings that
 ``python3 -m blocks.tia.layout --devices`` states (9 row rings and the double
@@ -419,11 +443,12 @@ Extracted figures
 
 The sign-off extracts the layout with wiring resistance and runs every TIA
 bench on the extracted netlist. The table gives each figure at the four
-corners on the extracted netlist of the sign-off run of commit a1684e1
-(``signoff run signoff/frontend.toml -j 4``, 796 s), and in parentheses on the
-schematic without the layout estimate, in the run of commit e128671
-(``signoff run signoff/frontend.toml -D tia_layout= --only spec -j 3``). Both
-were read from the run folders by ``python3 -m blocks.tia.figures``.
+corners on the extracted netlist of the sign-off run of commit 0a00038
+(``signoff run signoff/frontend.toml -j 5``, 780 s, attempt 2 of the resizing
+after extraction), and in parentheses on the schematic without wiring, in the
+run of commit c3e70b5 (``signoff run signoff/frontend.toml -D tia_layout=
+--only spec -j 2``), with the same parts. Both were read from the run folders
+by ``python3 -m blocks.tia.figures``.
 
 .. list-table::
    :header-rows: 1
@@ -436,158 +461,150 @@ were read from the run folders by ``python3 -m blocks.tia.figures``.
      - ss_cold
    * - ``tia_current``
      - uA
-     - 421 (420)
-     - 405 (405)
-     - 435 (434)
-     - 352 (354)
+     - 426 (424)
+     - 410 (409)
+     - 441 (439)
+     - 354 (356)
    * - ``tia_bw``
      - GHz
-     - 0.729 (1.387)
-     - 0.647 (1.253)
-     - 0.824 (1.562)
-     - 0.592 (1.345)
+     - 0.915 (1.595)
+     - 0.819 (1.458)
+     - 1.031 (1.773)
+     - 0.758 (1.556)
    * - ``transimpedance``
      - ohm
-     - 62.8 (40.3)
-     - 57.5 (37.6)
-     - 67.8 (42.6)
-     - 53.7 (34.8)
+     - 49.5 (34.3)
+     - 45.5 (31.8)
+     - 53.6 (36.6)
+     - 43.2 (29.9)
    * - ``tia_zin``
      - ohm
-     - 199 (170)
-     - 213 (192)
-     - 182 (141)
-     - 191 (157)
+     - 196 (146)
+     - 210 (170)
+     - 174 (119)
+     - 181 (127)
    * - ``tia_zin_alone``
      - ohm
-     - 207 (150)
-     - 230 (175)
-     - 177 (122)
-     - 192 (136)
+     - 187 (125)
+     - 213 (145)
+     - 155 (104)
+     - 166 (110)
    * - ``tia_rin_lf``
      - ohm
      - 36.2 (33.4)
      - 37.1 (34.2)
-     - 34.0 (31.2)
+     - 34.1 (31.2)
      - 27.7 (24.8)
    * - ``tia_loop_pm``
      - deg
-     - none (64.2)
-     - none (64.7)
-     - none (63.7)
-     - none (63.7)
+     - 61.4 (61.1)
+     - 61.7 (60.7)
+     - 60.8 (61.5)
+     - 61.7 (62.0)
+   * - ``loop crossover``
+     - GHz
+     - 0.852 (1.132)
+     - 0.789 (1.055)
+     - 0.941 (1.239)
+     - 0.885 (1.179)
    * - ``tia_jitter``
      - ps
-     - 0.66 (0.72)
-     - 1.11 (1.04)
-     - 0.45 (0.60)
-     - 0.80 (0.78)
+     - 1.25 (1.36)
+     - 1.96 (3.15)
+     - 0.66 (0.70)
+     - 1.50 (2.26)
    * - ``slope at threshold``
      - V/ns
-     - 0.328 (0.323)
-     - 0.206 (0.239)
-     - 0.444 (0.351)
-     - 0.227 (0.254)
+     - 0.165 (0.161)
+     - 0.112 (0.075)
+     - 0.286 (0.285)
+     - 0.118 (0.084)
 
-In the 16 mismatch samples at tt the extracted bandwidth is 0.693 GHz to
-0.760 GHz (1.351 GHz to 1.428 GHz on the schematic), ``tia_zin`` 196 ohm to
-204 ohm and ``tia_rin_lf`` 35.1 ohm to 37.6 ohm. ``tia_current``, ``tia_zin``,
-``tia_zin_alone`` and ``tia_rin_lf`` and their mismatch twins hold after
-extraction. ``tia_bw`` misses at every corner and in every sample, at about
-half its schematic value, and the transimpedance rises by about half. The loop
-probe matches whole nets, while the extraction with resistance splits ``g``
-and ``in`` into pieces (``g__label6xn12``), so ``tia_loop_pm`` has no extracted
-figure yet. ``tia_jitter``, a stretch row, misses its 1 ps at ss_hot
-(1.11 ps).
+In the 16 mismatch samples at tt the extracted bandwidth is 0.866 GHz to
+0.943 GHz (1.561 GHz to 1.634 GHz on the schematic), the phase margin 61.05 deg
+to 61.55 deg, ``tia_zin`` 193 ohm to 199 ohm and ``tia_rin_lf`` 35.3 ohm to
+37.2 ohm. ``tia_current``, ``tia_loop_pm``, ``tia_zin``, ``tia_zin_alone`` and
+``tia_rin_lf`` and their mismatch twins hold after extraction. ``tia_bw``
+misses at tt, ss_hot and ss_cold and in every sample, at 52 % to 58 % of its
+schematic value (Resizing after extraction). ``tia_jitter``, a stretch row,
+misses its 1 ps at tt, ss_hot and ss_cold (1.26 ps to 1.96 ps), because the
+slope at the threshold falls with the bandwidth and with C1.
 
 The project's own configuration, ``signoff/frontend_own.toml``, runs the
 twelve crossings and the edge bench on the netlist extracted with capacitance
-alone, because of the time. The edge bench runs 217 ns at 10 ps steps at 32
-corners and fall times; with the resistance network, at the pace of the jitter
-bench on it (about 200 s for 4 ns at 1 ps steps and its noise run at tt, by
-``ngspice -b`` on the deck of the sign-off run), that would be about 15 minutes
-a run. In its run of commit
-32b1721 (``signoff run signoff/frontend_own.toml -j 6``, 1038 s) the bandwidth
-at the crossings is 0.657 GHz (ss_cold_high_bcs) to 0.906 GHz (ff_cold_wcs)
-and misses, while the phase margin (64.5 deg to 72.7 deg, least at
-fs_cold_high), ``tia_zin`` (at most 196 ohm), ``tia_zin_alone`` (at most
-212 ohm), ``tia_rin_lf`` (at least 26.7 ohm) and the current (at most
-472 uA, at ff_hot_high_wcs) hold. Without the wiring resistance the
-transimpedance stays at its schematic value (31.4 ohm to 55.1 ohm), so its rise
-in the table above comes from the wiring resistance. On the edge the surge is
-334 uA to 463 uA with the 1 ns quench, over the 450 uA bound at
-ff_hot_high_wcs, sf_hot_low, ff_hot_low and ff_hot_low_wcs, and 855 uA to
-979 uA with the 0.1 ns quench. ``in`` stays at least 87 mV below ``vtia``
-(ss_cold) and the recovery takes 8.3 ns to 15.5 ns.
+alone, because of the time: the edge bench runs 117 ns at 10 ps steps at 32
+corners and fall times, and with the resistance network, at the pace of the
+jitter bench on it (about 200 s for 4 ns at 1 ps steps and its noise run at
+tt, by ``ngspice -b`` on the deck of a sign-off run), that would be about
+8 minutes a run. The loop probe gives 1.1 deg to 2.1 deg more margin and an
+8 % higher crossover on the netlist with capacitance alone than with
+resistance at the four corners (Loop probe), so the crossings' margins there
+read slightly high. OWNRUN
+Resizing after extraction
+-------------------------
 
-The extraction puts far more capacitance on the loop's nodes than the floor
-plan estimated. ``python3 -m blocks.tia.extracted`` sums, for each node, every
-capacitor of the extracted netlist from a piece of the node to ``vdd`` or
-``vss`` (ground) and to any other net (coupling). The estimate holds the wells
-of M2 and M3 on ``in`` and ``s3`` (54.6 fF and 39.6 fF), which the extraction
-leaves to the device models.
+The first layout (sign-off run of commit a1684e1) gave 0.59 GHz to 0.82 GHz,
+about half the schematic bandwidth. Lumped runs of the schematic with the
+extracted capacitance of each node (to ground, and between nodes as
+capacitors between them) reproduce most of the loss and show where it comes
+from. At tt, the 12.6 fF of wiring on ``o5`` alone took the bandwidth from
+1.387 GHz to 0.973 GHz. ``o5`` is the output mirror's node: M7 carries M5's
+copy of M1's resting current, 9 uA at tt and 4.4 uA at ss_cold, with a
+transconductance of 95 uS and 68 uS, against about 6.5 fF of device
+capacitance, so its pole sits near 2.3 GHz without wiring and near 0.8 GHz
+with it. ``g`` comes next. Its 68 fF of coupling to ``in``, most of it inside
+M2's row, stands beside C1, so the sizing now counts it there.
+
+Since then the sizing takes the extracted capacitance
+(``python3 -m blocks.tia.extracted NETLIST --write`` writes
+``blocks/tia/extracted.json`` and ``extracted.sp``, generated files). Its
+model adds the coupling of ``in`` to ``g`` to C1 and counts every other
+coupling as ground on both nodes, and its benches carry every capacitor as
+extracted. It writes the sizes file even when the model's targets or the
+benches' margins are missed, with ``short_of_targets`` and
+``short_of_margins``, and then fails. Three attempts were made.
 
 .. list-table::
    :header-rows: 1
 
-   * - node
-     - ground (fF)
-     - coupling (fF)
-     - extracted (fF)
-     - estimate (fF)
-   * - ``in``
-     - 100.3
-     - 93.4
-     - 193.7
-     - 85.8
-   * - ``g``
-     - 40.4
-     - 85.6
-     - 126.1
-     - 20.6
-   * - ``p``
-     - 201.5
-     - 41.9
-     - 243.3
-     - 39.0
-   * - ``s3``
-     - 11.9
-     - 26.0
-     - 37.9
-     - 46.7
-   * - ``o5``
-     - 9.1
-     - 3.4
-     - 12.6
-     - 3.1
-   * - ``o1``
-     - 22.2
-     - 25.6
-     - 47.7
-     - 13.7
-   * - ``out``
-     - 14.1
-     - 12.8
-     - 26.9
-     - 14.2
-   * - ``s78``
-     - 59.4
-     - 14.7
-     - 74.0
-     - 11.8
-   * - ``bc``
-     - 51.5
-     - 21.9
-     - 73.4
-     - 23.5
-   * - ``ibias``
-     - 46.5
-     - 23.0
-     - 69.5
-     - 15.2
+   * - attempt
+     - change
+     - bandwidth at tt, ss_hot, ff_cold, ss_cold (GHz)
+     - run
+   * - 1
+     - M5 of two units and M8 equal to M7, which keeps the gain of the
+       output stage and doubles the current through M7 (10 uA more supply
+       current); C1 sized on the first extraction, which took it to its
+       least, 61 fF, short of the model's bandwidth targets
+     - 0.840, 0.751, 0.944, 0.680 (extracted)
+     - sign-off run of commit 805d8c2, ``--only drc,lvs,pex,spec``; no loop
+       figure, because the probe did not read the pieces of ``g`` yet
+   * - 2
+     - attempt 1 on a floor plan with less wiring on the fast nodes (Floor
+       plan and layout estimate): ``o1`` 74 % less, ``out`` 25 %, ``g`` 13 %,
+       ``o5`` 10 %, ``in`` 5 %
+     - 0.915, 0.819, 1.031, 0.758 (extracted), margin 60.8 deg to 61.7 deg
+     - sign-off run of commit 0a00038
+   * - 3
+     - attempt 2 with M5 of three units
+     - 1.003, 0.908, 1.118, 0.871 (the sizing's benches with attempt 2's
+       extracted capacitance, lumped); supply current 506 uA at
+       ff_hot_high_wcs, over its 500 uA, and the output clamp 0.9 mV above
+       the threshold swing at ff_cold
+     - ``python3 -m blocks.tia.sizing`` at commit d27b7cc (branch
+       i12-att3, not merged)
 
-The sizing took the estimate's values for these nodes, so the resizing must
-start from the extracted ones. The next step reads them back into the sizing.
+Attempt 2 is kept. The lumped runs of attempt 3 at ss_cold show what is left:
+with no wiring on ``o5`` the bandwidth would reach 1.135 GHz, and with none on
+``g`` 0.986 GHz. The wiring of ``o5`` is about 13 fF however the row cells are
+placed, because the row primitive runs separate gate and drain tracks for M7
+at 0.3 um pitch the length of its row (a single-cell extraction of the output
+row and of M5's row by Magic without resistance, made with a script that is
+not kept). Meeting ``tia_bw`` needs the
+output mirror drawn with a few fF on ``o5``, or more current through M7, which
+the supply current's 500 uA does not leave room for at ff_hot_high_wcs. Both
+are open, and ``tia_bw`` stays in the pending list with the figures of
+attempt 2.
 
 Sizing
 ------
@@ -1455,6 +1472,16 @@ near 10, because the output conductance of the short M1 is most of
 poles between ``g`` and ``out``. The plan's study found this ceiling too, with
 bandwidths near 1.0 GHz to 1.16 GHz with C1 against 0.56 GHz to 0.76 GHz
 without it. The slowed attempts below reach 0.61 GHz to 0.80 GHz with C1.
+
+After extraction (attempt 2, sign-off run of commit 0a00038, whose faults
+delete C1 from the parts list, so from the netlist and the layout alike) C1 is
+61 fF, and the wiring adds 69 fF of coupling between ``in`` and ``g`` beside
+it. Without C1 the extracted margin falls to 57.3 deg to 58.8 deg, so
+``c1_deleted_pm`` is caught on the extracted layout. ``tia_zin`` without C1
+reads 156 ohm to 204 ohm, inside its 300 ohm, so ``c1_deleted_zin`` is not
+caught, and ``c1_deleted_bw`` cannot be judged while ``tia_bw`` misses with C1.
+The conclusion below, that C1 serves the margin and not the bandwidth in this
+design, holds after extraction.
 
 Attempts
 ~~~~~~~~
