@@ -22,6 +22,9 @@ end
 
 * the source is 1 A, so v(out) reads in ohm
 ac dec 100 1k 100g
+set wr_singlescale
+set wr_vecnames
+wrdata transimpedance.txt v(out)
 let zt_ohm = 0
 let zt_ohm = real(v(out)[0])
 if zt_ohm lt 1

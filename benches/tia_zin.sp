@@ -22,6 +22,9 @@ end
 
 * the source is 1 A, so v(in) reads in ohm
 ac dec 100 1k 1g
+set wr_singlescale
+set wr_vecnames
+wrdata zin.txt v(in)
 let zin_max_ohm = 0
 let zin_max_ohm = vecmax(abs(v(in)))
 let rin_1khz_ohm = real(v(in)[0])
@@ -31,6 +34,7 @@ set rin = "$&rin_1khz_ohm"
 * the tia alone, Cin set to zero for the second sweep
 alter Cin 0
 ac dec 100 1k 1g
+wrdata zin_alone.txt v(in)
 let zin_tia_max_ohm = 0
 let zin_tia_max_ohm = vecmax(abs(v(in)))
 
