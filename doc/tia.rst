@@ -589,6 +589,85 @@ leaves to the device models.
 The sizing took the estimate's values for these nodes, so the resizing must
 start from the extracted ones. The next step reads them back into the sizing.
 
+Plots
+-----
+
+``python3 -m blocks.tia.plots`` draws the plots below as SVG files from the
+data that the benches write into the run folders of a sign-off run, with one
+curve for each corner of the specification. The transimpedance and the input
+impedance are from the netlist extracted with resistance, in the sign-off run
+of commit 42ae85a (``signoff run signoff/frontend.toml --only spec -j 2``,
+936 s). Its figures at the four corners differ from those of the table above
+by at most one in the last digit shown (0.591 GHz against 0.592 GHz for
+``tia_bw`` at ss_cold). The loop probe cannot read that netlist yet (Loop
+probe), so the loop gain is from the netlist extracted with capacitance alone,
+run at the same commit by ``signoff sim
+signoff/frontend_own.toml tia_loop --corner tt,ss_hot,ff_cold,ss_cold
+--samples 0 -j 2 --out build/signoff/frontend_own_loop``. There the phase
+margin is 65.8 degrees (ff_cold) to 67.1 degrees (ss_hot) at a crossover of
+0.74 GHz to 0.90 GHz. The edge is from the same netlist in ``signoff run
+signoff/frontend_own.toml --only spec -j 2`` at commit 42ae85a (3132 s), which
+runs ``tia_edge`` at every corner and crossing with both quenches. Its ranges
+of the surge, of the margin of ``in`` below ``vtia`` and of the recovery are
+those of the run of commit 32b1721 above. The plots were drawn at
+commit fe70333 by the command below, which every file repeats in a comment::
+
+    python3 -m blocks.tia.plots build/signoff/frontend build/signoff/frontend_own \
+        -l build/signoff/frontend_own_loop -o doc/tia_plots
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - file in the run folder
+     - content
+   * - ``tia_ac``
+     - ``transimpedance.txt``
+     - ``v(out)`` of the sweep from 1 kHz to 100 GHz
+   * - ``tia_zin``
+     - ``zin.txt``, ``zin_alone.txt``
+     - ``v(in)`` of the sweeps from 1 kHz to 1 GHz with and without the 0.5 pF
+   * - ``tia_loop``
+     - ``voltage.txt``, ``current.txt``
+     - the voltage and the current injection of the probe
+   * - ``tia_edge``
+     - ``edge.txt``
+     - the transient with the probes of every transistor
+
+The ac source of ``tia_ac`` and ``tia_zin`` is 1 A, so ``v(out)`` and ``v(in)``
+read in ohm. The script takes the reader and the return ratio of the loop probe
+from ``benches/tia_loop.py`` and the reader of the edge bench from
+``benches/tia_edge.py``. It fails and writes no file when a run folder, the
+folder of a bench at one of the four corners or a data file is missing, when a
+file holds no rows, a line that is not a row of numbers or a value that is not
+finite, and when the frequencies of a sweep differ between the corners, between
+the two sweeps of ``tia_zin`` or from the sweep of the probe.
+
+.. figure:: tia_plots/loop_gain.svg
+
+   Loop gain of the main loop broken at the gate of M1, on the netlist
+   extracted with capacitance alone.
+
+.. figure:: tia_plots/transimpedance.svg
+
+   Transimpedance from ``in`` to ``out`` with 0.5 pF at the input and 50 fF at
+   the output.
+
+.. figure:: tia_plots/zin.svg
+
+   Input impedance with the 0.5 pF attached and of the TIA alone.
+
+.. figure:: tia_plots/edge_tfall_0.1n.svg
+
+   The 13 mA avalanche edge from 5 ns, held 10 ns and quenched in 0.1 ns, on
+   the netlist extracted with capacitance alone. The supply current is the
+   current drawn from ``vtia``, and the plot shows the first 60 ns of the
+   217 ns run.
+
+.. figure:: tia_plots/edge_tfall_1n.svg
+
+   The same edge quenched in 1 ns.
+
 Sizing
 ------
 
