@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from blocks.tia import plots
+from test_bench_tia import INDUCTIVE, impedance, run_tia
 
 SVG = "{http://www.w3.org/2000/svg}"
 CORNERS = plots.CORNERS
@@ -155,6 +156,21 @@ def test_edge_supply_current_in_milliamperes_up_to_60_ns(runs):
     points = polyline(figure.svg("test"), "supply-ff_cold")
     assert points[0] == pytest.approx((axes.x.start, pixel(axes.y, 0.302)), abs=0.006)
     assert axes.x.position(59) < points[-1][0] <= axes.x.end
+
+
+def test_bench_decks_write_the_sweeps_they_measure(tmp_path):
+    ac = run_tia("tia_ac", tmp_path / "ac")
+    frequency, value = plots.read_sweep(tmp_path / "ac/transimpedance.txt", "v(out)")
+    assert len(frequency) == 801 and (frequency[0], frequency[-1]) == pytest.approx((1e3, 100e9))
+    assert abs(value[0]) == pytest.approx(ac.figure("zt_ohm"), rel=1e-6)
+
+    zin = run_tia("tia_zin", tmp_path / "zin", cell=INDUCTIVE, cell_rin=150.0, cell_lin=80e-9)
+    frequency, loaded = plots.read_sweep(tmp_path / "zin/zin.txt", "v(in)")
+    _, alone = plots.read_sweep(tmp_path / "zin/zin_alone.txt", "v(in)")
+    assert len(frequency) == 601 and (frequency[0], frequency[-1]) == pytest.approx((1e3, 1e9))
+    assert np.abs(loaded).max() == pytest.approx(zin.figure("zin_max_ohm"), rel=1e-5)
+    assert np.abs(alone).max() == pytest.approx(zin.figure("zin_tia_max_ohm"), rel=1e-5)
+    assert abs(alone[-1]) == pytest.approx(abs(impedance(1e9, 150, 80e-9, 0)), rel=1e-4)
 
 
 def test_main_writes_every_plot_with_its_command(runs, tmp_path):
