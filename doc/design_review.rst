@@ -76,13 +76,12 @@ Findings from the three readings
        C1 and M2 are chosen for reasons of the design itself. Fault entries aim
        at ``tia_bw``, ``tia_loop_pm`` and ``tia_zin``. An entry that is not
        caught stays listed with its numbers.
-     - partly covered: ``c1_deleted_pm`` is caught (49 degrees). Without C1
-       the bandwidth rises and the input impedance falls on the schematic, so
-       ``c1_deleted_bw`` and ``c1_deleted_zin`` stand as misses with their
-       numbers. ``c1_deleted_layout`` fails LVS in the sign-off run of
-       commit a1684e1. Since the layout the sign-off runs the rows on the
-       extracted netlist, which the netlist patch leaves with C1, so
-       ``c1_deleted_pm`` is listed until it removes C1 from the layout too.
+     - partly covered: ``c1_deleted_pm`` is caught on the extracted layout
+       (57.3 deg to 58.8 deg without C1, sign-off run of commit 0a00038),
+       and ``c1_deleted_layout`` fails LVS. Without C1 the input impedance
+       stays inside its row and the bandwidth misses with C1 after
+       extraction, so ``c1_deleted_bw`` and ``c1_deleted_zin`` stand as
+       misses with their numbers.
    * - R5
      - The fault ``pass_half_fingers`` named no row. With any gate-drive
        margin half the array still regulates, and the droop can move either
@@ -185,7 +184,7 @@ Findings from the three readings
      - minor
      - None. The condition is noted in the plan.
      - measured, missed: the layout with the capacitors over the devices
-       is 105.4 um by 105.0 um (sign-off run of commit a1684e1) against
+       is 122.4 um by 101.6 um (sign-off run of commit 0a00038) against
        60 um by 70 um
    * - m7
      - The current budget closes at ff_cold with about 30 uA to spare.
@@ -341,7 +340,7 @@ with 16-sample mismatch at ss_cold and ss_hot, and reasoned about the rest.
      - Kept. The TIA description says that the row depends on M9 and that
        the bias generator must hold its current.
      - partly covered: ``tia_rin_lf`` holds after extraction (27.7 ohm at
-       ss_cold, sign-off run of commit a1684e1); open: the bias generator's
+       ss_cold, sign-off run of commit 0a00038); open: the bias generator's
        rows
    * - D3
      - The model's bandwidth reads up to 8 % high, and its 1.0 GHz target
