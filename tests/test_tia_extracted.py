@@ -108,6 +108,40 @@ def test_garbled_extracted_file_fails(tmp_path, change):
         extracted.load(out)
 
 
+DUPLICATE_PAIR = pytest.mark.xfail(
+    strict=True, raises=pytest.fail.Exception,
+    reason="extracted.load takes a pair that the file gives twice without failing: in the same order the "
+    "last value is kept, in the other order both are kept under two keys")
+
+
+@pytest.mark.parametrize("twice", [
+    pytest.param(["in", "g", 1e-15], marks=DUPLICATE_PAIR), pytest.param(["g", "in", 1e-15], marks=DUPLICATE_PAIR)])
+def test_extracted_file_with_a_pair_given_twice_fails(tmp_path, twice):
+    out = tmp_path / "x.json"
+    extracted.main([str(CASE), "--write", "--out", str(out), "--include", str(tmp_path / "x.sp")])
+    data = json.loads(out.read_text())
+    assert ["in", "g", 0.5e-15] in data["pairs"]
+    data["pairs"].append(twice)
+    out.write_text(json.dumps(data))
+    with pytest.raises(extracted.ExtractionError):
+        extracted.load(out)
+
+
 def test_missing_extracted_file_fails(tmp_path):
     with pytest.raises(extracted.ExtractionError, match="cannot read"):
         extracted.load(tmp_path / "none.json")
+
+
+# the committed files
+
+def test_committed_include_is_written_from_the_committed_values():
+    data = json.loads(extracted.EXTRACTED.read_text())
+    assert data["generated"] == extracted.GENERATED
+    pairs = {(first, second): value for first, second, value in data["pairs"]}
+    assert extracted.INCLUDE.read_text() == extracted.include_text(data["ground"], pairs, data["source"])
+
+
+def test_committed_file_loads_with_every_node():
+    loaded = extracted.load()
+    assert set(loaded) == set(placement.NODES) | {"pairs"}
+    assert loaded["pairs"][("in", "g")] > 0
