@@ -747,14 +747,6 @@ def test_run_short_of_a_target_and_a_margin_writes_both_and_names_the_target(mon
     assert str(error.value) == failure_of(written)
 
 
-STALE_PREDICTION = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="when the C1 steps run out of iterations, run resizes C1 once more after its last "
-    "prediction, and writes that C1 with the predictions and shortfall of the one before (175 fF written, "
-    "figures of 192.5 fF)")
-
-
-@STALE_PREDICTION
 def test_run_writes_the_predictions_of_the_c1_it_writes(monkeypatch, tmp_path):
     stub_run(monkeypatch, {}, {})
 
@@ -1177,14 +1169,7 @@ def test_bench_lines_carry_the_pairs():
     assert len(lines) == len(placement.NODES) + 1
 
 
-G_BEFORE_IN = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="Model.nodes reads the coupling beside C1 under the key (in, g) alone and Model.wiring "
-    "leaves any pair of in and g off ground, so 30 fF given as (g, in) is lost: at tt with the committed sizes "
-    "and no other wiring the model gives 52.79 deg at 1.251 GHz against 53.90 deg at 1.193 GHz with C1 30 fF wider")
-
-
-@pytest.mark.parametrize("pair", [("in", "g"), pytest.param(("g", "in"), marks=G_BEFORE_IN)])
+@pytest.mark.parametrize("pair", [("in", "g"), ("g", "in")])
 def test_coupling_of_in_to_g_acts_as_c1(tmp_path, pair):
     sizes = tia.load()
     corner = sizing.corners()["tt"]
@@ -1225,14 +1210,9 @@ def estimate_data(change):
     return json.dumps(data)
 
 
-TYPE_ERROR = pytest.mark.xfail(
-    strict=True, raises=TypeError, reason="load_capacitance asks whether the file holds 'ground' before it "
-    "knows that the file is an object, so a file of a bare number or null stops with a TypeError")
-
-
 @pytest.mark.parametrize("text", [
     None, "", "{", "[]", '"ground"',
-    pytest.param("5", marks=TYPE_ERROR), pytest.param("null", marks=TYPE_ERROR),
+    "5", "null",
     extracted_data(lambda data: data["ground"].pop("g")),
     extracted_data(lambda data: data["ground"].update(p=-1e-15)),
     extracted_data(lambda data: data["pairs"].append(["in", "vdd", 1e-15])),

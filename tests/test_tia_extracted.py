@@ -108,14 +108,8 @@ def test_garbled_extracted_file_fails(tmp_path, change):
         extracted.load(out)
 
 
-DUPLICATE_PAIR = pytest.mark.xfail(
-    strict=True, raises=pytest.fail.Exception,
-    reason="extracted.load takes a pair that the file gives twice without failing: in the same order the "
-    "last value is kept, in the other order both are kept under two keys")
-
-
 @pytest.mark.parametrize("twice", [
-    pytest.param(["in", "g", 1e-15], marks=DUPLICATE_PAIR), pytest.param(["g", "in", 1e-15], marks=DUPLICATE_PAIR)])
+    ["in", "g", 1e-15], ["g", "in", 1e-15]])
 def test_extracted_file_with_a_pair_given_twice_fails(tmp_path, twice):
     out = tmp_path / "x.json"
     extracted.main([str(CASE), "--write", "--out", str(out), "--include", str(tmp_path / "x.sp")])

@@ -117,6 +117,8 @@ def load(path=EXTRACTED, nodes=placement.NODES):
     for entry in pairs:
         if not isinstance(entry, list) or len(entry) != 3 or entry[0] not in nodes or entry[1] not in nodes:
             raise ExtractionError(f"{path}: pair {entry!r} is not [node, node, farad]")
+        if (entry[0], entry[1]) in pair_values or (entry[1], entry[0]) in pair_values or entry[0] == entry[1]:
+            raise ExtractionError(f"{path}: pair {entry[0]} to {entry[1]} is given twice or joins a node to itself")
         pair_values[(entry[0], entry[1])] = checked(entry[2], f"{path}: {entry[0]} to {entry[1]}")
     found["pairs"] = pair_values
     return found

@@ -200,7 +200,10 @@ def load_capacitance(path):
     """The wiring capacitance the sizing takes: the extraction's, with pairs, once there is one,
     or the floor plan's estimate before."""
     try:
-        if "ground" in json.loads(Path(path).read_text()):
+        data = json.loads(Path(path).read_text())
+        if not isinstance(data, dict):
+            raise SizingError(f"{path} holds no capacitance table")
+        if "ground" in data:
             return extracted.load(path), Path(path).with_suffix(".sp")
         return placement.load(path), Path(path).with_suffix(".sp")
     except (OSError, ValueError) as error:
@@ -371,7 +374,7 @@ class Model:
 
     def nodes(self, s, cin, closed, injected):
         d, est = self.dev, {node: self.wiring(node) for node in placement.NODES}
-        c_wiring = self.estimate.get("pairs", {}).get(("in", "g"), 0.0)
+        c_wiring = sum(value for pair, value in self.estimate.get("pairs", {}).items() if set(pair) == {"in", "g"})
         gm2, gds2 = d("M2", "gm"), d("M2", "gds")
         c_ing = (self.capacitor("C1") if self.c1 else 0.0) + d("M1", "cgdol") + c_wiring
         c_in = cin + self.drain("M1") + self.drain("M6") + d("M2", "css") + est["in"]
@@ -684,6 +687,11 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=extracted.
             break
         sizes["parts"]["C1"] = realize_capacitor("C1", target, CAPACITORS["C1"][1], typical,
                                                  run_dir / "passives")
+    else:
+        # the steps ran out just after C1 was changed, so predict once more for the C1 written
+        table = {name: predict(ops[name], sizes, estimate) for name in main}
+        faults = checks(ops, table)
+        history.append((sizes["parts"]["C1"]["farad"], faults))
     without = {name: predict(ops[name], sizes, estimate, c1=False) for name in main}
     rooms = {name: headroom(op, everywhere[name]["vtia"]) for name, op in ops.items()}
 
