@@ -539,7 +539,16 @@ tt, by ``ngspice -b`` on the deck of a sign-off run), that would be about
 8 minutes a run. The loop probe gives 1.1 deg to 2.1 deg more margin and an
 8 % higher crossover on the netlist with capacitance alone than with
 resistance at the four corners (Loop probe), so the crossings' margins there
-read slightly high. OWNRUN
+read slightly high. In its run of commit 2ff8ac6 (``signoff run
+signoff/frontend_own.toml -j 6``, 694 s) the bandwidth at the crossings is
+0.847 GHz (ss_cold_high_bcs) to 1.123 GHz (ff_cold_wcs) and misses at 9 of
+12, while the phase margin (60.8 deg at ff_cold_wcs to 68.4 deg),
+``tia_zin`` (at most 193 ohm), ``tia_zin_alone`` (at most 197 ohm),
+``tia_rin_lf`` (at least 26.7 ohm) and the current (at most 480 uA, at
+ff_hot_high_wcs) hold. On the edge the surge is 309 uA to 454 uA with the
+1 ns quench, over the 450 uA bound at ff_hot_high_wcs, and 819 uA to 970 uA
+with the 0.1 ns quench. ``in`` stays at least 89 mV below ``vtia`` (ss_cold)
+and the recovery takes 8.1 ns to 15.3 ns.
 Resizing after extraction
 -------------------------
 
