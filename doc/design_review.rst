@@ -411,13 +411,13 @@ numbered n1 to n4 here.
        because the edge is the real load step that the TIA puts on the LDO.
        ``frontend_edge`` prints the peak supply current of the TIA and prints
        no figure while ``in`` is above vtia.
-     - partly covered on the schematic: the output stage's mirror draws its
-       supply through the clamp M10, the sizing asserts the surge, and
-       ``tia_edge`` with the own row ``tia_edge_surge`` (450 uA) gives 336 uA
-       to 432 uA with a 1 ns quench at every corner and crossing (sign-off
-       run of ``frontend_own`` at commit 8b98afa). With a 0.1 ns quench a
-       spike of 145 ps to 200 ps reaches 650 uA to 778 uA and stands in the
-       pending list. Open: ``frontend_edge`` with the rows
+     - partly covered: the output stage's mirror draws its supply through
+       the clamp M10, the sizing asserts the surge, and ``tia_edge`` with the
+       own row ``tia_edge_surge`` (450 uA) gives 309 uA to 454 uA with a 1 ns
+       quench at every corner and crossing on the extracted netlist, over the
+       bound at ff_hot_high_wcs (sign-off run of ``frontend_own`` at commit
+       2ff8ac6). With a 0.1 ns quench a spike reaches 819 uA to 970 uA. Both
+       stand in the pending list. Open: ``frontend_edge`` with the rows
        ``edge_vtia_droop``, ``edge_vtia_peak`` and ``edge_recovery``
    * - S2
      - ``pass_half_fingers`` is caught by ``ldo_vout`` at 500 uA only while
