@@ -698,7 +698,8 @@ Sizing
 ------
 
 The sizing realizes every resistor and capacitor from the kit's models at tt,
-runs an operating point of the whole TIA with the layout estimate at each
+runs an operating point of the whole TIA with the wiring capacitance (the
+extraction's since the first layout, Resizing after extraction) at each
 corner of the specification and at each crossing of the project's own
 front-end configuration (signoff/frontend_own.limits.toml), and reads gm, gds
 and the capacitances of every device. A small-signal model then gives the loop
