@@ -620,26 +620,17 @@ Plots
 
 ``python3 -m blocks.tia.plots`` draws the plots below as SVG files from the
 data that the benches write into the run folders of a sign-off run, with one
-curve for each corner of the specification. The transimpedance and the input
-impedance are from the netlist extracted with resistance, in the sign-off run
-of commit 42ae85a (``signoff run signoff/frontend.toml --only spec -j 2``,
-936 s). Its figures at the four corners differ from those of the table above
-by at most one in the last digit shown (0.591 GHz against 0.592 GHz for
-``tia_bw`` at ss_cold). The loop probe cannot read that netlist yet (Loop
-probe), so the loop gain is from the netlist extracted with capacitance alone,
-run at the same commit by ``signoff sim
-signoff/frontend_own.toml tia_loop --corner tt,ss_hot,ff_cold,ss_cold
---samples 0 -j 2 --out build/signoff/frontend_own_loop``. There the phase
-margin is 65.8 degrees (ff_cold) to 67.1 degrees (ss_hot) at a crossover of
-0.74 GHz to 0.90 GHz. The edge is from the same netlist in ``signoff run
-signoff/frontend_own.toml --only spec -j 2`` at commit 42ae85a (3132 s), which
-runs ``tia_edge`` at every corner and crossing with both quenches. Its ranges
-of the surge, of the margin of ``in`` below ``vtia`` and of the recovery are
-those of the run of commit 32b1721 above. The plots were drawn at
-commit fe70333 by the command below, which every file repeats in a comment::
+curve for each corner of the specification. The loop gain, the transimpedance
+and the input impedance are from the netlist extracted with resistance, in the
+sign-off run of commit abcdf57 (``signoff run signoff/frontend.toml --only spec
+-j 3``, 801 s), whose figures equal those of the table of attempt 2 above
+within 0.1 %. The edge is from the netlist extracted with capacitance alone in
+the run of ``signoff/frontend_own.toml`` of commit 2ff8ac6 (Extracted
+figures), which runs ``tia_edge`` at every corner and crossing with both
+quenches. The plots were drawn at commit ca6d2ee by the command below, which
+every file repeats in a comment::
 
-    python3 -m blocks.tia.plots build/signoff/frontend build/signoff/frontend_own \
-        -l build/signoff/frontend_own_loop -o doc/tia_plots
+    python3 -m blocks.tia.plots build/signoff/frontend build/runs/att2_own -o doc/tia_plots
 
 .. list-table::
    :header-rows: 1
@@ -672,7 +663,7 @@ the two sweeps of ``tia_zin`` or from the sweep of the probe.
 .. figure:: tia_plots/loop_gain.svg
 
    Loop gain of the main loop broken at the gate of M1, on the netlist
-   extracted with capacitance alone.
+   extracted with resistance.
 
 .. figure:: tia_plots/transimpedance.svg
 
@@ -688,7 +679,7 @@ the two sweeps of ``tia_zin`` or from the sweep of the probe.
    The 13 mA avalanche edge from 5 ns, held 10 ns and quenched in 0.1 ns, on
    the netlist extracted with capacitance alone. The supply current is the
    current drawn from ``vtia``, and the plot shows the first 60 ns of the
-   217 ns run.
+   117 ns run.
 
 .. figure:: tia_plots/edge_tfall_1n.svg
 
