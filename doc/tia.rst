@@ -1555,7 +1555,7 @@ without it. The slowed attempts below reach 0.61 GHz to 0.80 GHz with C1.
 
 After extraction (attempt 2, sign-off run of commit 0a00038, whose faults
 delete C1 from the parts list, so from the netlist and the layout alike) C1 is
-61 fF, and the wiring adds 69 fF of coupling between ``in`` and ``g`` beside
+61 fF, and the wiring adds 58.6 fF of coupling between ``in`` and ``g`` beside
 it. Without C1 the extracted margin falls to 57.3 deg to 58.8 deg, so
 ``c1_deleted_pm`` is caught on the extracted layout. ``tia_zin`` without C1
 reads 156 ohm to 204 ohm, inside its 300 ohm, so ``c1_deleted_zin`` is not

@@ -149,13 +149,13 @@ def test_sizing_reproduces_committed_sizes(sized):
 SHORT_OF_MARGINS = pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="with the extracted capacitance the sizing's own benches fall short of its 1.03 GHz "
-    "bandwidth at 13 of the 16 corners and crossings (0.815 GHz at ss_cold to 1.016 GHz at sf_cold_high, 0.978 GHz "
-    "at tt) and of its 61 deg margin at ff_cold_wcs (60.4 deg)")
+    "bandwidth at 12 of the 16 corners and crossings (0.832 GHz at ss_cold to 0.993 GHz at tt) and of its 61 deg "
+    "margin at ff_cold_wcs (60.3 deg)")
 
 SHORT_OF_TARGETS = pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="with the extracted capacitance the model falls short of its 1.16 GHz bandwidth target at tt "
-    "(1.148 GHz), ss_hot (1.047 GHz) and ss_cold (1.023 GHz), with C1 stepped down to 61 fF, the last step above "
+    "(1.148 GHz), ss_hot (1.047 GHz) and ss_cold (1.047 GHz), with C1 stepped down to 61 fF, the last step above "
     "its 60 fF floor")
 
 
@@ -200,7 +200,7 @@ def test_sizing_closes_the_margin_and_rin_at_every_corner(sized, corner):
     assert with_c1["rin_1khz_ohm"] >= sizing.TARGET_RIN
 
 
-BANDWIDTH_SHORT = {"tt": 1.148, "ss_hot": 1.047, "ss_cold": 1.023}
+BANDWIDTH_SHORT = {"tt": 1.148, "ss_hot": 1.047, "ss_cold": 1.047}
 
 
 @pytest.mark.parametrize("corner", [
@@ -259,8 +259,8 @@ def test_sizes_are_drawable(sized):
     assert sizing.drawable(tia.load()["parts"]) == []
 
 
-# model margin with and without C1 of 61 fF, beside the extracted 60.9 fF of in to g
-C1_WEAK = {"tt": (54.12, 52.26), "ff_cold": (53.28, 51.82), "ss_cold": (56.23, 55.61)}
+# model margin with and without C1 of 61 fF, beside the extracted 58.6 fF of in to g
+C1_WEAK = {"tt": (54.01, 52.15), "ff_cold": (53.18, 51.72), "ss_cold": (56.14, 55.53)}
 
 
 @pytest.mark.parametrize("corner", [
@@ -284,8 +284,8 @@ def test_c1_costs_bandwidth(sized):
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason="with C1 at 61 fF and the extracted capacitance the least model margin without C1 is 51.82 deg "
-    "(ff_cold), and 51.82 deg plus the band's worst error of 9.5 deg is 61.32 deg, above the 60 deg of tia_loop_pm, "
+    reason="with C1 at 61 fF and the extracted capacitance the least model margin without C1 is 51.72 deg "
+    "(ff_cold), and 51.72 deg plus the band's worst error of 9.5 deg is 61.22 deg, above the 60 deg of tia_loop_pm, "
     "so the model no longer shows c1_deleted_pm caught")
 def test_margin_without_c1_misses_the_row_even_with_the_worst_error(sized):
     # c1_deleted_pm stays caught: the least margin without C1 fails tia_loop_pm at one corner at least
@@ -339,7 +339,7 @@ def test_limits_missing_or_garbled_fail(tmp_path, text):
     pytest.param(name, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
         reason="with the extracted capacitance in the model and on the loop probe, tia_loop gives "
-        "63.08 deg at ff_cold and the model 53.28 deg, an error of 9.80 deg above the band's 9.5 deg (7.41 to "
+        "62.98 deg at ff_cold and the model 53.18 deg, an error of 9.80 deg above the band's 9.5 deg (7.40 to "
         "8.85 deg at the other corners)"))
     if name == "ff_cold" else name for name in CORNERS])
 def test_margin_error_inside_band(sized, loop_figures, corner):
@@ -360,7 +360,7 @@ def test_crossover_against_tia_loop(sized, loop_figures, corner):
 
 
 # tia_ac and model bandwidth in GHz, with the extracted capacitance in both
-BANDWIDTH_ERROR_OUT = {"tt": (0.9783, 1.1482), "ss_hot": (0.8813, 1.0471), "ss_cold": (0.8148, 1.0233)}
+BANDWIDTH_ERROR_OUT = {"ss_hot": (0.8954, 1.0471), "ff_cold": (1.1091, 1.2882), "ss_cold": (0.8317, 1.0471)}
 
 
 @pytest.mark.parametrize("corner", [
@@ -369,7 +369,7 @@ BANDWIDTH_ERROR_OUT = {"tt": (0.9783, 1.1482), "ss_hot": (0.8813, 1.0471), "ss_c
         reason=f"with the extracted capacitance tia_ac gives {BANDWIDTH_ERROR_OUT[name][0]} GHz at "
         f"{name} and the model {BANDWIDTH_ERROR_OUT[name][1]} GHz, "
         f"{(BANDWIDTH_ERROR_OUT[name][1] / BANDWIDTH_ERROR_OUT[name][0] - 1) * 100:.1f} % above, outside the "
-        "band's 6 % to 16 % (15.0 % at ff_cold)"))
+        "band's 6 % to 16 % (15.7 % at tt)"))
     if name in BANDWIDTH_ERROR_OUT else name for name in CORNERS])
 def test_bandwidth_error_inside_band(sized, bench_figures, corner):
     sizes, _, _ = sized

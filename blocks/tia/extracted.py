@@ -160,9 +160,11 @@ def main(argv=None):
         Path(args.json).write_text(json.dumps(found, indent=1, sort_keys=True) + "\n")
     if args.write:
         ground, pairs = split(text)
-        data = {"generated": GENERATED, "source": args.netlist,
-                "ground": {node: float(f"{value:.4g}") for node, value in ground.items()},
-                "pairs": [[a, b, float(f"{value:.4g}")] for (a, b), value in pairs.items()]}
+        # both files from the same rounded values, so that the include is the json's
+        ground = {node: float(f"{value:.4g}") for node, value in ground.items()}
+        pairs = {pair: float(f"{value:.4g}") for pair, value in pairs.items()}
+        data = {"generated": GENERATED, "source": args.netlist, "ground": ground,
+                "pairs": [[a, b, value] for (a, b), value in pairs.items()]}
         Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
         Path(args.include).write_text(include_text(ground, pairs, args.netlist))
     return 0
