@@ -76,13 +76,12 @@ Findings from the three readings
        C1 and M2 are chosen for reasons of the design itself. Fault entries aim
        at ``tia_bw``, ``tia_loop_pm`` and ``tia_zin``. An entry that is not
        caught stays listed with its numbers.
-     - partly covered: ``c1_deleted_pm`` is caught (49 degrees). Without C1
-       the bandwidth rises and the input impedance falls on the schematic, so
-       ``c1_deleted_bw`` and ``c1_deleted_zin`` stand as misses with their
-       numbers. ``c1_deleted_layout`` fails LVS in the sign-off run of
-       commit a1684e1. Since the layout the sign-off runs the rows on the
-       extracted netlist, which the netlist patch leaves with C1, so
-       ``c1_deleted_pm`` is listed until it removes C1 from the layout too.
+     - partly covered: ``c1_deleted_pm`` is caught on the extracted layout
+       (57.3 deg to 58.8 deg without C1, sign-off run of commit 0a00038),
+       and ``c1_deleted_layout`` fails LVS. Without C1 the input impedance
+       stays inside its row and the bandwidth misses with C1 after
+       extraction, so ``c1_deleted_bw`` and ``c1_deleted_zin`` stand as
+       misses with their numbers.
    * - R5
      - The fault ``pass_half_fingers`` named no row. With any gate-drive
        margin half the array still regulates, and the droop can move either
@@ -185,7 +184,7 @@ Findings from the three readings
      - minor
      - None. The condition is noted in the plan.
      - measured, missed: the layout with the capacitors over the devices
-       is 105.4 um by 105.0 um (sign-off run of commit a1684e1) against
+       is 122.4 um by 101.6 um (sign-off run of commit 0a00038) against
        60 um by 70 um
    * - m7
      - The current budget closes at ff_cold with about 30 uA to spare.
@@ -341,7 +340,7 @@ with 16-sample mismatch at ss_cold and ss_hot, and reasoned about the rest.
      - Kept. The TIA description says that the row depends on M9 and that
        the bias generator must hold its current.
      - partly covered: ``tia_rin_lf`` holds after extraction (27.7 ohm at
-       ss_cold, sign-off run of commit a1684e1); open: the bias generator's
+       ss_cold, sign-off run of commit 0a00038); open: the bias generator's
        rows
    * - D3
      - The model's bandwidth reads up to 8 % high, and its 1.0 GHz target
@@ -412,13 +411,13 @@ numbered n1 to n4 here.
        because the edge is the real load step that the TIA puts on the LDO.
        ``frontend_edge`` prints the peak supply current of the TIA and prints
        no figure while ``in`` is above vtia.
-     - partly covered on the schematic: the output stage's mirror draws its
-       supply through the clamp M10, the sizing asserts the surge, and
-       ``tia_edge`` with the own row ``tia_edge_surge`` (450 uA) gives 336 uA
-       to 432 uA with a 1 ns quench at every corner and crossing (sign-off
-       run of ``frontend_own`` at commit 8b98afa). With a 0.1 ns quench a
-       spike of 145 ps to 200 ps reaches 650 uA to 778 uA and stands in the
-       pending list. Open: ``frontend_edge`` with the rows
+     - partly covered: the output stage's mirror draws its supply through
+       the clamp M10, the sizing asserts the surge, and ``tia_edge`` with the
+       own row ``tia_edge_surge`` (450 uA) gives 309 uA to 454 uA with a 1 ns
+       quench at every corner and crossing on the extracted netlist, over the
+       bound at ff_hot_high_wcs (sign-off run of ``frontend_own`` at commit
+       2ff8ac6). With a 0.1 ns quench a spike reaches 819 uA to 970 uA. Both
+       stand in the pending list. Open: ``frontend_edge`` with the rows
        ``edge_vtia_droop``, ``edge_vtia_peak`` and ``edge_recovery``
    * - S2
      - ``pass_half_fingers`` is caught by ``ldo_vout`` at 500 uA only while

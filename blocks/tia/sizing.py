@@ -13,7 +13,7 @@ from pathlib import Path
 
 from checkercell import ranges, spice, tech
 
-from . import placement, tia
+from . import extracted, placement, tia
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
@@ -105,9 +105,9 @@ TRANSISTORS = {
     "M2": ("sg13_lv_pmos", 120.0, 0.13, 12),
     "M3": ("sg13_lv_pmos", 40.0, 0.13, 8),
     "M4": ("sg13_lv_nmos", 300.0, 0.13, 60),
-    "M5": ("sg13_lv_nmos", 4.0, 0.13, 2),
+    "M5": ("sg13_lv_nmos", 8.0, 0.13, 4),
     "M7": ("sg13_lv_pmos", 1.0, 0.13, 2),
-    "M8": ("sg13_lv_pmos", 2.0, 0.13, 4),
+    "M8": ("sg13_lv_pmos", 1.0, 0.13, 2),
     "M10": ("sg13_lv_pmos", 120.0, 0.32, 30),
 }
 
@@ -190,8 +190,26 @@ def values(output, tag):
 
 
 def estimate_lines(estimate):
-    return "".join(f"Cest_{node} {placement.bench_node(node)} 0 {estimate[node]}\n"
-                   for node in placement.NODES)
+    lines = [f"Cest_{node} {placement.bench_node(node)} 0 {estimate[node]}\n" for node in placement.NODES]
+    for (a, b), value in estimate.get("pairs", {}).items():
+        lines.append(f"Cest_{a}_{b} {placement.bench_node(a)} {placement.bench_node(b)} {value}\n")
+    return "".join(lines)
+
+
+def load_capacitance(path):
+    """The wiring capacitance the sizing takes: the extraction's, with pairs, once there is one,
+    or the floor plan's estimate before."""
+    try:
+        data = json.loads(Path(path).read_text())
+        if not isinstance(data, dict):
+            raise SizingError(f"{path} holds no capacitance table")
+        if "ground" in data:
+            return extracted.load(path), Path(path).with_suffix(".sp")
+        return placement.load(path), Path(path).with_suffix(".sp")
+    except (OSError, ValueError) as error:
+        raise SizingError(f"cannot read the wiring capacitance {path}: {error!r}") from None
+    except (extracted.ExtractionError, placement.PlacementError) as error:
+        raise SizingError(str(error)) from None
 
 
 # passives
@@ -347,10 +365,18 @@ class Model:
     def resistor(self, name):
         return self.sizes["parts"][name]["ohm"]
 
+    def wiring(self, node):
+        """Capacitance of a node's wiring; coupling to another node counts as ground, but for the
+        coupling of in to g, which stands beside C1."""
+        pairs = self.estimate.get("pairs", {})
+        return self.estimate[node] + sum(value for pair, value in pairs.items()
+                                         if node in pair and set(pair) != {"in", "g"})
+
     def nodes(self, s, cin, closed, injected):
-        d, est = self.dev, self.estimate
+        d, est = self.dev, {node: self.wiring(node) for node in placement.NODES}
+        c_wiring = sum(value for pair, value in self.estimate.get("pairs", {}).items() if set(pair) == {"in", "g"})
         gm2, gds2 = d("M2", "gm"), d("M2", "gds")
-        c_ing = (self.capacitor("C1") if self.c1 else 0.0) + d("M1", "cgdol")
+        c_ing = (self.capacitor("C1") if self.c1 else 0.0) + d("M1", "cgdol") + c_wiring
         c_in = cin + self.drain("M1") + self.drain("M6") + d("M2", "css") + est["in"]
         c_g = (d("M1", "cgg") + d("M1", "cgsol") + self.gate("M5") + self.gate("M3")
                + self.drain("M2") + est["g"])
@@ -386,7 +412,7 @@ class Model:
 
     def zt(self, f):
         s = 2j * math.pi * f
-        d, est = self.dev, self.estimate
+        d, est = self.dev, {node: self.wiring(node) for node in placement.NODES}
         _, v_g = self.nodes(s, self.cin, closed=True, injected=1.0)
         i5 = d("M5", "gm") * v_g
         y_o5 = d("M7", "gm") + d("M7", "gds") + d("M5", "gds") + s * (
@@ -627,15 +653,12 @@ def bench_faults(table, vtias):
     return faults
 
 
-def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.ESTIMATE, jobs=JOBS):
+def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=extracted.EXTRACTED, jobs=JOBS):
     run_dir = Path(run_dir)
     everywhere = all_corners(crossings)
     main = corners()
     typical = main["tt"]
-    try:
-        estimate = placement.load(estimate_path)
-    except placement.PlacementError as exc:
-        raise SizingError(str(exc)) from None
+    estimate, include = load_capacitance(estimate_path)
 
     passives = {}
     for name, (target, w, units) in RESISTORS.items():
@@ -664,6 +687,11 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.
             break
         sizes["parts"]["C1"] = realize_capacitor("C1", target, CAPACITORS["C1"][1], typical,
                                                  run_dir / "passives")
+    else:
+        # the steps ran out just after C1 was changed, so predict once more for the C1 written
+        table = {name: predict(ops[name], sizes, estimate) for name in main}
+        faults = checks(ops, table)
+        history.append((sizes["parts"]["C1"]["farad"], faults))
     without = {name: predict(ops[name], sizes, estimate, c1=False) for name in main}
     rooms = {name: headroom(op, everywhere[name]["vtia"]) for name, op in ops.items()}
 
@@ -672,7 +700,7 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(tia.schematic(sizes))
     with ThreadPoolExecutor(jobs) as pool:
-        runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate)
+        runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate, include)
                 for name, corner in everywhere.items()}
         benched = {name: job.result() for name, job in runs.items()}
 
@@ -680,21 +708,23 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=placement.
     lacking = drawable(sizes["parts"])
     if lacking:
         raise SizingError("sizes the library cannot draw: " + "; ".join(lacking))
-    if faults:
-        raise SizingError("targets not met after sizing: " + "; ".join(faults))
     lacking = room_faults(rooms)
     if lacking:
         raise SizingError("headroom short: " + "; ".join(lacking))
     lacking = bench_faults(benched, {name: corner["vtia"] for name, corner in everywhere.items()})
 
-    # sizes short of the benches' margins are written with the shortfall, and the run still fails
+    # sizes short of the model's targets or the benches' margins are written with the shortfall,
+    # and the run still fails
     sizes["surge_bound_ua"] = SURGE_BOUND_UA
     sizes["predicted"] = {name: {"with_c1": table[name], "without_c1": without[name]} for name in table}
     sizes["corners"] = {name: {"headroom": rooms[name], "benches": benched[name]} for name in everywhere}
+    sizes["short_of_targets"] = faults
     sizes["short_of_margins"] = lacking
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sizes, indent=1, sort_keys=True) + "\n")
+    if faults:
+        raise SizingError("targets not met after sizing: " + "; ".join(faults))
     if lacking:
         raise SizingError("benches short: " + "; ".join(lacking))
     return sizes, ops
@@ -729,7 +759,7 @@ def report(sizes, ops, table, without, rooms, benched, history, quiet):
               f"g {op['v']['g']:.3f} V  p {op['v']['p']:.3f} V  M6 margin "
               f"{room['m6_margin_v'] * 1000:.0f} mV  R2 drop {room['r2_drop_v'] * 1000:.0f} mV  "
               f"rin (op) {op['rin']['op']:.1f} ohm")
-    print(f"benches with the layout estimate (surge bound {SURGE_BOUND_UA:g} uA)")
+    print(f"benches with the wiring capacitance (surge bound {SURGE_BOUND_UA:g} uA)")
     keys = ("itia_ua", "bw_ghz", "zt_ohm", "pm_deg", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm",
             "surge_edge_ua", "surge_0.1ns_ua", "surge_1ns_ua", "swing_mv", "clamp_mv", "in_peak_v", "g_13ma_v", "m1_13ma_ma")
     print("  corner       " + " ".join(f"{k:>15s}" for k in keys))
@@ -743,11 +773,13 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "tia" / "sizing"))
     parser.add_argument("--crossings", default=str(CROSSINGS))
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--capacitance", default=str(extracted.EXTRACTED),
+                        help="wiring capacitance: the extraction's (default) or the floor plan's estimate.json")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        run(args.run, args.out, crossings=args.crossings, jobs=args.jobs)
+        run(args.run, args.out, crossings=args.crossings, jobs=args.jobs, estimate_path=args.capacitance)
     except SizingError as exc:
         print(f"sizing: {exc}", file=sys.stderr)
         return 1
