@@ -145,11 +145,6 @@ class Floorplan:
     extent: Rect = None
 
 
-def sheet_farad(rect, layer):
-    area, edge = LAYER_CAP[layer]
-    return (rect.width * rect.height * area + 2 * (rect.width + rect.height) * edge) * 1e-18
-
-
 def junction(zero_bias, grading, built_in, bias=WELL_BIAS):
     return zero_bias / (1 + bias / built_in) ** grading
 

@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 CROSSINGS = ROOT / "signoff" / "frontend_own.limits.toml"
 BENCHES = ROOT / "benches"
-ESTIMATE_INCLUDE = "$ROOT/blocks/tia/estimate.sp"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -46,10 +45,11 @@ def limit(row, bound, path=LIMITS):
 
 # model error against the schematic benches
 # The model leaves out the dynamics of the positive loop around its C2 pole and of the bias
-# node, so its margin reads below tia_loop and its bandwidth above tia_ac. With the layout
-# estimate in both, bench margin less model margin was 6.96 to 8.61 deg and model bandwidth
-# over bench bandwidth less one 7.3 % to 12.1 % at the four corners, for the unit sizes
-# committed with these bands (make sizing). The tests hold every corner inside the bands below,
+# node, so its margin reads below tia_loop and its bandwidth above tia_ac. With the floor
+# plan's estimate in both, bench margin less model margin was 6.96 to 8.61 deg and model
+# bandwidth over bench bandwidth less one 7.3 % to 12.1 % at the four corners, for the unit
+# sizes of commit eeb2ffd (make sizing). With the extraction in both the errors reach 9.8 deg
+# and 26 %, outside these bands, which the pending list holds. The tests hold every corner inside the bands below,
 # and the targets take the worst edge of each, so the benches clear the specification even with
 # the worst error.
 MARGIN_ERROR = (6.9, 9.5)
@@ -341,7 +341,7 @@ def operating_point(sizes, corner, run_dir, name, estimate):
 class Model:
     """Equations (1) and (5) of the TIA paper, with the in and g node poles, the C1 zero,
     the output conductance of M1 and M6, the degenerated M3 and the output stage, from kit
-    operating points, with the layout estimate on every node. Resistors and capacitors keep
+    operating points, with the wiring capacitance on every node. Resistors and capacitors keep
     their tt values at every corner, and the sources of M7 and M8 are taken as ground."""
 
     op: dict
@@ -365,16 +365,17 @@ class Model:
     def resistor(self, name):
         return self.sizes["parts"][name]["ohm"]
 
-    def wiring(self, node):
-        """Capacitance of a node's wiring; coupling to another node counts as ground, but for the
-        coupling of in to g, which stands beside C1."""
+    def __post_init__(self):
+        # coupling to another node counts as ground, but for the coupling of in to g, beside C1
         pairs = self.estimate.get("pairs", {})
-        return self.estimate[node] + sum(value for pair, value in pairs.items()
-                                         if node in pair and set(pair) != {"in", "g"})
+        self.wired = {node: self.estimate[node] + sum(value for pair, value in pairs.items()
+                                                      if node in pair and set(pair) != {"in", "g"})
+                      for node in placement.NODES}
+        self.beside_c1 = sum(value for pair, value in pairs.items() if set(pair) == {"in", "g"})
 
     def nodes(self, s, cin, closed, injected):
-        d, est = self.dev, {node: self.wiring(node) for node in placement.NODES}
-        c_wiring = sum(value for pair, value in self.estimate.get("pairs", {}).items() if set(pair) == {"in", "g"})
+        d, est = self.dev, self.wired
+        c_wiring = self.beside_c1
         gm2, gds2 = d("M2", "gm"), d("M2", "gds")
         c_ing = (self.capacitor("C1") if self.c1 else 0.0) + d("M1", "cgdol") + c_wiring
         c_in = cin + self.drain("M1") + self.drain("M6") + d("M2", "css") + est["in"]
@@ -412,7 +413,7 @@ class Model:
 
     def zt(self, f):
         s = 2j * math.pi * f
-        d, est = self.dev, {node: self.wiring(node) for node in placement.NODES}
+        d, est = self.dev, self.wired
         _, v_g = self.nodes(s, self.cin, closed=True, injected=1.0)
         i5 = d("M5", "gm") * v_g
         y_o5 = d("M7", "gm") + d("M7", "gds") + d("M5", "gds") + s * (
@@ -579,7 +580,7 @@ def load_probe():
 
 def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.INCLUDE):
     """The rows of the TIA at one corner from its benches, the loop probe and the edge, with the
-    layout estimate both as values and as the include file of the benches."""
+    wiring capacitance both as values and as the include file of the benches."""
     run_dir = Path(run_dir) / name
     figures = {}
     for bench, keys in (("tia_op", ("itia_ua",)), ("tia_ac", ("bw_ghz", "zt_ohm")),
