@@ -16,6 +16,9 @@ from checkercell import spice  # noqa: E402
 
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 PORTS = ["in", "out", "vdd", "vss", "ibias"]
+LDO_PORTS = ["vin", "vout", "vref", "ibias", "vss"]
+# testbench nets of the ldo's ports, by name
+LDO_NETS = {"vin": "ldo_vin", "vout": "vdd", "vref": "ldo_vref", "ibias": "ldo_ibias", "vss": "vss"}
 LOOP_NODE = "g_loop"
 WIDTH_TOLERANCE = 0.01
 START_HZ, STOP_HZ, PER_DECADE = 1e3, 100e9, 100
@@ -334,15 +337,41 @@ def break_loop(netlist, m1_width_um):
     return Break("\n".join(lines) + "\n", moved, sorted(driven), rewired)
 
 
-def testbench(header, cells, vtia):
-    supply = vtia if vtia is not None else "{vtia}"
+def ldo_ports(path):
+    """The ports of .subckt ldo in the netlist at path, in their order."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ProbeError(f"cannot read the LDO netlist: {error}") from None
+    entries = logical_lines(text)
+    start, _ = find_cell(entries, "ldo")
+    ports = [port.lower() for port in without_comment(entries[start][0]).split()[2:]]
+    if sorted(ports) != sorted(LDO_PORTS):
+        raise ProbeError(f"ldo has ports {' '.join(ports)}, not {' '.join(LDO_PORTS)}")
+    return ports
+
+
+def supply_lines(vtia, ldo):
+    if ldo is None:
+        return f"Vdd vdd 0 {vtia if vtia is not None else '{vtia}'}"
+    nets = " ".join(LDO_NETS[port] for port in ldo_ports(ldo))
+    # the ldo fed from the corner's rail as in its own benches
+    return f""".include "{Path(ldo).resolve()}"
+Vin ldo_vin 0 {{vdd}}
+Vref ldo_vref 0 0.6
+Iref 0 ldo_ibias 10u
+Xldo {nets} ldo"""
+
+
+def testbench(header, cells, vtia, ldo=None):
+    supply = supply_lines(vtia, ldo)
     estimate = layout_estimate()
     points = f"dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
     return f"""* tia_loop: main loop of the tia broken at the gate of M1
 .include "{header}"
 .include "{cells}"
 
-Vdd vdd 0 {supply}
+{supply}
 Vss vss 0 0
 Ibias ibias vss 20u
 * the bodies of the rppd resistors sit on the global substrate node
@@ -472,8 +501,11 @@ def margins(frequency, gain):
     return {"pm_deg": float(pm_deg), "fc_ghz": float(fc_hz / 1e9), "gm_db": float(min(gains)) if gains else None}
 
 
-def measure(cells, header, folder, vtia=None):
-    """Simulate a netlist whose tia already has the g and g_loop ports, with header included first."""
+def measure(cells, header, folder, vtia=None, ldo=None):
+    """Simulate a netlist whose tia already has the g and g_loop ports, with header included first.
+
+    With ldo, the netlist of an LDO whose output feeds vdd from the rail {vdd}, in place of vtia.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header).resolve()
@@ -485,7 +517,7 @@ def measure(cells, header, folder, vtia=None):
         (folder / stale).unlink(missing_ok=True)
 
     try:
-        spice.run(testbench(header, cells_path, vtia), folder, "tia_loop").check()
+        spice.run(testbench(header, cells_path, vtia, ldo), folder, "tia_loop").check()
     except spice.SpiceError as error:
         raise ProbeError(f"the simulation failed: {error}") from None
     return read_margins(folder)
@@ -523,6 +555,7 @@ def main(argv=None):
     width.add_argument("--m1-width", type=float, help="width of M1 in um")
     width.add_argument("--sizes", help="sizes JSON file of the TIA, with the key m1_w_um")
     parser.add_argument("--estimate", help="layout estimate to add, for the sizing's runs on the schematic")
+    parser.add_argument("--ldo", help="netlist of the LDO that supplies the TIA from the corner's rail, in place of vtia")
     options = parser.parse_args(argv)
 
     global ESTIMATE
@@ -539,7 +572,7 @@ def main(argv=None):
         vtia = os.environ.get("SIGNOFF_VTIA")
         if vtia is not None:
             vtia = f"{spice_number(vtia, 'SIGNOFF_VTIA'):g}"
-        figures = measure(split.cells, setting("SIGNOFF_HEADER"), setting("SIGNOFF_DIR"), vtia)
+        figures = measure(split.cells, setting("SIGNOFF_HEADER"), setting("SIGNOFF_DIR"), vtia, options.ldo)
     except ProbeError as error:
         print(f"tia_loop: {error}", file=sys.stderr)
         return 1

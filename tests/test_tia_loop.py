@@ -674,7 +674,7 @@ def run_command(tmp_path, netlist, *arguments, vtia="1.14", tools=None, path=Non
     init.mkdir()
     (init / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {MODELS}/osdi/psp103.osdi\n")
     header = tmp_path / "header.spice"
-    header.write_text(f".lib {MODELS}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vtia=1.2\n")
+    header.write_text(f".lib {MODELS}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vtia=1.2\n.param vdd=3.3\n")
     folder = tmp_path / "run"
     folder.mkdir()
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), SIGNOFF_NETLIST=str(netlist),
@@ -828,3 +828,65 @@ def test_script_takes_the_package_from_its_checkout(tmp_path):
 
     assert done.returncode == 0, done.stderr
     assert "Phase margin of the TIA main loop" in done.stdout
+
+
+# the tia supplied by an ldo netlist
+
+def ldo_standin(folder, volts, ports="vin vout vref ibias vss"):
+    path = folder / "ldo.spice"
+    path.write_text(f"* ldo stand-in\n.subckt ldo {ports}\nVreg vout vss {volts}\nRin vin vss 1meg\n"
+                    f"Rref vref vss 1meg\nRbias ibias vss 10k\n.ends ldo\n")
+    return path
+
+
+def test_ldo_wired_by_port_names(tmp_path):
+    ldo = ldo_standin(tmp_path, 1.2, ports="vss vout ibias vin vref")
+    deck = tia_loop.testbench(tmp_path / "header.spice", tmp_path / "cells.spice", "1.14", ldo).splitlines()
+
+    assert "Xldo vss vdd ldo_ibias ldo_vin ldo_vref ldo" in deck
+    assert "Vin ldo_vin 0 {vdd}" in deck
+    assert f'.include "{ldo}"' in deck
+    assert not any(line.startswith("Vdd ") for line in deck)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the LDO netlist"),
+    ("* no ldo\n.subckt other a b\n.ends\n", "defines .subckt ldo 0 times"),
+    (".subckt ldo vin vout vref ibias vss extra\nR1 vin vout 1\n.ends\n", "ldo has ports"),
+    (".subckt ldo vin vout vref vss\nR1 vin vout 1\n.ends\n", "ldo has ports"),
+    (".subckt ldo vin vout vref ibias vss\nR1 vin vout 1\n", "has no .ends"),
+], ids=["missing", "no_cell", "extra_port", "port_missing", "open"])
+def test_faulty_ldo_netlist_fails(tmp_path, text, message):
+    ldo = tmp_path / "ldo.spice"
+    if text is not None:
+        ldo.write_text(text)
+    with pytest.raises(tia_loop.ProbeError, match=message):
+        tia_loop.testbench(tmp_path / "header.spice", tmp_path / "cells.spice", "1.14", ldo)
+
+
+def test_command_on_ldo_matches_the_same_fixed_supply(tmp_path):
+    # M1's current follows the supply through R6, so a supply that missed the tia would show
+    netlist = CASES / "kit_loop_supply.spice"
+    runs = {}
+    for name, volts, arguments in [("fixed_low", "1.14", []), ("fixed_high", "1.6", []),
+                                   ("ldo_low", "2", ["--ldo", "1.14"]), ("ldo_high", "2", ["--ldo", "1.6"])]:
+        folder = tmp_path / name
+        folder.mkdir()
+        if arguments:
+            arguments = ["--ldo", str(ldo_standin(folder, arguments[1]))]
+        done = run_command(folder, netlist, "--m1-width", "40", *arguments, vtia=volts)
+        assert done.returncode == 0, done.stderr
+        runs[name] = printed(done.stdout)
+
+    assert runs["ldo_low"]["pm_deg"] == pytest.approx(runs["fixed_low"]["pm_deg"], abs=0.01)
+    assert runs["ldo_high"]["pm_deg"] == pytest.approx(runs["fixed_high"]["pm_deg"], abs=0.01)
+    assert runs["ldo_low"]["fc_ghz"] == pytest.approx(runs["fixed_low"]["fc_ghz"], rel=1e-3)
+    assert abs(runs["fixed_high"]["pm_deg"] - runs["fixed_low"]["pm_deg"]) > 1
+
+
+def test_command_with_ldo_missing_prints_nothing(tmp_path):
+    done = run_command(tmp_path, CASES / "kit_loop.spice", "--m1-width", "40", "--ldo", str(tmp_path / "none.spice"))
+
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "cannot read the LDO netlist" in done.stderr
