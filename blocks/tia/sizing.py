@@ -14,6 +14,7 @@ from pathlib import Path
 from checkercell import ranges, spice, tech
 
 from . import extracted, placement, tia
+from ..ldo import ldo as ldo_netlist
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
@@ -66,7 +67,10 @@ R2_DROP = 0.15
 # The bandwidth keeps 3 %, the spread of tia_bw_mc below tia_bw at tt, because the mismatch
 # twin runs at tt only.
 BENCH_BW = limit("tia_bw", "min") * 1.03
-BENCH_PM = limit("tia_loop_pm", "min") + 1.0
+# The probe on the lumped wiring reads up to 2.2 deg above the sign-off's probe on the netlist
+# extracted with resistance (ff_cold, 62.99 against 60.8 deg), so the margin keeps that and 0.5 deg.
+LUMPED_ABOVE_RC = 2.2
+BENCH_PM = limit("tia_loop_pm", "min") + LUMPED_ABOVE_RC + 0.5
 BENCH_ZIN = limit("tia_zin", "max") * 0.95
 BENCH_RIN = limit("tia_rin_lf", "min") + 2.0
 BENCH_CURRENT = limit("tia_current", "max") - 10.0
@@ -116,7 +120,7 @@ RESISTORS = {"R1": (2500.0, 1.0, 2), "R2": (80000.0, 0.5, 4), "RL": (430.0, 2.0,
              "R3": (200.0, 2.0, 1), "RF": (40000.0, 0.5, 4)}
 
 # farad, with the units of each half of the array
-CAPACITORS = {"C1": (175e-15, 2), "C2": (1.25e-12, 2), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
+CAPACITORS = {"C1": (175e-15, 2), "C2": (0.75e-12, 2), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
 
 # finger width that the library's rows draw, as for its mirrors and pairs
 FINGER = ranges.Size("finger width", 0.5, 10.0, "finger width")
@@ -578,9 +582,10 @@ def load_probe():
     return probe
 
 
-def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.INCLUDE):
+def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.INCLUDE, ldo=None):
     """The rows of the TIA at one corner from its benches, the loop probe and the edge, with the
-    wiring capacitance both as values and as the include file of the benches."""
+    wiring capacitance both as values and as the include file of the benches. With ldo, the
+    netlist of the LDO, the probe runs again with the TIA on the LDO fed from the corner's rail."""
     run_dir = Path(run_dir) / name
     figures = {}
     for bench, keys in (("tia_op", ("itia_ua",)), ("tia_ac", ("bw_ghz", "zt_ohm")),
@@ -604,6 +609,18 @@ def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.
         raise SizingError(f"{name}: loop probe: {error}") from None
     figures["pm_deg"] = loop["pm_deg"]
     figures["fc_ghz"] = loop["fc_ghz"]
+
+    # at -40 C the margin falls as the supply rises, and the LDO gives more than the corner's vtia
+    if ldo is not None:
+        ldo_header = run_dir / "header_ldo.sp"
+        ldo_header.write_text(header(corner) + f".lib {MODELS}/models/cornerMOShv.lib mos_{corner['process']}\n"
+                              f".param vdd={corner['vdd']}\n")
+        try:
+            loop = probe.measure(cells, ldo_header, run_dir / "loop_ldo", ldo=ldo)
+        except probe.ProbeError as error:
+            raise SizingError(f"{name}: loop probe on the LDO: {error}") from None
+        figures["pm_ldo_deg"] = loop["pm_deg"]
+        figures["fc_ldo_ghz"] = loop["fc_ghz"]
 
     for quench in QUENCH_NS:
         out = stored(run_dir, f"edge_{quench}", edge_deck(netlist, corner, quench, estimate, f"edge_{quench}.values"))
@@ -635,6 +652,8 @@ def bench_faults(table, vtias):
             faults.append(f"{corner}: tia_ac bandwidth {f['bw_ghz']:.3f} GHz")
         if f["pm_deg"] < BENCH_PM:
             faults.append(f"{corner}: tia_loop margin {f['pm_deg']:.1f} deg")
+        if f["pm_ldo_deg"] < BENCH_PM:
+            faults.append(f"{corner}: tia_loop margin on the LDO {f['pm_ldo_deg']:.1f} deg")
         for key in ("zin_max_ohm", "zin_tia_max_ohm"):
             if f[key] > BENCH_ZIN:
                 faults.append(f"{corner}: tia_zin {key} {f[key]:.0f} ohm")
@@ -700,8 +719,14 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=extracted.
     netlist = (run_dir / "tia.spice").resolve()
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(tia.schematic(sizes))
+    supply = run_dir / "ldo.spice"
+    try:
+        supply.write_text(ldo_netlist.schematic(ldo_netlist.load()))
+    except ValueError as error:
+        raise SizingError(str(error)) from None
     with ThreadPoolExecutor(jobs) as pool:
-        runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate, include)
+        runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate, include,
+                                  supply)
                 for name, corner in everywhere.items()}
         benched = {name: job.result() for name, job in runs.items()}
 
@@ -761,7 +786,7 @@ def report(sizes, ops, table, without, rooms, benched, history, quiet):
               f"{room['m6_margin_v'] * 1000:.0f} mV  R2 drop {room['r2_drop_v'] * 1000:.0f} mV  "
               f"rin (op) {op['rin']['op']:.1f} ohm")
     print(f"benches with the wiring capacitance (surge bound {SURGE_BOUND_UA:g} uA)")
-    keys = ("itia_ua", "bw_ghz", "zt_ohm", "pm_deg", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm",
+    keys = ("itia_ua", "bw_ghz", "zt_ohm", "pm_deg", "pm_ldo_deg", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm",
             "surge_edge_ua", "surge_0.1ns_ua", "surge_1ns_ua", "swing_mv", "clamp_mv", "in_peak_v", "g_13ma_v", "m1_13ma_ma")
     print("  corner       " + " ".join(f"{k:>15s}" for k in keys))
     for corner, figures in benched.items():
