@@ -626,3 +626,22 @@ brown-outs to 1.5 V and 1.2 V, with no second stable state; the avalanche as a
 current load at the four corners, with a 0.1 ns quench spike of 0.97 mA and
 of 1.42 mA and with 201 uA returned into the supply (droop 11.8 mV to 18.6 mV,
 peak at most 1.244 V); the slow loop's margin (90 deg to 96 deg).
+
+Finding after the sign-off
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - A1
+     - At ss_cold the LDO gives the TIA 1.21 V, not vtia's 1.14 V, and the
+       extracted loop margin fell to 59.55 deg.
+     - minor
+     - C2 0.75 pF, and a probe on the LDO.
+     - ``tia_loop_pm_ldo``, 60.77 to 62.28 deg (commit a9b2fd1)

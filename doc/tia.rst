@@ -60,10 +60,11 @@ Sizes
 command. The netlist writer, the Makefile, the placement and the ``tia_loop``
 command bench of the sign-off read that one file, and a test runs the sizing
 again and requires the same file. The table is from that file at commit
-c3e70b5, the second attempt of the resizing after extraction (Resizing after
-extraction). Every transistor is drawn as rows of units, one kit device of two to
-six fingers each, and the transistors of a matched group share one unit: M1 and
-M5 units of 2 fingers of 2 um, the MB, M6 and M10 mirror units of 2 fingers of
+a9b2fd1, the second attempt of the resizing after extraction (Resizing after
+extraction) with C2 set for the LDO's supply (Supply from the LDO). Every
+transistor is drawn as rows of units, one kit device of two to six fingers
+each, and the transistors of a matched group share one unit: M1 and M5 units
+of 2 fingers of 2 um, the MB, M6 and M10 mirror units of 2 fingers of
 4 um, M7 and M8 units of 2 fingers of 0.5 um. M9 is an eighth of a mirror unit
 and has a row of its own. Every array lies within the ranges of the library's
 generators. The sizing checks the arrays, and the floor plan refuses a
@@ -128,7 +129,7 @@ transistor whose fingers do not divide into its group's unit.
      - 61 fF (2 x 2 units of 3.14 um x 3.14 um)
    * - C2
      - cap_cmim
-     - 1.25 pF (2 x 2 units of 14.38 um x 14.38 um)
+     - 750 fF (2 x 2 units of 11.13 um x 11.13 um)
    * - C3
      - cap_cmim
      - 29.9 fF (2 x 2 units of 2.18 um x 2.18 um)
@@ -352,8 +353,8 @@ models carry their own body capacitance and the transistor models their
 junctions, so neither is counted again. The estimate leaves out the metal
 inside the device units and the crossings between layers, so it stays below
 the extraction, which the sizing takes once there is one (Resizing after
-extraction). The table gives the estimate of commit c3e70b5 beside the
-extraction of the sign-off run of commit 0a00038 (``python3 -m
+extraction). The table gives the estimate of commit a9b2fd1 beside the
+extraction of the sign-off run of that commit (``python3 -m
 blocks.tia.extracted``, which sums every capacitor from a piece of a node to
 another net). The extraction leaves the wells to the device models.
 
@@ -365,17 +366,17 @@ another net). The extraction leaves the wells to the device models.
      - largest terms of the estimate (fF)
      - extracted (fF)
    * - ``in``
-     - 123.8
+     - 122.0
      - M2's well 54.6, Metal3 sidewall 32.6, Metal3 13.1
      - 180.9
    * - ``g``
-     - 46.1
+     - 45.1
      - Metal3 sidewall 20.0, Metal3 11.6
      - 105.6
    * - ``p``
-     - 80.5
-     - Metal3 sidewall 28.2, TopMetal1 15.7, Metal3 12.0
-     - 234.2
+     - 76.5
+     - Metal3 sidewall 28.2, TopMetal1 13.0, Metal3 12.0
+     - 227.7
    * - ``s3``
      - 52.6
      - M3's well 39.6, Metal3 sidewall 6.4
@@ -389,7 +390,7 @@ another net). The extraction leaves the wells to the device models.
      - Metal3 sidewall 4.3, Metal3 3.4
      - 11.6
    * - ``out``
-     - 17.4
+     - 17.2
      - TopMetal1 5.4, Metal3 3.3
      - 20.0
    * - ``s78``
@@ -397,13 +398,13 @@ another net). The extraction leaves the wells to the device models.
      - Metal3 sidewall 16.8, Metal4 sidewall 13.1
      - 69.7
    * - ``bc``
-     - 48.2
+     - 48.3
      - Metal3 sidewall 15.6, TopMetal1 11.2
-     - 69.9
+     - 69.8
    * - ``ibias``
-     - 48.0
+     - 47.1
      - Metal3 sidewall 24.3, Metal3 10.6
-     - 66.4
+     - 65.5
 
 In the loop probe's testbench ``g`` is a port of the probed copy, so its share
 of the estimate sits on the top-level net there.
@@ -420,9 +421,9 @@ sits next to it. The ports ``in``, ``out``, ``vdd``, ``vss`` and ``ibias`` are
 labelled on metal in the top cell, and ``g`` and ``p`` are labelled too, for
 benches and faults.
 
-The layout measures 122.4 um by 101.6 um (12,433 um2), 2.04 times the
+The layout measures 116.6 um by 101.5 um (11,830 um2), 1.94 times the
 60 um width and 1.45 times the 70 um height of the stretch rows, in the
-sign-off run of commit 0a00038 (``signoff run signoff/frontend.toml -j 5``).
+sign-off run of commit a9b2fd1 (``signoff run signoff/frontend.toml -j 8``).
 The first layout (sign-off run of commit a1684e1) measured 105.4 um by
 105.0 um; the room around the fast nets and the output stage's row cost the
 difference. The capacitors cover the devices, so the area is set by the
@@ -443,12 +444,12 @@ Extracted figures
 
 The sign-off extracts the layout with wiring resistance and runs every TIA
 bench on the extracted netlist. The table gives each figure at the four
-corners on the extracted netlist of the sign-off run of commit 0a00038
-(``signoff run signoff/frontend.toml -j 5``, 780 s, attempt 2 of the resizing
-after extraction), and in parentheses on the schematic without wiring, in the
-run of commit c3e70b5 (``signoff run signoff/frontend.toml -D tia_layout=
---only spec -j 2``), with the same parts. Both were read from the run folders
-by ``python3 -m blocks.tia.figures``.
+corners on the extracted netlist of the sign-off run of commit a9b2fd1
+(``signoff run signoff/frontend.toml -j 8``), and in parentheses on the
+schematic without wiring, in the run of the same commit with ``-D tia_layout=
+--only spec -j 8``. Both were read from the run folders by ``python3 -m
+blocks.tia.figures``. ``tia_loop_pm_ldo`` is the project's own row of the
+margin with the TIA on the LDO (Supply from the LDO).
 
 .. list-table::
    :header-rows: 1
@@ -467,10 +468,10 @@ by ``python3 -m blocks.tia.figures``.
      - 354 (356)
    * - ``tia_bw``
      - GHz
-     - 0.915 (1.595)
-     - 0.819 (1.458)
-     - 1.031 (1.773)
-     - 0.758 (1.556)
+     - 0.900 (1.560)
+     - 0.807 (1.429)
+     - 1.012 (1.728)
+     - 0.743 (1.516)
    * - ``transimpedance``
      - ohm
      - 49.5 (34.3)
@@ -479,56 +480,69 @@ by ``python3 -m blocks.tia.figures``.
      - 43.2 (29.9)
    * - ``tia_zin``
      - ohm
-     - 196 (146)
-     - 210 (170)
-     - 174 (119)
-     - 181 (127)
+     - 194 (148)
+     - 208 (170)
+     - 173 (123)
+     - 180 (129)
    * - ``tia_zin_alone``
      - ohm
-     - 187 (125)
-     - 213 (145)
-     - 155 (104)
-     - 166 (110)
+     - 188 (129)
+     - 213 (149)
+     - 157 (108)
+     - 167 (113)
    * - ``tia_rin_lf``
      - ohm
-     - 36.2 (33.4)
+     - 36.3 (33.4)
      - 37.1 (34.2)
      - 34.1 (31.2)
-     - 27.7 (24.8)
+     - 27.8 (24.8)
    * - ``tia_loop_pm``
      - deg
-     - 61.4 (61.1)
-     - 61.7 (60.7)
-     - 60.8 (61.5)
-     - 61.7 (62.0)
+     - 62.5 (62.8)
+     - 62.8 (62.3)
+     - 62.0 (63.4)
+     - 63.0 (63.9)
    * - ``loop crossover``
      - GHz
-     - 0.852 (1.132)
-     - 0.789 (1.055)
-     - 0.941 (1.239)
-     - 0.885 (1.179)
+     - 0.842 (1.112)
+     - 0.782 (1.039)
+     - 0.929 (1.213)
+     - 0.875 (1.156)
+   * - ``tia_loop_pm_ldo``
+     - deg
+     - 62.3 (62.7)
+     - 62.1 (61.7)
+     - 62.2 (63.7)
+     - 60.8 (61.8)
+   * - ``loop crossover on the LDO``
+     - GHz
+     - 0.845 (1.116)
+     - 0.794 (1.056)
+     - 0.921 (1.200)
+     - 0.918 (1.213)
    * - ``tia_jitter``
      - ps
-     - 1.25 (1.36)
+     - 1.25 (1.37)
      - 1.96 (3.15)
      - 0.66 (0.70)
-     - 1.50 (2.26)
+     - 1.49 (2.24)
    * - ``slope at threshold``
      - V/ns
-     - 0.165 (0.161)
-     - 0.112 (0.075)
-     - 0.286 (0.285)
-     - 0.118 (0.084)
+     - 0.166 (0.161)
+     - 0.113 (0.075)
+     - 0.287 (0.283)
+     - 0.119 (0.084)
 
-In the 16 mismatch samples at tt the extracted bandwidth is 0.866 GHz to
-0.943 GHz (1.561 GHz to 1.634 GHz on the schematic), the phase margin 61.05 deg
-to 61.55 deg, ``tia_zin`` 193 ohm to 199 ohm and ``tia_rin_lf`` 35.3 ohm to
-37.2 ohm. ``tia_current``, ``tia_loop_pm``, ``tia_zin``, ``tia_zin_alone`` and
-``tia_rin_lf`` and their mismatch twins hold after extraction. ``tia_bw``
-misses at tt, ss_hot and ss_cold and in every sample, at 52 % to 58 % of its
-schematic value (Resizing after extraction). ``tia_jitter``, a stretch row,
-misses its 1 ps at tt, ss_hot and ss_cold (1.26 ps to 1.96 ps), because the
-slope at the threshold falls with the bandwidth and with C1.
+In the 16 mismatch samples at tt the extracted bandwidth is 0.874 GHz to
+0.918 GHz (1.526 GHz to 1.599 GHz on the schematic), the phase margin 62.05 deg
+to 62.70 deg, ``tia_zin`` 190 ohm to 197 ohm and ``tia_rin_lf`` 34.7 ohm to
+36.7 ohm. ``tia_current``, ``tia_loop_pm``, ``tia_loop_pm_ldo``, ``tia_zin``,
+``tia_zin_alone`` and ``tia_rin_lf`` and their mismatch twins hold after
+extraction. ``tia_bw`` holds at ff_cold and misses at tt, ss_hot and ss_cold
+and in every sample, at 49 % to 59 % of its schematic value (Resizing after
+extraction). ``tia_jitter``, a stretch row, misses its 1 ps at tt, ss_hot and
+ss_cold (1.25 ps to 1.96 ps), because the slope at the threshold falls with the
+bandwidth and with C1.
 
 The project's own configuration, ``signoff/frontend_own.toml``, runs the
 twelve crossings and the edge bench on the netlist extracted with capacitance
@@ -539,16 +553,17 @@ tt, by ``ngspice -b`` on the deck of a sign-off run), that would be about
 8 minutes a run. The loop probe gives 1.1 deg to 2.1 deg more margin and an
 8 % higher crossover on the netlist with capacitance alone than with
 resistance at the four corners (Loop probe), so the crossings' margins there
-read slightly high. In its run of commit 2ff8ac6 (``signoff run
-signoff/frontend_own.toml -j 6``, 694 s) the bandwidth at the crossings is
-0.847 GHz (ss_cold_high_bcs) to 1.123 GHz (ff_cold_wcs) and misses at 9 of
-12, while the phase margin (60.8 deg at ff_cold_wcs to 68.4 deg),
-``tia_zin`` (at most 193 ohm), ``tia_zin_alone`` (at most 197 ohm),
+read slightly high. In its run of commit a9b2fd1 (``signoff run
+signoff/frontend_own.toml -j 8``) the bandwidth at the crossings is
+0.825 GHz (ss_cold_high_bcs) to 1.103 GHz (ff_cold_wcs) and misses at 9 of
+12, while the phase margin (61.9 deg at ff_cold_wcs to 69.4 deg),
+``tia_zin`` (at most 192 ohm), ``tia_zin_alone`` (at most 198 ohm),
 ``tia_rin_lf`` (at least 26.7 ohm) and the current (at most 480 uA, at
-ff_hot_high_wcs) hold. On the edge the surge is 309 uA to 454 uA with the
-1 ns quench, over the 450 uA bound at ff_hot_high_wcs, and 819 uA to 970 uA
-with the 0.1 ns quench. ``in`` stays at least 89 mV below ``vtia`` (ss_cold)
-and the recovery takes 8.1 ns to 15.3 ns.
+ff_hot_high_wcs) hold. On the edge the surge is 315 uA to 456 uA with the
+1 ns quench, over the 450 uA bound at ff_hot_high_wcs, and 818 uA to 969 uA
+with the 0.1 ns quench. ``in`` stays at least 86 mV below ``vtia`` (ss_cold)
+and the recovery takes 7.8 ns to 15.6 ns.
+
 Resizing after extraction
 -------------------------
 
@@ -613,7 +628,30 @@ not kept). Meeting ``tia_bw`` needs the
 output mirror drawn with a few fF on ``o5``, or more current through M7, which
 the supply current's 500 uA does not leave room for at ff_hot_high_wcs. Both
 are open, and ``tia_bw`` stays in the pending list with the figures of
-attempt 2.
+the present layout, which is attempt 2 with C2 set for the LDO's supply
+(Supply from the LDO).
+
+Supply from the LDO
+-------------------
+
+At -40 C the margin of the main loop falls as the supply rises. At ss_cold and
+the corner's 1.14 V, M6 stands 56 mV above its saturation voltage and its
+output conductance, about 230 uS, loads ``in``. At the 1.21 V that the LDO
+delivers there, M6 saturates (160 uS) and passes 4 % more current, all of it
+into M1, whose transconductance rises 6 %, and the crossover rises with it
+(operating points of the schematic at ss_cold with 1.14 V and 1.2116 V, from a
+deck that is not kept, at commit 215b581). The corner table pairs ss with
+1.14 V, so the benches fed from vtia do not see this case, and
+``tia_loop_ldo`` runs the probe with the TIA on the LDO's netlist.
+
+C2 sets the pole of the positive loop, and a smaller C2 raises the margin at
+every corner. It is 0.75 pF, which holds the margin on the LDO at 60.8 degrees
+at ss_cold and leaves ``tia_bw`` at 1.012 GHz at ff_cold (Extracted figures).
+With 0.45 pF the margin on the LDO is at least 61.5 degrees, but ``tia_bw``
+falls to 0.987 GHz at ff_cold (sign-off of that layout with
+``--only drc,lvs,pex,spec``, made before commit a9b2fd1 and recorded in its
+message). C1, R1, R2 and M3 move the margin too, at a larger cost in
+bandwidth for each degree in edits of the netlist extracted at commit 215b581.
 
 Plots
 -----
@@ -622,15 +660,14 @@ Plots
 data that the benches write into the run folders of a sign-off run, with one
 curve for each corner of the specification. The loop gain, the transimpedance
 and the input impedance are from the netlist extracted with resistance, in the
-sign-off run of commit abcdf57 (``signoff run signoff/frontend.toml --only spec
--j 3``, 801 s), whose figures equal those of the table of attempt 2 above
-within 0.1 %. The edge is from the netlist extracted with capacitance alone in
-the run of ``signoff/frontend_own.toml`` of commit 2ff8ac6 (Extracted
-figures), which runs ``tia_edge`` at every corner and crossing with both
-quenches. The plots were drawn at commit ca6d2ee by the command below, which
-every file repeats in a comment::
+sign-off run of commit a9b2fd1 (Extracted figures). The edge is from the
+netlist extracted with capacitance alone in the run of
+``signoff/frontend_own.toml`` of the same commit, which runs ``tia_edge`` at
+every corner and crossing with both quenches. The plots were drawn by the
+command below from copies of the two run folders, and every file repeats it
+with its commit in a comment::
 
-    python3 -m blocks.tia.plots build/signoff/frontend build/runs/att2_own -o doc/tia_plots
+    python3 -m blocks.tia.plots build/runs/fe_a9b2fd1 build/runs/own_a9b2fd1 -o doc/tia_plots
 
 .. list-table::
    :header-rows: 1
@@ -705,16 +742,21 @@ holds up the phase margin and costs bandwidth, so it is the knob. At commit
 
 The sizing then runs its own benches on the sized netlist at the four corners
 and the twelve crossings: ``tia_op``, ``tia_ac`` and ``tia_zin`` from
-``benches/``, the loop probe of ``tia_loop`` and the edge above. It fails
+``benches/``, the loop probe of ``tia_loop`` and the edge above. The probe runs
+twice, from the corner's vtia and with the TIA on the LDO's netlist fed from the
+corner's rail, as the sign-off's ``tia_loop_ldo`` runs it (Loop probe). It fails
 unless every figure clears its row with a margin (bandwidth at least 1.03 GHz,
-margin at least 61 degrees, both input impedances at most 285 ohm, input
+both margins at least 62.7 degrees, both input impedances at most 285 ohm, input
 resistance at 1 kHz at least 7 ohm, current at most 490 uA), the surge stays
 within its bound, the clamp stands above the threshold, M6 keeps at least
 50 mV above its saturation voltage, R2 drops at least 0.15 V and ``in`` and
 ``s3`` stay above the well bias of the layout estimate. The bandwidth margin of
 3 % equals the spread of the bandwidth under mismatch at tt (Schematic figures).
-It also requires that at a 13 mA input M1 sinks at least 97 % of it with ``g``
-and ``in`` below vtia (the rest reaches ground through M2 and R1), which at
+The margin keeps 2.2 degrees, by which the probe on the lumped wiring read above
+the probe on the netlist extracted with resistance (ff_cold, 62.99 against
+60.8 degrees, ``make sizing`` at commit 703cca0 against the sign-off run of
+commit 0a00038), and 0.5 degrees more. It also requires that at a 13 mA input
+M1 sinks at least 97 % of it with ``g`` and ``in`` below vtia (the rest reaches ground through M2 and R1), which at
 ss_hot reads 12.95 mA with ``g`` at 0.968 V and ``in`` at 0.987 V against
 1.14 V.
 
@@ -1553,12 +1595,12 @@ poles between ``g`` and ``out``. The plan's study found this ceiling too, with
 bandwidths near 1.0 GHz to 1.16 GHz with C1 against 0.56 GHz to 0.76 GHz
 without it. The slowed attempts below reach 0.61 GHz to 0.80 GHz with C1.
 
-After extraction (attempt 2, sign-off run of commit 0a00038, whose faults
-delete C1 from the parts list, so from the netlist and the layout alike) C1 is
-61 fF, and the wiring adds 58.6 fF of coupling between ``in`` and ``g`` beside
-it. Without C1 the extracted margin falls to 57.3 deg to 58.8 deg, so
-``c1_deleted_pm`` is caught on the extracted layout. ``tia_zin`` without C1
-reads 156 ohm to 204 ohm, inside its 300 ohm, so ``c1_deleted_zin`` is not
+After extraction (sign-off run of commit a9b2fd1, whose faults delete C1
+from the parts list, so from the netlist and the layout alike) C1 is 61 fF,
+and the wiring adds 58.6 fF of coupling between ``in`` and ``g`` beside it.
+Without C1 the extracted margin falls to 58.5 deg to 60.15 deg, under 60 deg
+at three corners, so ``c1_deleted_pm`` is caught on the extracted layout.
+``tia_zin`` without C1 reads 156 ohm to 203 ohm, inside its 300 ohm, so ``c1_deleted_zin`` is not
 caught, and ``c1_deleted_bw`` cannot be judged while ``tia_bw`` misses with C1.
 The conclusion below, that C1 serves the margin and not the bandwidth in this
 design, holds after extraction.
@@ -2103,6 +2145,18 @@ the driving side reaches the plain piece only through the wiring of M1, and
 when the plain piece is wired to that wiring alone. It fails as well when the
 layout estimate that the sizing asks for (``--estimate``) is missing. The
 sign-off runs it without the estimate.
+
+With ``--ldo NETLIST`` the testbench feeds ``vdd`` from the output of the
+``ldo`` cell of that netlist in place of vtia, with the corner's rail on
+``vin``, 0.6 V on ``vref`` and 10 uA into the LDO's ``ibias``, as the LDO's own
+benches do. The ports of ``ldo`` are connected by name, and the probe fails when
+the netlist cannot be read or its ``ldo`` has other ports. The bench
+``tia_loop_ldo`` of ``signoff/frontend.toml`` runs it on the LDO's schematic,
+because the LDO has no layout yet, and the project's row ``tia_loop_pm_ldo``
+there holds it to the 60 degrees of ``tia_loop_pm``. A test runs the probe on a
+small kit loop whose current follows the supply, once from a fixed supply and
+once from a stand-in LDO that holds the same voltage, and requires the same
+margin from both at two supplies.
 
 On the schematic the rewritten cell and both ac results are byte for byte
 those of the probe of commit f29e091, which matched whole nets only, at the
