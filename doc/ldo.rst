@@ -69,9 +69,10 @@ a check is short.
 
 The pass array is sized from the TIA's peak supply current on the avalanche
 edge, the worst resting current of the TIA (438.5 uA at ff_cold) plus the
-surge bound of 450 uA, 888.5 uA in all. At that load the shunt must keep the
-current at which the model's droop for the surge, rising in 1.5625 ns, is
-25 mV, which leaves 5 mV of the 30 mV of ``edge_vtia_droop`` to the layout.
+surge bound of 450 uA, 888.5 uA in all. The laid-out TIA with its wiring
+resistance exceeds that peak (TIA, Supply surge). At that load the shunt must
+keep the current at which the model's droop for the surge, rising in 1.5625 ns,
+is 25 mV, which leaves 5 mV of the 30 mV of ``edge_vtia_droop`` to the layout.
 That takes 70 fingers of 10 um at ss_hot, and the array has 72. With its gate
 pulled to the lowest voltage that MH reaches (its saturation voltage, 0.17 V
 to 0.23 V), the array carries 82 to 222 times the peak, far above the 1.5

@@ -256,7 +256,16 @@ linearly to 13 mA in 1.5625 ns (1.25 ns 10-90 %), held 10 ns, then the quench
 in 1 ns or 0.1 ns, the two fall times of the front end's rows, with 0.5 pF at
 ``in``, 50 fF at ``out``, 20 uA out of ``ibias`` and the layout estimate. The
 surge is the greatest supply current during the edge and the quench less the
-current before the edge. The bound holds for the edge and for the 1 ns quench.
+current before the edge. On the schematic with the layout estimate the bound
+holds for the edge and for the 1 ns quench, and so it does on the netlist
+extracted with capacitance alone at the four corners (at the crossing
+ff_hot_high_wcs that netlist reaches 456 uA, Extracted figures). With the
+wiring resistance of the layout, the surge at the
+1 ns quench exceeds it at tt, ss_hot and ff_cold: 479 uA, 512 uA, 497 uA and
+422 uA at tt, ss_hot, ff_cold and ss_cold (``signoff sim signoff/frontend.toml
+tia_edge --samples 0 --at tfall=1n`` at commit d2bbe20). The resistance of the
+wiring of ``in`` lifts that node at 13 mA, so it falls further at the quench
+and draws more current through its capacitance to the supply.
 The 0.1 ns quench adds a spike, the fall of ``in`` through its capacitance to
 ``vdd`` (M6's drain and its gate overlap) and through the bias node, which
 reaches 648 uA to 767 uA above rest at the corners and crossings of the sizing
@@ -562,7 +571,10 @@ signoff/frontend_own.toml -j 8``) the bandwidth at the crossings is
 ff_hot_high_wcs) hold. On the edge the surge is 315 uA to 456 uA with the
 1 ns quench, over the 450 uA bound at ff_hot_high_wcs, and 818 uA to 969 uA
 with the 0.1 ns quench. ``in`` stays at least 86 mV below ``vtia`` (ss_cold)
-and the recovery takes 7.8 ns to 15.6 ns.
+and the recovery takes 7.8 ns to 15.6 ns. With the wiring resistance of the
+layout the surge at the 1 ns quench exceeds 450 uA at tt, ss_hot and ff_cold,
+and ``in`` rises to within 32 mV of ``vtia`` at ss_hot and 11 mV at ss_cold
+(Supply surge).
 
 Resizing after extraction
 -------------------------
