@@ -1272,3 +1272,8 @@ def test_capacitance_file_missing_or_garbled_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(sizing.SizingError, match=str(path) if text is None or text in ("", "{") else None):
         sizing.load_capacitance(path)
+
+
+def test_ldo_netlist_for_the_probe(tmp_path):
+    path = sizing.write_ldo(tmp_path / "run")
+    assert path.read_text().count(".subckt ldo vin vout vref ibias vss") == 1

@@ -209,3 +209,22 @@ def test_points_at_a_corner_not_run_fail():
 def test_command_with_an_unknown_corner_fails(tmp_path, capsys):
     assert variants.main(["sized", "--points", "tt,hot", "--run", str(tmp_path)]) == 1
     assert "no corner hot" in capsys.readouterr().err
+
+
+def test_variant_benches_take_the_ldo_netlist(monkeypatch, tmp_path):
+    # the sizing's bench faults hold the margin on the LDO, so every variant needs the LDO's netlist
+    stub_passives(monkeypatch, [])
+    seen = []
+
+    def simulate(netlist, sizes, name, corner, run_dir, estimate, include=None, ldo=None):
+        seen.append(ldo)
+        return {"itia_ua": 450.0, "bw_ghz": 1.1, "pm_deg": 63.0, "pm_ldo_deg": 63.0, "zin_max_ohm": 200.0,
+                "zin_tia_max_ohm": 200.0, "rin_1khz_ohm": 20.0, "surge_1ns_ua": 400.0, "swing_mv": 55.0,
+                "clamp_mv": 65.0, "m1_13ma_ma": 12.95, "g_13ma_v": 0.9, "in_13ma_v": 0.92}
+    monkeypatch.setattr(sizing, "operating_point", lambda *arguments: {"M6": {"vdss": 0.1},
+                                                                      "v": {"in": 0.7, "s3": 0.8}})
+    monkeypatch.setattr(sizing, "simulate", simulate)
+    result = variants.run(next(iter(variants.VARIANTS)), tmp_path, 2)
+
+    assert "benches" in result, result.get("not_drawable")
+    assert seen and all(ldo is not None and ".subckt ldo " in ldo.read_text() for ldo in seen)

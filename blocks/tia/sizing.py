@@ -643,6 +643,17 @@ def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.
     return figures
 
 
+def write_ldo(run_dir):
+    """The LDO's netlist from its committed sizes, for the probe on the LDO's supply."""
+    path = Path(run_dir) / "ldo.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        path.write_text(ldo_netlist.schematic(ldo_netlist.load()))
+    except ValueError as error:
+        raise SizingError(str(error)) from None
+    return path.resolve()
+
+
 def bench_faults(table, vtias):
     """The rows with their margins at every corner, the surge bound, the clamp and M1 at 13 mA."""
     faults = []
@@ -719,11 +730,7 @@ def run(run_dir, out, quiet=False, crossings=CROSSINGS, estimate_path=extracted.
     netlist = (run_dir / "tia.spice").resolve()
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(tia.schematic(sizes))
-    supply = run_dir / "ldo.spice"
-    try:
-        supply.write_text(ldo_netlist.schematic(ldo_netlist.load()))
-    except ValueError as error:
-        raise SizingError(str(error)) from None
+    supply = write_ldo(run_dir)
     with ThreadPoolExecutor(jobs) as pool:
         runs = {name: pool.submit(simulate, netlist, sizes, name, corner, run_dir / "benches", estimate, include,
                                   supply)

@@ -126,9 +126,10 @@ def run(name, folder, jobs, committed_path=tia.SIZES):
     rooms = {corner: sizing.headroom(op, everywhere[corner]["vtia"]) for corner, op in ops.items()}
     netlist = folder / "tia.spice"
     netlist.write_text(tia.schematic(sizes))
+    supply = sizing.write_ldo(folder)
     with ThreadPoolExecutor(jobs) as pool:
         runs = {corner: pool.submit(sizing.simulate, netlist, sizes, corner, settings, folder / "benches",
-                                    farad, include)
+                                    farad, include, supply)
                 for corner, settings in everywhere.items()}
         benched = {corner: job.result() for corner, job in runs.items()}
     faults = sizing.bench_faults(benched, {corner: settings["vtia"] for corner, settings in everywhere.items()})
