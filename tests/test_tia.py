@@ -343,6 +343,7 @@ def test_limits_missing_or_garbled_fail(tmp_path, text):
 # tia_loop and model margin in deg, with the extracted capacitance in both
 MARGIN_ERROR_OUT = {"tt": (64.23, 53.85), "ff_cold": (64.40, 52.97)}
 
+
 @pytest.mark.parametrize("corner", [
     pytest.param(name, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
@@ -365,8 +366,7 @@ def test_probe_on_the_ldo_against_the_command(sized, netlist, tmp_path):
     corner = sizing.corners()["ss_cold"]
     _, include = capacitance()
     header = tmp_path / "header.sp"
-    header.write_text(sizing.header(corner) + f".lib {sizing.MODELS}/models/cornerMOShv.lib mos_ss\n"
-                      f".param vdd={corner['vdd']}\n")
+    header.write_text(sizing.header_ldo(corner))
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(spice_init(tmp_path / "init")),
                SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
                SIGNOFF_VTIA=str(corner["vtia"]), SIGNOFF_CORNER="ss_cold")

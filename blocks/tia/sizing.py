@@ -176,6 +176,12 @@ def header(corner):
             f".temp {corner['temp']}\n.option reltol=1e-5\n")
 
 
+def header_ldo(corner):
+    """The header with the hv models and the rail, for a deck that holds the LDO."""
+    return (header(corner) + f".lib {MODELS}/models/cornerMOShv.lib mos_{corner['process']}\n"
+            f".param vdd={corner['vdd']}\n")
+
+
 def ngspice(deck, run_dir, name):
     try:
         return spice.run(deck, run_dir, name, timeout=300).check().output
@@ -613,8 +619,7 @@ def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.
     # at -40 C the margin falls as the supply rises, and the LDO gives more than the corner's vtia
     if ldo is not None:
         ldo_header = run_dir / "header_ldo.sp"
-        ldo_header.write_text(header(corner) + f".lib {MODELS}/models/cornerMOShv.lib mos_{corner['process']}\n"
-                              f".param vdd={corner['vdd']}\n")
+        ldo_header.write_text(header_ldo(corner))
         try:
             loop = probe.measure(cells, ldo_header, run_dir / "loop_ldo", ldo=ldo)
         except probe.ProbeError as error:
