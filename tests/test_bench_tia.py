@@ -162,6 +162,47 @@ def test_ac_without_transimpedance(tmp_path, gain):
     assert "no transimpedance at 1 kHz" in run.output
 
 
+# tia_ac_ldo
+
+LDO = CASES / "ldo.spice"
+LDO_STANDIN = {"ldo_gain": 2.0, "ldo_rout": 10.0}
+
+
+def run_on_ldo(folder, **values):
+    params = {"vdd": 3.3, **STANDIN, **LDO_STANDIN, **values}
+    return run_bench(BENCHES / "tia_ac_ldo.sp", IDEAL.read_text() + LDO.read_text(), params, folder)
+
+
+def test_ac_on_ldo_good(tmp_path):
+    run = run_on_ldo(tmp_path)
+    assert run.returncode == 0, run.output
+    # the stand-in draws its 300 uA and the 20 uA reference from the ldo's output
+    assert run.figure("vdd_v") == pytest.approx(1.2 - 320e-6 * 10.0, abs=1e-5)
+    assert run.figure("bw_ghz") == pytest.approx(hand_bw(*input_poles(50, 100, 0.5e-12)) / 1e9, rel=0.01)
+    assert run.figure("zt_ohm") == pytest.approx(100, rel=1e-4)
+
+
+def test_ac_on_ldo_against_tia_ac(tmp_path):
+    on_ldo = run_on_ldo(tmp_path / "ldo", cell_rload=150.0, cell_cpole=0.3e-12)
+    alone = run_tia("tia_ac", tmp_path / "alone", cell_rload=150.0, cell_cpole=0.3e-12)
+    assert on_ldo.figure("bw_ghz") == pytest.approx(alone.figure("bw_ghz"), rel=1e-4)
+
+
+def test_ac_on_ldo_bandwidth_past_limit(tmp_path):
+    rin, rload = 20.0, 150.0
+    cpole = 1 / (2 * math.pi * rload * output_pole_for_bw(0.99e9, pole_hz(rin, CIN))) - COUT
+    run = run_on_ldo(tmp_path, cell_rin=rin, cell_rload=rload, cell_cpole=cpole)
+    assert run.figure("bw_ghz") == pytest.approx(0.99, rel=2e-3)
+    assert run.figure("bw_ghz") < 1.0
+
+
+def test_ac_on_ldo_input_too_close_to_the_supply(tmp_path):
+    # 0.84 V from the ldo leaves the input, held at 0.8 V, within 50 mV of it
+    run = run_on_ldo(tmp_path, ldo_gain=1.4)
+    assert_no_figure(run)
+    assert "input off its working point" in run.output
+
+
 # tia_zin
 
 def test_zin_good(tmp_path):
