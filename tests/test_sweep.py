@@ -108,7 +108,7 @@ def test_tia_sizes_lie_inside_the_ranges():
                   for name, part in parts.items() if name.startswith("C")}
     assert sorted(resistors) == ["R1", "R2", "R3", "RF", "RL"]
     assert sorted(capacitors) == ["C1", "C2", "C3", "CF"]
-    assert resistors["R3"].w == 2.0
+    assert resistors["R3"].w == 4.0
     for params in list(resistors.values()) + list(capacitors.values()):
         module = rppd if isinstance(params, rppd.RppdParams) else cmim
         module.RANGES.check(params)

@@ -384,6 +384,22 @@ def test_supply_of_the_ldo_costs_margin_at_ss_cold(sized):
     assert figures["pm_ldo_deg"] < figures["pm_deg"] - 1
 
 
+def test_bandwidth_on_the_ldo_against_an_ideal_supply(sized, netlist, tmp_path):
+    # tia_ac on an ideal supply at the voltage that the LDO held in the sizing's run
+    sizes, _, _ = sized
+    figures = sizes["corners"]["ff_cold"]["benches"]
+    corner = dict(sizing.corners()["ff_cold"], vtia=figures["vdd_ldo_v"])
+    measured = run_bench("tia_ac", netlist, corner, tmp_path)
+    assert figures["bw_ldo_ghz"] == pytest.approx(measured["bw_ghz"], rel=0.003)
+
+
+def test_supply_of_the_ldo_costs_bandwidth_at_ff_cold(sized):
+    sizes, _, _ = sized
+    figures = sizes["corners"]["ff_cold"]["benches"]
+    assert figures["vdd_ldo_v"] < sizing.corners()["ff_cold"]["vtia"] - 0.03
+    assert figures["bw_ldo_ghz"] < figures["bw_ghz"] * 0.99
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_crossover_against_tia_loop(sized, loop_figures, corner):
     sizes, _, _ = sized
@@ -610,7 +626,7 @@ VDSS = 0.2
 GOOD_MODEL = {"pm_deg": 60.0, "bw_ghz": 1.2, "fc_ghz": 0.9, "zt_ohm": 40.0}
 
 
-GOOD_BENCH = {"itia_ua": 450.0, "bw_ghz": 1.1, "zt_ohm": 40.0, "pm_deg": 63.0, "pm_ldo_deg": 63.0, "fc_ghz": 0.9,
+GOOD_BENCH = {"itia_ua": 450.0, "bw_ghz": 1.1, "bw_ldo_ghz": 1.1, "zt_ohm": 40.0, "pm_deg": 63.0, "pm_ldo_deg": 63.0, "fc_ghz": 0.9,
               "zin_max_ohm": 200.0, "zin_tia_max_ohm": 200.0, "rin_1khz_ohm": 20.0,
               "surge_edge_ua": 300.0, "surge_0.1ns_ua": 700.0, "surge_1ns_ua": 400.0, "swing_mv": 55.0,
               "clamp_mv": 65.0, "in_peak_v": 0.9, "g_peak_v": 0.9, "m1_13ma_ma": 12.95, "g_13ma_v": 0.9,
@@ -864,7 +880,7 @@ VTIAS = {"tt": 1.2}
 
 
 @pytest.mark.parametrize("key, value", [
-    ("bw_ghz", sizing.BENCH_BW - 0.001), ("pm_deg", sizing.BENCH_PM - 0.01),
+    ("bw_ghz", sizing.BENCH_BW - 0.001), ("bw_ldo_ghz", sizing.BENCH_BW - 0.001), ("pm_deg", sizing.BENCH_PM - 0.01),
     ("pm_ldo_deg", sizing.BENCH_PM - 0.01), ("zin_max_ohm", sizing.BENCH_ZIN + 0.1), ("zin_tia_max_ohm", sizing.BENCH_ZIN + 0.1),
     ("rin_1khz_ohm", sizing.BENCH_RIN - 0.01), ("itia_ua", sizing.BENCH_CURRENT + 0.1),
     ("surge_1ns_ua", sizing.SURGE_BOUND_UA + 0.1), ("clamp_mv", 55.0 * sizing.CLAMP_ABOVE - 0.01),
@@ -875,7 +891,8 @@ def test_bench_faults_just_past_each_limit(key, value):
 
 
 def test_bench_faults_just_inside_every_limit():
-    inside = dict(GOOD_BENCH, bw_ghz=sizing.BENCH_BW + 0.001, pm_deg=sizing.BENCH_PM + 0.01,
+    inside = dict(GOOD_BENCH, bw_ghz=sizing.BENCH_BW + 0.001, bw_ldo_ghz=sizing.BENCH_BW + 0.001,
+                  pm_deg=sizing.BENCH_PM + 0.01,
                   pm_ldo_deg=sizing.BENCH_PM + 0.01,
                   zin_max_ohm=sizing.BENCH_ZIN - 0.1, zin_tia_max_ohm=sizing.BENCH_ZIN - 0.1,
                   rin_1khz_ohm=sizing.BENCH_RIN + 0.01, itia_ua=sizing.BENCH_CURRENT - 0.1,

@@ -5,6 +5,7 @@ import pytest
 
 from blocks.tia import sizing, tia, variants
 from checkercell import magic
+from test_tia import GOOD_BENCH
 
 
 def stub_passives(monkeypatch, realized):
@@ -218,9 +219,7 @@ def test_variant_benches_take_the_ldo_netlist(monkeypatch, tmp_path):
 
     def simulate(netlist, sizes, name, corner, run_dir, estimate, include=None, ldo=None):
         seen.append(ldo)
-        return {"itia_ua": 450.0, "bw_ghz": 1.1, "pm_deg": 63.0, "pm_ldo_deg": 63.0, "zin_max_ohm": 200.0,
-                "zin_tia_max_ohm": 200.0, "rin_1khz_ohm": 20.0, "surge_1ns_ua": 400.0, "swing_mv": 55.0,
-                "clamp_mv": 65.0, "m1_13ma_ma": 12.95, "g_13ma_v": 0.9, "in_13ma_v": 0.92}
+        return dict(GOOD_BENCH)
     monkeypatch.setattr(sizing, "operating_point", lambda *arguments: {"M6": {"vdss": 0.1},
                                                                       "v": {"in": 0.7, "s3": 0.8}})
     monkeypatch.setattr(sizing, "simulate", simulate)

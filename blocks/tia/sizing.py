@@ -117,7 +117,7 @@ TRANSISTORS = {
 
 # ohm, with the unit width and the units of each half of the array
 RESISTORS = {"R1": (2500.0, 1.0, 2), "R2": (80000.0, 0.5, 4), "RL": (430.0, 2.0, 1),
-             "R3": (200.0, 2.0, 1), "RF": (40000.0, 0.5, 4)}
+             "R3": (100.0, 4.0, 1), "RF": (40000.0, 0.5, 4)}
 
 # farad, with the units of each half of the array
 CAPACITORS = {"C1": (175e-15, 2), "C2": (0.75e-12, 2), "C3": (30e-15, 2), "CF": (0.5e-12, 2)}
@@ -524,13 +524,18 @@ def room_faults(rooms):
 
 # the sizing's own benches
 
-def bench_deck(bench, netlist, corner, include=placement.INCLUDE):
-    """A bench of benches/ with the kit's models at one corner, as the sign-off assembles it."""
+def bench_deck(bench, netlist, corner, include=placement.INCLUDE, ldo=None):
+    """A bench of benches/ with the kit's models at one corner, as the sign-off assembles it, and with
+    ldo, the LDO's netlist, for a bench that instantiates it."""
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
     if "estimate" in body:
         raise SizingError(f"{bench}.sp names the layout estimate, which the sizing adds itself")
-    return (f"* {bench} at {corner['process']}, {corner['temp']} C\n{header(corner)}"
-            f".param vdd={corner['vdd']}\n.param vtia={corner['vtia']}\n.include {netlist}\n"
+    if ldo is None:
+        supply = f"{header(corner)}.param vdd={corner['vdd']}\n"
+    else:
+        supply = f"{header_ldo(corner)}.include {ldo}\n"
+    return (f"* {bench} at {corner['process']}, {corner['temp']} C\n{supply}"
+            f".param vtia={corner['vtia']}\n.include {netlist}\n"
             f".include {include}\n" + body.replace("$ROOT/", f"{ROOT}/"))
 
 
@@ -591,7 +596,8 @@ def load_probe():
 def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.INCLUDE, ldo=None):
     """The rows of the TIA at one corner from its benches, the loop probe and the edge, with the
     wiring capacitance both as values and as the include file of the benches. With ldo, the
-    netlist of the LDO, the probe runs again with the TIA on the LDO fed from the corner's rail."""
+    netlist of the LDO, the probe and the bandwidth run again with the TIA on the LDO fed from the
+    corner's rail."""
     run_dir = Path(run_dir) / name
     figures = {}
     for bench, keys in (("tia_op", ("itia_ua",)), ("tia_ac", ("bw_ghz", "zt_ohm")),
@@ -626,6 +632,15 @@ def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.
             raise SizingError(f"{name}: loop probe on the LDO: {error}") from None
         figures["pm_ldo_deg"] = loop["pm_deg"]
         figures["fc_ldo_ghz"] = loop["fc_ghz"]
+
+        # at ff_cold the bandwidth falls with the supply, and the LDO gives less than the corner's vtia
+        out = ngspice(bench_deck("tia_ac_ldo", netlist, corner, include, ldo), run_dir, "tia_ac_ldo")
+        found = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+        try:
+            figures["bw_ldo_ghz"] = float(found["bw_ghz"])
+            figures["vdd_ldo_v"] = float(found["vdd_v"])
+        except (KeyError, ValueError):
+            raise SizingError(f"{name}: tia_ac_ldo printed no bw_ghz or vdd_v") from None
 
     for quench in QUENCH_NS:
         out = stored(run_dir, f"edge_{quench}", edge_deck(netlist, corner, quench, estimate, f"edge_{quench}.values"))
@@ -670,6 +685,8 @@ def bench_faults(table, vtias):
             faults.append(f"{corner}: tia_loop margin {f['pm_deg']:.1f} deg")
         if f["pm_ldo_deg"] < BENCH_PM:
             faults.append(f"{corner}: tia_loop margin on the LDO {f['pm_ldo_deg']:.1f} deg")
+        if f["bw_ldo_ghz"] < BENCH_BW:
+            faults.append(f"{corner}: tia_ac bandwidth on the LDO {f['bw_ldo_ghz']:.3f} GHz")
         for key in ("zin_max_ohm", "zin_tia_max_ohm"):
             if f[key] > BENCH_ZIN:
                 faults.append(f"{corner}: tia_zin {key} {f[key]:.0f} ohm")
@@ -798,7 +815,7 @@ def report(sizes, ops, table, without, rooms, benched, history, quiet):
               f"{room['m6_margin_v'] * 1000:.0f} mV  R2 drop {room['r2_drop_v'] * 1000:.0f} mV  "
               f"rin (op) {op['rin']['op']:.1f} ohm")
     print(f"benches with the wiring capacitance (surge bound {SURGE_BOUND_UA:g} uA)")
-    keys = ("itia_ua", "bw_ghz", "zt_ohm", "pm_deg", "pm_ldo_deg", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm",
+    keys = ("itia_ua", "bw_ghz", "bw_ldo_ghz", "zt_ohm", "pm_deg", "pm_ldo_deg", "zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm",
             "surge_edge_ua", "surge_0.1ns_ua", "surge_1ns_ua", "swing_mv", "clamp_mv", "in_peak_v", "g_13ma_v", "m1_13ma_ma")
     print("  corner       " + " ".join(f"{k:>15s}" for k in keys))
     for corner, figures in benched.items():

@@ -52,9 +52,14 @@ def load(path=SIZES):
     return sizes
 
 
+# R3 is ratioed to nothing, so its array goes without the dummy units, which at its 4 um width
+# would widen the row of the output stage by 8 um
+UNMATCHED = ("R3",)
+
+
 def resistor_params(name, part):
     return rppd.RppdParams(name=f"tia_{name.lower()}", w=part["w"], l=part["l"],
-                           units=part["units"], units_b=part["units"])
+                           units=part["units"], units_b=part["units"], dummies=name not in UNMATCHED)
 
 
 def capacitor_params(name, part):
