@@ -205,7 +205,7 @@ def test_sizing_closes_the_margin_and_rin_at_every_corner(sized, corner):
     assert with_c1["rin_1khz_ohm"] >= sizing.TARGET_RIN
 
 
-BANDWIDTH_SHORT = {"tt": 1.148, "ss_hot": 1.047, "ss_cold": 1.047}
+BANDWIDTH_SHORT = {"ss_hot": 1.072, "ss_cold": 1.047}
 
 
 @pytest.mark.parametrize("corner", [
