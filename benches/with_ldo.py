@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from checkercell import spice  # noqa: E402
+from tia_edge import logical_lines  # noqa: E402
 
 # the order in which the decks instantiate the ldo, as the sign-off's [[cell]] states it
 LDO_PORTS = ["vin", "vout", "vref", "ibias", "vss"]
@@ -18,19 +19,6 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 class DeckError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for physical in text.splitlines():
-        line = physical.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def check_ldo(path):

@@ -645,3 +645,9 @@ Finding after the sign-off
      - minor
      - C2 0.75 pF, and a probe on the LDO.
      - ``tia_loop_pm_ldo``, 60.77 to 62.28 deg (commit a9b2fd1)
+   * - A2
+     - At ff_cold the LDO gives the TIA 1.207 V, not vtia's 1.26 V, and the
+       extracted bandwidth fell to 0.991 GHz.
+     - minor
+     - R3 100 ohm, and tia_ac on the LDO.
+     - ``tia_bw_ldo``, 1.016 GHz (commit d6bbc18)

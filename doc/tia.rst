@@ -26,7 +26,8 @@ Every transistor is sg13_lv_nmos or sg13_lv_pmos. M2 has its body on its
 source ``in`` and M3 on its source, each in its own well. Resistors are rppd
 arrays (the two halves of the array in series) and capacitors cap_cmim arrays
 (the two halves in parallel), so the netlist is built from the library's
-primitives. The sizing, the netlist, the symbol, the floor plan with its
+primitives. The resistor arrays carry a dummy unit at each end, except R3,
+which is ratioed to nothing. The sizing, the netlist, the symbol, the floor plan with its
 layout estimate, the layout and its extraction are built, and the sign-off runs
 every bench on the extracted netlist (Layout, Extracted figures).
 
@@ -60,8 +61,8 @@ Sizes
 command. The netlist writer, the Makefile, the placement and the ``tia_loop``
 command bench of the sign-off read that one file, and a test runs the sizing
 again and requires the same file. The table is from that file at commit
-a9b2fd1, the second attempt of the resizing after extraction (Resizing after
-extraction) with C2 set for the LDO's supply (Supply from the LDO). Every
+d6bbc18, the second attempt of the resizing after extraction (Resizing after
+extraction) with C2 and R3 set for the LDO's supply (Supply from the LDO). Every
 transistor is drawn as rows of units, one kit device of two to six fingers
 each, and the transistors of a matched group share one unit: M1 and M5 units
 of 2 fingers of 2 um, the MB, M6 and M10 mirror units of 2 fingers of
@@ -120,7 +121,7 @@ transistor whose fingers do not divide into its group's unit.
      - 429 ohm (2 x 1 unit of 2 um x 1.39 um)
    * - R3
      - rppd
-     - 199 ohm (2 x 1 unit of 2 um x 0.5 um)
+     - 99.9 ohm (2 x 1 unit of 4 um x 0.5 um, no dummy units)
    * - RF
      - rppd
      - 40.0 kohm (2 x 4 units of 0.5 um x 9.57 um)
@@ -362,7 +363,7 @@ models carry their own body capacitance and the transistor models their
 junctions, so neither is counted again. The estimate leaves out the metal
 inside the device units and the crossings between layers, so it stays below
 the extraction, which the sizing takes once there is one (Resizing after
-extraction). The table gives the estimate of commit a9b2fd1 beside the
+extraction). The table gives the estimate of commit d6bbc18 beside the
 extraction of the sign-off run of that commit (``python3 -m
 blocks.tia.extracted``, which sums every capacitor from a piece of a node to
 another net). The extraction leaves the wells to the device models.
@@ -395,13 +396,13 @@ another net). The extraction leaves the wells to the device models.
      - Metal3 sidewall 5.4, Metal3 2.6
      - 13.5
    * - ``o1``
-     - 11.0
-     - Metal3 sidewall 4.3, Metal3 3.4
-     - 11.6
+     - 10.9
+     - Metal3 sidewall 4.3, Metal3 3.3
+     - 12.1
    * - ``out``
-     - 17.2
+     - 17.1
      - TopMetal1 5.4, Metal3 3.3
-     - 20.0
+     - 19.6
    * - ``s78``
      - 41.3
      - Metal3 sidewall 16.8, Metal4 sidewall 13.1
@@ -430,9 +431,9 @@ sits next to it. The ports ``in``, ``out``, ``vdd``, ``vss`` and ``ibias`` are
 labelled on metal in the top cell, and ``g`` and ``p`` are labelled too, for
 benches and faults.
 
-The layout measures 116.6 um by 101.5 um (11,830 um2), 1.94 times the
+The layout measures 115.6 um by 101.5 um (11,732 um2), 1.93 times the
 60 um width and 1.45 times the 70 um height of the stretch rows, in the
-sign-off run of commit a9b2fd1 (``signoff run signoff/frontend.toml -j 8``).
+sign-off run of commit d6bbc18 (``signoff run signoff/frontend.toml -j 8``).
 The first layout (sign-off run of commit a1684e1) measured 105.4 um by
 105.0 um; the room around the fast nets and the output stage's row cost the
 difference. The capacitors cover the devices, so the area is set by the
@@ -453,12 +454,13 @@ Extracted figures
 
 The sign-off extracts the layout with wiring resistance and runs every TIA
 bench on the extracted netlist. The table gives each figure at the four
-corners on the extracted netlist of the sign-off run of commit a9b2fd1
+corners on the extracted netlist of the sign-off run of commit d6bbc18
 (``signoff run signoff/frontend.toml -j 8``), and in parentheses on the
 schematic without wiring, in the run of the same commit with ``-D tia_layout=
 --only spec -j 8``. Both were read from the run folders by ``python3 -m
-blocks.tia.figures``. ``tia_loop_pm_ldo`` is the project's own row of the
-margin with the TIA on the LDO (Supply from the LDO).
+blocks.tia.figures``. ``tia_loop_pm_ldo`` and ``tia_bw_ldo`` are the project's
+own rows of the margin and the bandwidth with the TIA on the LDO (Supply from
+the LDO). ``tia_bw_ldo`` runs at ff_cold only, and the LDO holds 1.207 V there.
 
 .. list-table::
    :header-rows: 1
@@ -474,13 +476,19 @@ margin with the TIA on the LDO (Supply from the LDO).
      - 426 (424)
      - 410 (409)
      - 441 (439)
-     - 354 (356)
+     - 355 (356)
    * - ``tia_bw``
      - GHz
-     - 0.900 (1.560)
-     - 0.807 (1.429)
-     - 1.012 (1.728)
-     - 0.743 (1.516)
+     - 0.922 (1.588)
+     - 0.827 (1.454)
+     - 1.037 (1.760)
+     - 0.770 (1.551)
+   * - ``tia_bw_ldo``
+     - GHz
+     - not run
+     - not run
+     - 1.016 (1.737)
+     - not run
    * - ``transimpedance``
      - ohm
      - 49.5 (34.3)
@@ -502,7 +510,7 @@ margin with the TIA on the LDO (Supply from the LDO).
    * - ``tia_rin_lf``
      - ohm
      - 36.3 (33.4)
-     - 37.1 (34.2)
+     - 37.1 (34.3)
      - 34.1 (31.2)
      - 27.8 (24.8)
    * - ``tia_loop_pm``
@@ -531,27 +539,27 @@ margin with the TIA on the LDO (Supply from the LDO).
      - 0.918 (1.213)
    * - ``tia_jitter``
      - ps
-     - 1.25 (1.37)
-     - 1.96 (3.15)
-     - 0.66 (0.70)
-     - 1.49 (2.24)
+     - 1.13 (1.17)
+     - 1.80 (2.65)
+     - 0.59 (0.63)
+     - 1.38 (1.90)
    * - ``slope at threshold``
      - V/ns
-     - 0.166 (0.161)
-     - 0.113 (0.075)
-     - 0.287 (0.283)
-     - 0.119 (0.084)
+     - 0.182 (0.186)
+     - 0.122 (0.088)
+     - 0.314 (0.307)
+     - 0.127 (0.098)
 
 In the 16 mismatch samples at tt the extracted bandwidth is 0.874 GHz to
-0.918 GHz (1.526 GHz to 1.599 GHz on the schematic), the phase margin 62.05 deg
-to 62.70 deg, ``tia_zin`` 190 ohm to 197 ohm and ``tia_rin_lf`` 34.7 ohm to
-36.7 ohm. ``tia_current``, ``tia_loop_pm``, ``tia_loop_pm_ldo``, ``tia_zin``,
+0.945 GHz (1.553 GHz to 1.629 GHz on the schematic), the phase margin 62.24 deg
+to 63.37 deg, ``tia_zin`` 190 ohm to 203 ohm and ``tia_rin_lf`` 35.2 ohm to
+39.2 ohm. ``tia_current``, ``tia_loop_pm``, ``tia_loop_pm_ldo``, ``tia_zin``,
 ``tia_zin_alone`` and ``tia_rin_lf`` and their mismatch twins hold after
-extraction. ``tia_bw`` holds at ff_cold and misses at tt, ss_hot and ss_cold
-and in every sample, at 49 % to 59 % of its schematic value (Resizing after
-extraction). ``tia_jitter``, a stretch row, misses its 1 ps at tt, ss_hot and
-ss_cold (1.25 ps to 1.96 ps), because the slope at the threshold falls with the
-bandwidth and with C1.
+extraction. ``tia_bw`` and ``tia_bw_ldo`` hold at ff_cold, and ``tia_bw``
+misses at tt, ss_hot and ss_cold and in every sample, at 50 % to 58 % of its
+schematic value (Resizing after extraction). ``tia_jitter``, a stretch row,
+misses its 1 ps at tt, ss_hot and ss_cold (1.13 ps to 1.80 ps), because the
+slope at the threshold falls with the bandwidth and with C1.
 
 The project's own configuration, ``signoff/frontend_own.toml``, runs the
 twelve crossings and the edge bench on the netlist extracted with capacitance
@@ -562,9 +570,9 @@ tt, by ``ngspice -b`` on the deck of a sign-off run), that would be about
 8 minutes a run. The loop probe gives 1.1 deg to 2.1 deg more margin and an
 8 % higher crossover on the netlist with capacitance alone than with
 resistance at the four corners (Loop probe), so the crossings' margins there
-read slightly high. In its run of commit a9b2fd1 (``signoff run
-signoff/frontend_own.toml -j 8``) the bandwidth at the crossings is
-0.825 GHz (ss_cold_high_bcs) to 1.103 GHz (ff_cold_wcs) and misses at 9 of
+read slightly high. In its run of commit d6bbc18 (``signoff run
+signoff/frontend_own.toml -j 6``) the bandwidth at the crossings is
+0.849 GHz (ss_cold_high_bcs) to 1.133 GHz (ff_cold_wcs) and misses at 9 of
 12, while the phase margin (61.9 deg at ff_cold_wcs to 69.4 deg),
 ``tia_zin`` (at most 192 ohm), ``tia_zin_alone`` (at most 198 ohm),
 ``tia_rin_lf`` (at least 26.7 ohm) and the current (at most 480 uA, at
@@ -640,8 +648,8 @@ not kept). Meeting ``tia_bw`` needs the
 output mirror drawn with a few fF on ``o5``, or more current through M7, which
 the supply current's 500 uA does not leave room for at ff_hot_high_wcs. Both
 are open, and ``tia_bw`` stays in the pending list with the figures of
-the present layout, which is attempt 2 with C2 set for the LDO's supply
-(Supply from the LDO).
+the present layout, which is attempt 2 with C2 and R3 set for the LDO's
+supply (Supply from the LDO).
 
 Supply from the LDO
 -------------------
@@ -657,13 +665,30 @@ deck that is not kept, at commit 215b581). The corner table pairs ss with
 ``tia_loop_ldo`` runs the probe with the TIA on the LDO's netlist.
 
 C2 sets the pole of the positive loop, and a smaller C2 raises the margin at
-every corner. It is 0.75 pF, which holds the margin on the LDO at 60.8 degrees
-at ss_cold and leaves ``tia_bw`` at 1.012 GHz at ff_cold (Extracted figures).
-With 0.45 pF the margin on the LDO is at least 61.5 degrees, but ``tia_bw``
-falls to 0.987 GHz at ff_cold (sign-off of that layout with
-``--only drc,lvs,pex,spec``, made before commit a9b2fd1 and recorded in its
-message). C1, R1, R2 and M3 move the margin too, at a larger cost in
+every corner and lowers the bandwidth. It is 0.75 pF, which holds the margin
+on the LDO at 60.8 degrees at ss_cold (Extracted figures). With 0.45 pF, and
+R3 at 199 ohm, the margin on the LDO is at least 61.5 degrees, but ``tia_bw``
+at ff_cold falls 2.5 % below its value with 0.75 pF (sign-off of that layout
+with ``--only drc,lvs,pex,spec``, made before commit a9b2fd1 and recorded in
+its message). C1, R1, R2 and M3 move the margin too, at a larger cost in
 bandwidth for each degree in edits of the netlist extracted at commit 215b581.
+
+The bandwidth at -40 C falls as the supply falls, and at ff_cold the LDO holds
+1.207 V where the corner gives the benches 1.26 V. The output mirror node
+``o5`` sits a source-gate voltage of M7 below the supply, so the drain voltage
+of M5 follows the supply. With the output conductance of the 0.13 um M5 its
+current falls 7 % from 1.26 V to 1.207 V, and with it the transconductance of
+M7 and the pole of ``o5``, the slowest of the output path (operating points of
+the schematic with the extracted capacitance at ff_cold, from a deck that is
+not kept, at commit 2fe4611). The input stage takes no part: with only M10,
+M7, M8 and CF on 1.26 V the bandwidth is that of the whole TIA at 1.26 V.
+``tia_ac_ldo`` measures the bandwidth with the TIA on the LDO's netlist, and
+the project's row ``tia_bw_ldo`` holds it to the 1 GHz of ``tia_bw`` at
+ff_cold, the one corner where the LDO's output lies below the corner's vtia.
+R3 is 100 ohm, which puts the pole of the output filter (Output load), the
+next slowest of the output path and outside both loops, near 3.1 GHz. At
+ff_cold the bandwidth is then 1.016 GHz on the LDO and 1.036 GHz from vtia
+(Extracted figures).
 
 Plots
 -----
@@ -672,14 +697,14 @@ Plots
 data that the benches write into the run folders of a sign-off run, with one
 curve for each corner of the specification. The loop gain, the transimpedance
 and the input impedance are from the netlist extracted with resistance, in the
-sign-off run of commit a9b2fd1 (Extracted figures). The edge is from the
+sign-off run of commit d6bbc18 (Extracted figures). The edge is from the
 netlist extracted with capacitance alone in the run of
 ``signoff/frontend_own.toml`` of the same commit, which runs ``tia_edge`` at
 every corner and crossing with both quenches. The plots were drawn by the
 command below from copies of the two run folders, and every file repeats it
 with its commit in a comment::
 
-    python3 -m blocks.tia.plots build/runs/fe_a9b2fd1 build/runs/own_a9b2fd1 -o doc/tia_plots
+    python3 -m blocks.tia.plots build/runs/fe_d6bbc18 build/runs/own_d6bbc18 -o doc/tia_plots
 
 .. list-table::
    :header-rows: 1
@@ -756,8 +781,9 @@ The sizing then runs its own benches on the sized netlist at the four corners
 and the twelve crossings: ``tia_op``, ``tia_ac`` and ``tia_zin`` from
 ``benches/``, the loop probe of ``tia_loop`` and the edge above. The probe runs
 twice, from the corner's vtia and with the TIA on the LDO's netlist fed from the
-corner's rail, as the sign-off's ``tia_loop_ldo`` runs it (Loop probe). It fails
-unless every figure clears its row with a margin (bandwidth at least 1.03 GHz,
+corner's rail, as the sign-off's ``tia_loop_ldo`` runs it (Loop probe), and
+``tia_ac_ldo`` gives the bandwidth on the LDO (Bandwidth on the LDO). It fails
+unless every figure clears its row with a margin (both bandwidths at least 1.03 GHz,
 both margins at least 62.7 degrees, both input impedances at most 285 ohm, input
 resistance at 1 kHz at least 7 ohm, current at most 490 uA), the surge stays
 within its bound, the clamp stands above the threshold, M6 keeps at least
@@ -1607,7 +1633,7 @@ poles between ``g`` and ``out``. The plan's study found this ceiling too, with
 bandwidths near 1.0 GHz to 1.16 GHz with C1 against 0.56 GHz to 0.76 GHz
 without it. The slowed attempts below reach 0.61 GHz to 0.80 GHz with C1.
 
-After extraction (sign-off run of commit a9b2fd1, whose faults delete C1
+After extraction (sign-off run of commit d6bbc18, whose faults delete C1
 from the parts list, so from the netlist and the layout alike) C1 is 61 fF,
 and the wiring adds 58.6 fF of coupling between ``in`` and ``g`` beside it.
 Without C1 the extracted margin falls to 58.5 deg to 60.15 deg, under 60 deg
@@ -2244,8 +2270,8 @@ filter that node. With the load attached the filter pole is
 
 This pole and the pole of the mirror node ``o5`` must lie well above 1 GHz, and
 the sizing model includes both in its bandwidth. With RL at 429 ohm, R3 at
-199 ohm and C3 at 30 fF the filter pole lies near 3.2 GHz, and near 2.6 GHz
-with the 16 fF of the layout estimate on ``out``. The mirror node is the
+100 ohm and C3 at 30 fF the filter pole lies near 3.8 GHz, and near 3.1 GHz
+with the 17 fF of the layout estimate on ``out``. The mirror node is the
 slower of the two at ss_cold, where M5 carries least, which is why M5, M7 and
 M8 are not made smaller.
 
@@ -2448,3 +2474,26 @@ unclamped stage of commit d6b637a the same bench gave a surge of 0.85 mA to
 ``ngspice -b`` with a step of at most 2 ps, gave a surge of 1337.5 uA and a
 recovery of 7.27 ns, so the 10 ps step cost less than 0.1 % of the surge and
 20 ps of the recovery.
+
+Bandwidth on the LDO
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/tia_ac_ldo.sp`` is ``tia_ac`` with the TIA's ``vdd`` taken from the
+``ldo`` cell, which is fed as in the LDO's own benches: the corner's rail on
+``vin``, 0.6 V on ``vref`` and 10 uA into its ``ibias``. It prints the LDO's
+output ``vdd_v`` beside ``bw_ghz`` and ``zt_ohm``, and no figure when ``in``
+leaves 0.2 V to 50 mV below the LDO's output.
+
+Until the LDO has a layout the sign-off judges a deck that instantiates it on
+the schematic alone, so ``tia_ac_ldo`` of ``signoff/frontend.toml`` is a
+command bench. ``benches/with_ldo.py`` includes the corner's header, the TIA's
+extracted netlist and the LDO's schematic after the deck's title line, runs
+the deck and prints its figures. It fails when the LDO netlist does not define
+``ldo`` exactly once with the ports ``vin vout vref ibias vss`` in that order,
+when the deck has no title or ``.end`` line, when ngspice fails and when a
+printed figure is not a finite number. Its tests run it on the ideal stand-in
+TIA and a stand-in LDO against the deck run directly, and the deck's tests hold
+the bandwidth on the stand-ins to the hand value of ``tia_ac``. The sizing runs
+the deck at every corner and crossing, and a test holds its bandwidth at
+ff_cold within 0.3 % of ``tia_ac`` on an ideal supply at the voltage that the
+LDO held.

@@ -149,14 +149,15 @@ def test_sizing_reproduces_committed_sizes(sized):
 SHORT_OF_MARGINS = pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="with the extracted capacitance the sizing's own benches fall short of its 1.03 GHz "
-    "bandwidth at 12 of the 16 corners and crossings (0.832 GHz at ss_cold to 0.993 GHz at tt) and of its 61 deg "
-    "margin at ff_cold_wcs (60.3 deg)")
+    "bandwidth at 13 of the 16 corners and crossings (0.834 GHz at ss_cold to 1.030 GHz at sf_cold_high), of "
+    "the same on the LDO at 14 (0.781 GHz at ss_cold_high_bcs to 1.025 GHz at fs_cold_high) and of its 62.7 deg "
+    "margin at ff_cold_wcs (61.6 deg, 61.7 deg on the LDO)")
 
 SHORT_OF_TARGETS = pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason="with the extracted capacitance the model falls short of its 1.16 GHz bandwidth target at tt "
-    "(1.148 GHz), ss_hot (1.047 GHz) and ss_cold (1.047 GHz), with C1 stepped down to 61 fF, the last step above "
-    "its 60 fF floor")
+    reason="with the extracted capacitance the model falls short of its 1.16 GHz bandwidth target at ss_hot "
+    "(1.072 GHz) and ss_cold (1.047 GHz), with C1 stepped down to 61 fF, the last step above its 60 fF floor, "
+    "and of its 53.1 deg margin target at ff_cold (52.97 deg)")
 
 
 @SHORT_OF_MARGINS
@@ -409,8 +410,8 @@ def test_crossover_against_tia_loop(sized, loop_figures, corner):
 
 
 # tia_ac and model bandwidth in GHz, with the extracted capacitance in both
-BANDWIDTH_ERROR_OUT = {"tt": (0.9706, 1.1482), "ss_hot": (0.8767, 1.0471), "ff_cold": (1.0827, 1.2882),
-                       "ss_cold": (0.8081, 1.0471)}
+BANDWIDTH_ERROR_OUT = {"tt": (0.9900, 1.1749), "ss_hot": (0.8950, 1.0715), "ff_cold": (1.1046, 1.2882),
+                       "ss_cold": (0.8336, 1.0471)}
 
 
 @pytest.mark.parametrize("corner", [
