@@ -394,6 +394,24 @@ def test_bandwidth_on_the_ldo_against_an_ideal_supply(sized, netlist, tmp_path):
     assert figures["bw_ldo_ghz"] == pytest.approx(measured["bw_ghz"], rel=0.003)
 
 
+@pytest.mark.parametrize("output", ["bw_ghz = 1.01\n", "bw_ghz = 1.01\nvdd_v = volts\n", "vdd_v = 1.2\n", ""],
+                         ids=["no_supply", "word", "no_bandwidth", "empty"])
+def test_bench_output_missing_or_garbled_fails(output):
+    with pytest.raises(sizing.SizingError, match="tt: tia_ac_ldo printed no"):
+        sizing.printed(output, ("bw_ghz", "vdd_v"), "tt: tia_ac_ldo")
+
+
+def test_bench_output_read():
+    output = "tia_ac_ldo: note\nvdd_v = 1.2073\nbw_ghz = 1.016\nzt_ohm = 51.3\n"
+    assert sizing.printed(output, ("bw_ghz", "vdd_v"), "tt") == {"bw_ghz": 1.016, "vdd_v": 1.2073}
+
+
+def test_only_r3_is_drawn_without_dummy_units():
+    parts = tia.load()["parts"]
+    drawn = {name: tia.resistor_params(name, part).dummies for name, part in parts.items() if name.startswith("R")}
+    assert drawn == {"R1": True, "R2": True, "RL": True, "R3": False, "RF": True}
+
+
 def test_supply_of_the_ldo_costs_bandwidth_at_ff_cold(sized):
     sizes, _, _ = sized
     figures = sizes["corners"]["ff_cold"]["benches"]

@@ -586,6 +586,18 @@ echo "EDGE g_peak = $&g_peak" >> {store}
 """
 
 
+def printed(out, keys, where):
+    """The figures named by keys in a bench's output, each a number."""
+    found = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+    figures = {}
+    for key in keys:
+        try:
+            figures[key] = float(found[key])
+        except (KeyError, ValueError):
+            raise SizingError(f"{where} printed no {key}") from None
+    return figures
+
+
 def load_probe():
     spec = importlib.util.spec_from_file_location("tia_loop_probe", BENCHES / "tia_loop.py")
     probe = importlib.util.module_from_spec(spec)
@@ -603,12 +615,7 @@ def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.
     for bench, keys in (("tia_op", ("itia_ua",)), ("tia_ac", ("bw_ghz", "zt_ohm")),
                         ("tia_zin", ("zin_max_ohm", "zin_tia_max_ohm", "rin_1khz_ohm"))):
         out = ngspice(bench_deck(bench, netlist, corner, include), run_dir, bench)
-        found = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
-        for key in keys:
-            try:
-                figures[key] = float(found[key])
-            except (KeyError, ValueError):
-                raise SizingError(f"{name}: {bench} printed no {key}") from None
+        figures.update(printed(out, keys, f"{name}: {bench}"))
 
     probe = load_probe()
     probe.ESTIMATE = Path(include)
@@ -635,12 +642,9 @@ def simulate(netlist, sizes, name, corner, run_dir, estimate, include=placement.
 
         # at ff_cold the bandwidth falls with the supply, and the LDO gives less than the corner's vtia
         out = ngspice(bench_deck("tia_ac_ldo", netlist, corner, include, ldo), run_dir, "tia_ac_ldo")
-        found = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
-        try:
-            figures["bw_ldo_ghz"] = float(found["bw_ghz"])
-            figures["vdd_ldo_v"] = float(found["vdd_v"])
-        except (KeyError, ValueError):
-            raise SizingError(f"{name}: tia_ac_ldo printed no bw_ghz or vdd_v") from None
+        found = printed(out, ("bw_ghz", "vdd_v"), f"{name}: tia_ac_ldo")
+        figures["bw_ldo_ghz"] = found["bw_ghz"]
+        figures["vdd_ldo_v"] = found["vdd_v"]
 
     for quench in QUENCH_NS:
         out = stored(run_dir, f"edge_{quench}", edge_deck(netlist, corner, quench, estimate, f"edge_{quench}.values"))
