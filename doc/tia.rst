@@ -681,13 +681,14 @@ current falls 7 % from 1.26 V to 1.207 V, and with it the transconductance of
 M7 and the pole of ``o5``, the slowest of the output path (operating points of
 the schematic with the extracted capacitance at ff_cold, from a deck that is
 not kept, at commit 2fe4611). The input stage takes no part: with only M10,
-M7, M8 and CF on 1.26 V the bandwidth is that of the whole TIA at 1.26 V.
+M7, M8 and CF on 1.26 V the bandwidth is within 0.3 % of that of the whole
+TIA at 1.26 V.
 ``tia_ac_ldo`` measures the bandwidth with the TIA on the LDO's netlist, and
 the project's row ``tia_bw_ldo`` holds it to the 1 GHz of ``tia_bw`` at
 ff_cold, the one corner where the LDO's output lies below the corner's vtia.
 R3 is 100 ohm, which puts the pole of the output filter (Output load), the
 next slowest of the output path and outside both loops, near 3.1 GHz. At
-ff_cold the bandwidth is then 1.016 GHz on the LDO and 1.036 GHz from vtia
+ff_cold the bandwidth is then 1.016 GHz on the LDO and 1.037 GHz from vtia
 (Extracted figures).
 
 Plots
