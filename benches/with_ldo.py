@@ -10,10 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from checkercell import spice  # noqa: E402
-from tia_edge import logical_lines  # noqa: E402
+import tia_loop  # noqa: E402
 
-# the order in which the decks instantiate the ldo, as the sign-off's [[cell]] states it
-LDO_PORTS = ["vin", "vout", "vref", "ibias", "vss"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -22,18 +20,15 @@ class DeckError(Exception):
 
 
 def check_ldo(path):
-    """The LDO netlist at path must define .subckt ldo once, with the ports in the decks' order."""
+    """The LDO netlist at path must define .subckt ldo once, with the ports in the order in which the
+    decks instantiate it, that of the sign-off's [[cell]]."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DeckError(f"cannot read the LDO netlist: {error}") from None
-    heads = [line.split() for line in logical_lines(text) if re.match(r"\.subckt\s+ldo(\s|$)", line, re.I)]
-    if len(heads) != 1:
-        raise DeckError(f"{path} defines .subckt ldo {len(heads)} times, not once")
-    ports = [field.lower() for field in heads[0][2:] if "=" not in field]
-    if ports != LDO_PORTS:
-        raise DeckError(f"ldo has the ports {' '.join(ports) or 'none'}, but the decks connect "
-                        f"{' '.join(LDO_PORTS)} in that order")
+        ports = tia_loop.ldo_ports(path)
+    except (tia_loop.ProbeError, UnicodeDecodeError) as error:
+        raise DeckError(str(error)) from None
+    if ports != tia_loop.LDO_PORTS:
+        raise DeckError(f"ldo has the ports {' '.join(ports)}, but the decks connect "
+                        f"{' '.join(tia_loop.LDO_PORTS)} in that order")
 
 
 def testbench(deck, header, cells):
